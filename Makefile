@@ -1,0 +1,64 @@
+# ------------------------------------------------------------------------------
+# Makefile: build, main run and tests of photocount
+# ------------------------------------------------------------------------------
+PYTHON  ?= python3
+PDK_ROOT ?= /opt/pdk
+CONFIG  := signoff/photocount.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+COSIM   := build/rtl/controller_cosim.vvp
+CELLS   := build/rtl/controller_cells.spice
+KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+IPH     ?= 500n
+
+.PHONY: all setup rtl controller-bench converter test unit signoff clean
+
+all: rtl
+
+setup:
+	bash scripts/setup.sh
+
+# Controller for d_cosim, and as kit cells for the supply bench
+rtl: $(COSIM) $(CELLS)
+
+$(COSIM): rtl/controller.sv benches/controller_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s controller_cosim -o $@ $^
+
+build/rtl/controller_cells.json: rtl/controller.sv
+	mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $<; hierarchy -top controller; \
+	  synth -top controller -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	  hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; opt_clean; \
+	  write_json $@; stat -liberty $(LIBERTY)"
+
+$(CELLS): build/rtl/controller_cells.json scripts/cells_to_spice.py
+	$(PYTHON) scripts/cells_to_spice.py $< controller $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
+
+# Self-checking controller bench with its reset test
+controller-bench: build/rtl/controller_tb.vvp
+	vvp -n $<
+
+build/rtl/controller_tb.vvp: rtl/controller.sv benches/controller_tb.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s controller_tb -o $@ $^
+
+# Whole converter at the typical corner
+converter: rtl
+	signoff sim $(CONFIG) converter --corner tt
+
+# Tests and sign-off
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+test: unit signoff
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

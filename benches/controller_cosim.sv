@@ -1,0 +1,37 @@
+// -----------------------------------------------------------------------------
+// controller_cosim.sv: controller behind port vectors for d_cosim
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+// d_cosim takes the first pin of a vector as its most significant bit, and
+// the Icarus shim moves at most 32 bits a port, so the outputs are split.
+// The drive lines leave inverted, as the bench's output inverters restore them.
+module controller_cosim (
+  input  logic [3:0]  in_bits,
+  output logic [30:0] drive_n,
+  output logic [17:0] code_bits
+);
+
+  logic               sample, ren, valid, ovr;
+  logic [12:0]        sel_coarse;
+  logic [15:0]        sel_fine;
+  logic signed [15:0] code;
+
+  controller dut (
+    .clk        (in_bits[3]),
+    .rst_n      (in_bits[2]),
+    .pkt        (in_bits[1]),
+    .res        (in_bits[0]),
+    .sample     (sample),
+    .ren        (ren),
+    .sel_coarse (sel_coarse),
+    .sel_fine   (sel_fine),
+    .code       (code),
+    .valid      (valid),
+    .ovr        (ovr)
+  );
+
+  assign drive_n    = ~{sample, ren, sel_coarse, sel_fine};
+  assign code_bits  = {valid, ovr, code};
+
+endmodule

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# converter_post.py: figures of the whole-converter run
+# ------------------------------------------------------------------------------
+"""Reads converter.dat and run.log from $SIGNOFF_DIR and prints the figures."""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import (MeasureError, at, bits_to_code, crossings, error_pct,  # noqa: E402
+                     packet_charges, read_table, residue_error)
+
+PERIOD = 200e-9
+TAPS = 208
+CODE_BITS = [f"v(code{bit})" for bit in range(15, -1, -1)]
+COLUMNS = ["v(clk)", "v(pkt)", "v(res)", "v(sample)", "v(valid)", "v(xcore.int)", "v(xcore.hold)",
+           "v(xcore.ramp)", "qref", "qin"] + CODE_BITS
+
+
+def cpu_seconds(log):
+    match = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
+    if not match:
+        raise MeasureError("run.log has no analysis time")
+    return float(match[1])
+
+
+def analyse(wave, vdd, target=1):
+    time = wave["time"]
+    half = vdd / 2
+    edges = crossings(time, wave["v(clk)"], half)
+    samples = crossings(time, wave["v(sample)"], half, rising=False)
+    if len(samples) < target + 2:
+        raise MeasureError(f"only {len(samples)} samples in the run")
+
+    # Packets, counted and transferred
+    edges = edges[(edges > 5e-9) & (edges < time[-1] - PERIOD)]
+    pkt = at(time, wave["v(pkt)"], edges - 2e-9) > half
+    charge = at(time, wave["qref"], edges)
+    transfers = pkt[1:]
+    packet, excess = packet_charges(charge, transfers)
+    start, stop = samples[target], samples[target + 1]
+    closing = (edges > start) & (edges <= stop)
+    counted = int(np.count_nonzero(pkt & closing))
+    moved = np.zeros(len(edges), dtype=bool)
+    moved[1:-1] = excess[1:] > packet / 2
+    transferred = int(np.count_nonzero(moved & closing))
+
+    # Code of the target conversion
+    valid = crossings(time, wave["v(valid)"], half)
+    owner = np.searchsorted(samples, valid) - 2
+    if target not in owner:
+        raise MeasureError(f"no valid code of conversion {target}")
+    when = valid[list(owner).index(target)] + 50e-9
+    code = bits_to_code([at(time, wave[name], when) > half for name in CODE_BITS])
+    charge_in = float(at(time, wave["qin"], stop) - at(time, wave["qin"], start))
+
+    # Residue reads against HOLD
+    reads, holds, taps = [], [], []
+    for sample in samples:
+        first = np.searchsorted(edges, sample - 5e-9)
+        if first + TAPS + 1 >= len(edges):
+            break
+        steps = edges[first + 1:first + TAPS + 1]
+        reads.append(int(np.count_nonzero(at(time, wave["v(res)"], steps - 2e-9) > half)))
+        holds.append(float(at(time, wave["v(xcore.hold)"], edges[first] + 60e-9)))
+        taps.append(at(time, wave["v(xcore.ramp)"], edges[first:first + TAPS] + 95e-9))
+    spread, _ = residue_error(reads, holds, taps)
+    if len(reads) < target + 2:
+        raise MeasureError(f"only {len(reads)} residue reads in the run")
+    arithmetic = code - (64 * counted + reads[target] - reads[target + 1])
+
+    settled = time > samples[0]
+    return {
+        "error_pct": error_pct(code, charge_in, packet),
+        "code": code,
+        "packet_fc": packet * 1e15,
+        "int_min_v": float(wave["v(xcore.int)"][settled].min()),
+        "int_max_v": float(wave["v(xcore.int)"][settled].max()),
+        "tap_min": min(reads),
+        "tap_max": max(reads),
+        "packets_counted": counted,
+        "packets_transferred": transferred,
+        "count_error": transferred - counted,
+        "arith_error": arithmetic,
+        "residue_err_steps": spread,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    try:
+        wave = read_table(os.path.join(folder, "converter.dat"), ["time"] + COLUMNS)
+        figures = analyse(wave, vdd)
+        with open(os.path.join(folder, "run.log")) as stream:
+            figures["cpu_s"] = cpu_seconds(stream.read())
+    except (MeasureError, OSError) as error:
+        print(f"converter_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

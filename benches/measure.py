@@ -1,0 +1,104 @@
+# ------------------------------------------------------------------------------
+# measure.py: waveform measurements of the converter benches
+# ------------------------------------------------------------------------------
+"""Edges, per-clock charges and residue reads from sampled waveforms."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform does not hold what the measurement needs."""
+
+
+def read_table(path, names):
+    """Columns of a wrdata file (single scale, with vector names) as arrays."""
+    try:
+        with open(path) as stream:
+            header = stream.readline().split()
+            data = np.loadtxt(stream, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.size == 0 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1] if data.size else 0} columns under {len(header)} names")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    found = {name.lower(): data[:, index] for index, name in enumerate(header)}
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    return {name: found[name.lower()] for name in names}
+
+
+def crossings(time, signal, level, rising=True):
+    """Times at which the signal crosses the level, by linear interpolation."""
+    above = signal > level
+    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def at(time, signal, when):
+    """The signal at the given times."""
+    when = np.asarray(when, dtype=float)
+    if when.size and (when.min() < time[0] or when.max() > time[-1]):
+        raise MeasureError("a sampling time lies outside the run")
+    return np.interp(when, time, signal)
+
+
+def bits_to_code(bits):
+    """A signed 16-bit code from its bits, most significant first."""
+    if len(bits) != 16:
+        raise MeasureError(f"a code has 16 bits, not {len(bits)}")
+    value = 0
+    for bit in bits:
+        value = 2 * value + int(bit)
+    return value - 65536 if value >= 32768 else value
+
+
+def packet_charges(charge_at_edges, transfers):
+    """Average packet, and per-clock charge above the quiet level.
+
+    charge_at_edges holds the cumulative reference charge at successive rising
+    edges; transfers[k] tells whether a packet moved during clock k, so that
+    clock k + 1 recharges it.
+    """
+    per_clock = np.diff(charge_at_edges)
+    transfers = np.asarray(transfers, dtype=bool)
+    if len(transfers) != len(per_clock):
+        raise MeasureError("one transfer flag a clock is needed")
+    after = per_clock[1:][transfers[:-1]]
+    quiet = per_clock[1:][~transfers[:-1]]
+    if len(after) < 2 or len(quiet) < 2:
+        raise MeasureError("too few clocks with and without a packet to size it")
+    baseline = np.median(quiet)
+    return float(np.mean(after) - baseline), per_clock - baseline
+
+
+def residue_error(reads, holds, taps):
+    """Residue reads against the held voltage on the tap scale, in steps.
+
+    reads: residues that the controller summed. holds: the held voltages.
+    taps: for each read, the RAMP voltage of each tap as compared. The
+    comparator offset is common to every read, so it is taken out.
+    """
+    if not reads or len(reads) != len(holds) or len(reads) != len(taps):
+        raise MeasureError("each residue read needs its held voltage and its taps")
+    errors = []
+    for read, hold, levels in zip(reads, holds, taps):
+        levels = np.asarray(levels, dtype=float)
+        slope, offset = np.polyfit(np.arange(len(levels)), levels, 1)
+        if not slope > 0:
+            raise MeasureError("the taps do not rise")
+        errors.append(read - ((hold - offset) / slope + 0.5))
+    errors = np.asarray(errors)
+    return float(np.max(np.abs(errors - errors.mean()))), errors
+
+
+def error_pct(code, charge, packet):
+    """Code against the input charge counted in 64ths of the packet."""
+    if not packet > 0 or not charge > 0:
+        raise MeasureError("the packet and the input charge must be positive")
+    ideal = 64 * charge / packet
+    return 100 * (code - ideal) / ideal

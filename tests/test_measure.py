@@ -1,0 +1,91 @@
+# ------------------------------------------------------------------------------
+# test_measure.py: known answers of the waveform measurements
+# ------------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+from measure import (MeasureError, bits_to_code, crossings, error_pct,  # noqa: E402
+                     packet_charges, read_table, residue_error)
+
+
+def test_crossings_find_each_edge_and_direction():
+    time = np.linspace(0, 0.99e-6, 991)
+    clock = np.where((time % 200e-9) < 100e-9, 1.8, 0.0)
+    rising = crossings(time, clock, 0.9)
+    falling = crossings(time, clock, 0.9, rising=False)
+    assert np.allclose(rising, [200e-9, 400e-9, 600e-9, 800e-9], atol=1e-9)
+    assert np.allclose(falling, [100e-9, 300e-9, 500e-9, 700e-9, 900e-9], atol=1e-9)
+
+
+def test_code_is_signed_and_most_significant_first():
+    assert bits_to_code([0] * 15 + [1]) == 1
+    assert bits_to_code([1] + [0] * 15) == -32768
+    assert bits_to_code([0, 0, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 1, 1]) == 2963
+    with pytest.raises(MeasureError):
+        bits_to_code([1] * 15)
+
+
+def test_packet_is_recharge_above_the_quiet_level():
+    quiet, packet = 1e-12, 540e-15
+    transfers = np.array([1, 0, 1, 1, 0, 0, 1, 0], dtype=bool)
+    per_clock = [quiet] + [quiet + packet * moved for moved in transfers[:-1]]
+    charge = np.concatenate([[0], np.cumsum(per_clock)])
+    found, excess = packet_charges(charge, transfers)
+    assert found == pytest.approx(packet, rel=1e-9)
+    assert np.count_nonzero(excess > found / 2) == np.count_nonzero(transfers[:-1])
+
+
+def test_packet_needs_both_kinds_of_clock():
+    with pytest.raises(MeasureError):
+        packet_charges(np.arange(6.0), np.ones(5, dtype=bool))
+    with pytest.raises(MeasureError):
+        packet_charges(np.arange(6.0), np.ones(4, dtype=bool))
+
+
+def test_error_sign_and_scale():
+    packet = 540e-15
+    assert error_pct(2963, 25e-12, packet) == pytest.approx(100 * (2963 / (64 * 25e-12 / packet) - 1))
+    assert error_pct(3000, 25e-12, packet) > 0
+    assert error_pct(2900, 25e-12, packet) < 0
+    assert error_pct(2963 * 2, 50e-12, packet) == pytest.approx(error_pct(2963, 25e-12, packet))
+    with pytest.raises(MeasureError):
+        error_pct(2963, 25e-12, 0)
+
+
+def test_residue_error_removes_a_common_offset_only():
+    taps = [0.29 + 1.2e-3 * np.arange(208)] * 3
+    holds = [0.29 + 1.2e-3 * value for value in (40.0, 100.0, 150.0)]
+    exact = [40, 100, 150]
+    shifted = [value + 3 for value in exact]
+    assert residue_error(exact, holds, taps)[0] == pytest.approx(0, abs=1e-6)
+    assert residue_error(shifted, holds, taps)[0] == pytest.approx(0, abs=1e-6)
+    assert residue_error([40, 103, 150], holds, taps)[0] == pytest.approx(2, abs=1e-6)
+    halved = [20, 50, 75]
+    assert residue_error(halved, holds, taps)[0] > 20
+    assert residue_error(list(reversed(halved)), list(reversed(holds)), taps)[0] > 20
+
+
+def test_residue_error_rejects_mismatched_or_falling_taps():
+    taps = [0.29 + 1.2e-3 * np.arange(208)]
+    with pytest.raises(MeasureError):
+        residue_error([1, 2], [0.3], taps)
+    with pytest.raises(MeasureError):
+        residue_error([1], [0.3], [taps[0][::-1]])
+
+
+def test_table_must_be_whole(tmp_path):
+    good = tmp_path / "good.dat"
+    good.write_text(" time v(a) qref\n 0 1 2\n 1 3 4\n")
+    assert list(read_table(good, ["time", "v(a)"])["v(a)"]) == [1, 3]
+    with pytest.raises(MeasureError):
+        read_table(good, ["time", "v(b)"])
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text(" time v(a)\n 0 1\n 1 x\n")
+    with pytest.raises(MeasureError):
+        read_table(garbled, ["time", "v(a)"])
+    with pytest.raises(MeasureError):
+        read_table(tmp_path / "missing.dat", ["time"])
