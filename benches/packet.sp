@@ -1,0 +1,172 @@
+photocount packet bench: packet charge, back-to-back, runt and count
+* ------------------------------------------------------------------------------
+* packet.sp: packet charge and timing over a decision pattern
+* ------------------------------------------------------------------------------
+
+* ==============================================================================
+* Supplies and bias
+* ==============================================================================
+
+VDDB  vddb 0 {vdd}
+VDDP  vddp 0 {vdd}
+VREFP vrefp 0 {vref}
+VREFS vrefs 0 {vref}
+
+RREF vrefp vref 100
+
+* bias diode, same as the front end: 5 x 1/2 at 1 uA
+IBIAS vddb nbias 1u
+XNB nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
+Cwnb nbias 0 20f $ estimated wire
+
+* VS tap, a stand-in for the ramp string: 60 kOhm over 180 kOhm, 5 uA
+XRT vrefs vst 0 sky130_fd_pr__res_high_po w=0.35 l=59.2
+XRB vst 0 0 sky130_fd_pr__res_high_po w=0.35 l=179.6
+VVSM vst vs 0
+Cwvs vs 0 20f $ estimated wire
+
+* ==============================================================================
+* Clock and decisions
+* ==============================================================================
+
+* 5 MHz, rising edges at 20 ns + 200 ns n. The series source delays the last
+* rising edge by 10 ns, which widens the last transfer window.
+VCLK  clks clkx PULSE(0 {vdd} 19.5n 1n 1n 99n 200n)
+VSTR  clkx 0 PWL(0 0 6219.5n 0 6220.5n {-vdd} 6229.5n {-vdd} 6230.5n 0)
+RCLK  clks clkr 1k
+XBUF1 clkr 0 0 vddb vddb clkb sky130_fd_sc_hd__inv_2
+XBUF2 clkb 0 0 vddb vddb clk sky130_fd_sc_hd__inv_2
+Cwclk clk 0 10f $ estimated wire
+
+* Decisions 5 ns after each rising edge, by clock:
+* 0-4 single, 5-8 back-to-back, 11-20 alternating, 21-23 quiet,
+* 24 at INT 0.25 V, 27 at INT 0.60 V, 30 with the wider window.
+VDEC decs 0 PWL(0 0
++ 425n 0 426n {vdd}   625n {vdd}  626n 0
++ 1025n 0 1026n {vdd} 1825n {vdd} 1826n 0
++ 2225n 0 2226n {vdd} 2425n {vdd} 2426n 0
++ 2625n 0 2626n {vdd} 2825n {vdd} 2826n 0
++ 3025n 0 3026n {vdd} 3225n {vdd} 3226n 0
++ 3425n 0 3426n {vdd} 3625n {vdd} 3626n 0
++ 3825n 0 3826n {vdd} 4025n {vdd} 4026n 0
++ 4825n 0 4826n {vdd} 5025n {vdd} 5026n 0
++ 5425n 0 5426n {vdd} 5625n {vdd} 5626n 0
++ 6025n 0 6026n {vdd} 6235n {vdd} 6236n 0)
+RDEC decs dec 1k
+Cwdec dec 0 5f $ estimated wire
+
+* ==============================================================================
+* Packet, integrator and hold
+* ==============================================================================
+
+XPKT clk dec int vref vs nbias pkt vddp 0 packet
+Cwpkt pkt 0 10f $ estimated wire
+XLOAD pkt 0 0 vddb vddb pktl sky130_fd_sc_hd__inv_1
+
+* The packet is measured as the charge into VINT. RINT and the integrator
+* settle in 5 ns, so each 200 ns window holds its whole packet.
+XINT int 0 integrator
+XHLD int samp hold vddb 0 hold
+RSAMP samp 0 1k
+Cwint int 0 20f $ estimated wire
+RINT int intv 1k
+VINT intv 0 PWL(0 0.40 4570n 0.40 4580n 0.25 5170n 0.25 5180n 0.60 5770n 0.60 5780n 0.40)
+
+* register starts cleared
+.ic v(xpkt.xreg.a)=0 v(xpkt.xreg.b)=1.5
+
+* ==============================================================================
+* Run and figures
+* ==============================================================================
+
+.control
+set num_threads=1
+save i(vint) i(vrefp) i(vvsm) i(vddp) v(vddp) v(vs) v(pkt) v(xpkt.top) v(xpkt.vcg)
+tran 0.1n 6300n 0 1n
+
+* charge per window, 50 ns after a rising edge to 50 ns after the next
+meas tran q2  integ i(vint) from=470n  to=670n
+meas tran q3  integ i(vint) from=670n  to=870n
+meas tran q6  integ i(vint) from=1270n to=1470n
+meas tran q7  integ i(vint) from=1470n to=1670n
+meas tran q8  integ i(vint) from=1670n to=1870n
+meas tran q9  integ i(vint) from=1870n to=2070n
+meas tran q12 integ i(vint) from=2470n to=2670n
+meas tran q14 integ i(vint) from=2870n to=3070n
+meas tran q16 integ i(vint) from=3270n to=3470n
+meas tran q18 integ i(vint) from=3670n to=3870n
+meas tran q20 integ i(vint) from=4070n to=4270n
+meas tran q24 integ i(vint) from=4870n to=5070n
+meas tran q27 integ i(vint) from=5470n to=5670n
+meas tran q30 integ i(vint) from=6070n to=6280n
+meas tran qalt integ i(vint) from=2270n to=4270n
+
+* PKT at the rising edges that close clocks 11 to 20
+meas tran p12 find v(pkt) at=2420n
+meas tran p13 find v(pkt) at=2620n
+meas tran p14 find v(pkt) at=2820n
+meas tran p15 find v(pkt) at=3020n
+meas tran p16 find v(pkt) at=3220n
+meas tran p17 find v(pkt) at=3420n
+meas tran p18 find v(pkt) at=3620n
+meas tran p19 find v(pkt) at=3820n
+meas tran p20 find v(pkt) at=4020n
+meas tran p21 find v(pkt) at=4220n
+
+* levels
+meas tran vcg   find v(xpkt.vcg) at=510n
+meas tran top3  find v(xpkt.top) at=620n
+meas tran vs3   find v(vs) at=620n
+meas tran vsavg avg v(vs) from=0 to=6300n
+meas tran vddv  avg v(vddp) from=0 to=6300n
+meas tran iddp  avg i(vddp) from=0 to=6300n
+meas tran irefp avg i(vrefp) from=0 to=6300n
+meas tran ivsm  avg i(vvsm) from=0 to=6300n
+
+* figures
+let q_single_fc = q2*1e15
+let q_b2b_pct = 100*(q6-q2)/q2
+if abs(q7-q2) > abs(q6-q2)
+  let q_b2b_pct = 100*(q7-q2)/q2
+end
+if abs(q8-q2) > abs(q_b2b_pct*q2/100)
+  let q_b2b_pct = 100*(q8-q2)/q2
+end
+let vcg_v = vcg
+let plate_end_mv = 1000*(top3-vs3)
+let q_int_pct = 100*(q27-q24)/q24
+let q_per_ns_pct = 100*(q30-q2)/q2/10
+let runt = vector(7)
+let runt[0] = abs(q3)
+let runt[1] = abs(q9)
+let runt[2] = abs(q12)
+let runt[3] = abs(q14)
+let runt[4] = abs(q16)
+let runt[5] = abs(q18)
+let runt[6] = abs(q20)
+let runt_fc = 1e15*vecmax(runt)
+let counted = 0
+foreach sample $&p12 $&p13 $&p14 $&p15 $&p16 $&p17 $&p18 $&p19 $&p20 $&p21
+  if $sample > vddv/2
+    let counted = counted + 1
+  end
+end
+let count_error = qalt/q2 - counted
+let vs_v = vsavg
+let idd_ua = -1e6*iddp
+let iref_ua = 1e6*(ivsm-irefp)
+
+print q_single_fc
+print q_b2b_pct
+print vcg_v
+print plate_end_mv
+print q_int_pct
+print q_per_ns_pct
+print runt_fc
+print count_error
+print vs_v
+print idd_ua
+print iref_ua
+.endc
+
+.end
