@@ -25,10 +25,10 @@ XP Y A VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps
 
 * Switch drive delay. The switch must open after the packet series switch,
 * which turns off about five gate delays after the same rising edge.
-XID1 SAMPLE SD1 VDD VSS hold_inv_slow
-XID2 SD1    SD2 VDD VSS hold_inv_slow
-XID3 SD2    SD3 VDD VSS hold_inv_slow
-XIG  SD3    GATE VDD VSS hold_inv
+XID1 SAMPLE SD1   VDD VSS hold_inv_slow
+XID2 SD1    SD2   VDD VSS hold_inv_slow
+XID3 SD2    SD3   VDD VSS hold_inv_slow
+XIG  SD3    GATE  VDD VSS hold_inv
 XIGN GATE   GATEN VDD VSS hold_inv
 
 * hold capacitor, 2 x 22.2 um x 22.2 um, about 2 pF
@@ -36,7 +36,7 @@ XCH1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCH2 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * switch and half-size dummy on the HOLD side
-* 0.84/0.15: 8 ns settling on 2 pF at ss_cold with INT at 0.60 V
+* 0.84/0.15: HOLD settles well within a clock at ss_cold and INT 0.60 V
 XSW  INT  GATE  HOLD VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XDUM HOLD GATEN HOLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -7,6 +7,7 @@ photocount packet bench: packet charge, back-to-back, runt and count
 * Supplies and bias
 * ==============================================================================
 
+* packet supply apart, for its current
 VDDB  vddb 0 {vdd}
 VDDP  vddp 0 {vdd}
 VREFP vrefp 0 {vref}
@@ -22,6 +23,7 @@ Cwnb nbias 0 20f $ estimated wire
 * VS tap, a stand-in for the ramp string: 60 kOhm over 180 kOhm, 5 uA
 XRT vrefs vst 0 sky130_fd_pr__res_high_po w=0.35 l=59.2
 XRB vst 0 0 sky130_fd_pr__res_high_po w=0.35 l=179.6
+* VS pin current, for the reference budget
 VVSM vst vs 0
 Cwvs vs 0 20f $ estimated wire
 
