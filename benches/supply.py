@@ -80,8 +80,8 @@ Xctl clk rst_n pkt res sample ren {selects} {code} valid ovr vdd 0 controller_ce
 .control
 set num_threads=1
 save i(vdd)
-tran 0.5n 3.4u
-meas tran logic_a avg i(vdd) from=1.4u to=3.4u
+tran 1n 2.3u 0 10n
+meas tran logic_a avg i(vdd) from=1.1u to=2.3u
 let idd_logic_ua = -1e6*logic_a
 print idd_logic_ua
 .endc

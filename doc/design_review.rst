@@ -1,0 +1,153 @@
+========================================
+photocount design review
+========================================
+
+1 Scope
+=======
+
+The plan of photocount was reviewed before any design work by reviewers who had
+no part in it and who worked concrete cases through it. The findings are DR-1 to
+DR-16 below, and cases R2-1 and R2-2 come from a second reading of the plan. Each
+row gives the failing case, its severity, the fix taken into the design and the
+test or run whose figure would move if the fault came back. A figure named
+``bench.name`` is printed by that bench and held by the sign-off row in
+brackets.
+
+2 Findings
+==========
+
+The table lists every finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 30 8 27 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR-1
+     - The packet was re-armed from a string tap, which then carried the
+       whole photocurrent; back-to-back packets at 2 uA came out 3 to 5 %
+       short and the curve bent by about 1 % of full scale.
+     - serious
+     - The top plate is precharged from VREF itself; the string feeds only
+       the replica's DC current.
+     - ``packet.q_b2b_pct`` (packet_back_to_back, +/-0.5 %) and
+       ``packet.vs_v``, every corner.
+   * - DR-2
+     - A cascode gate on VSS stops the plate near 0.85 V or higher, so the
+       packet falls to about 300 fC, below one full-scale clock.
+     - serious
+     - Stop level VS near 0.9 V, gate at least 0.1 V above VSS, n-wells on
+       the sources, C_P near 1.8 pF.
+     - ``packet.q_single_fc`` (packet_charge, at least 440 fC) and
+       ``packet.vcg_v`` (cascode_gate, at least 0.1 V), every corner.
+   * - DR-3
+     - With VTH at 0.25 V, INT fell 1.5 clocks below it at 2 uA, under the
+       injection transistor's 0.15 V headroom.
+     - serious
+     - VTH near 0.40 V and an INT window of 0.25 to 0.60 V.
+     - ``converter.int_min_v`` and ``converter.int_max_v`` over a 2 uA run
+       (int_window_low, int_window_high), every corner.
+   * - DR-4
+     - A 140-tap ramp clipped ordinary conversions, since a packet moves
+       the residue 90 steps on INT alone.
+     - serious
+     - 208 taps; the read still ends 41 clocks before the next sample.
+     - ``converter.tap_min`` and ``converter.tap_max`` at 500 nA and 2 uA
+       (residue_range_low, residue_range_high), every corner.
+   * - DR-5
+     - PKT registered and used at the same edge let a runt move uncounted
+       charge about 50 times a conversion.
+     - serious
+     - Non-overlapping phases from the registered PKT, generated inside the
+       packet block.
+     - ``packet.count_error`` (packet_count) with alternating decisions, and
+       ``converter.count_error`` over a whole conversion, every corner.
+   * - DR-6
+     - A tree multiplexer and the controller as kit cells made the longest
+       runs overrun the CI time.
+     - serious
+     - Two-level multiplexer with one-hot selects; supply bench split into
+       the core with d_cosim and the controller's cells over a short window.
+     - ``converter.cpu_s`` printed by every converter run.
+   * - DR-7
+     - VALID marked only changed codes, so a host missed repeated codes.
+     - minor
+     - VALID pulses once per conversion.
+     - Controller bench: one VALID per conversion, none for the first code
+       after reset (controller_failures).
+   * - DR-8
+     - An amplifier gain of 10 left 23 to 31 mV of bias error; a gain of 30
+       needed about 900 MHz.
+     - minor
+     - Gain 12 to 20, injection transistor at 30 uS or less at 2 uA.
+     - ``bias.high_mv``, ``bias.low_mv`` (bias_high, bias_low) and
+       ``loop.pm_deg`` (phase_margin).
+   * - DR-9
+     - The quantization floor was counted once although each code holds two
+       readings.
+     - minor
+     - Floor of one step over the square root of 6.
+     - Not built yet: the error model, which computes the dynamic range.
+   * - DR-10
+     - HOLD started at 0 V and pulled INT down at the first sample after
+       power-up.
+     - minor
+     - SAMPLE is high while RST_N is low, so HOLD tracks INT.
+     - Controller bench (SAMPLE high during reset), and the converter run
+       from power-up.
+   * - DR-11
+     - The controller's current was underestimated.
+     - minor
+     - 13 uA budget.
+     - ``supply.idd_logic_ua`` from the controller's cells.
+   * - DR-12
+     - Returning RAMP from the last tap took 56 to 85 ns of settling at
+       ss_cold, so the first taps of a read were wrong.
+     - minor
+     - The multiplexer rests on tap 0 between reads.
+     - ``ramp.settle_err_steps`` (ramp_settling) and the controller bench
+       (selects on tap 0 between reads).
+   * - DR-13
+     - pfet_01v8 needs a gate below VSS for a 0.9 V stop level.
+     - serious
+     - pfet_01v8_lvt, L of 1 um, for the cascode and its replica.
+     - ``packet.vcg_v`` (cascode_gate) at ss_cold and ff_hot.
+   * - DR-14
+     - A 1:1 replica left the plate 45 to 52 mV above VS in subthreshold.
+     - serious
+     - A cascode several times the replica's W/L.
+     - ``packet.plate_end_mv`` (plate_stop) and ``packet.q_per_ns_pct``,
+       every corner.
+   * - DR-15
+     - The old PKT lasted one clock-to-output delay into a transfer enable
+       and moved about 4 fC uncounted.
+     - minor
+     - The enable's clock path is delayed beyond the register's
+       clock-to-output delay, and the phases are non-overlapping.
+     - ``packet.runt_fc`` (runt_charge) and ``packet.count_error``
+       (packet_count) at ss_cold and ff_hot.
+   * - DR-16
+     - A pruned binary tree still kept about 590 MOSFETs.
+     - minor
+     - Two-level multiplexer: 208 fine and 13 coarse switches.
+     - ``converter.cpu_s``.
+   * - R2-1
+     - The agreement row has no lower limit, so a signed figure of -20 %
+       passes; the model's INL and DNL figures likewise.
+     - serious
+     - agreement.error_pct, model.inl_pct and model.dnl_lsb are defined as
+       magnitudes (the largest absolute deviation).
+     - Not built yet: the agreement and model benches. Their tests must
+       feed errors of both signs.
+   * - R2-2
+     - A residue read at half its true scale, or stuck, still passes the
+       1 % conversion row at 500 nA.
+     - serious
+     - Each residue read is compared with the simulated HOLD voltage on the
+       tap scale.
+     - ``converter.residue_err_steps`` (residue_tracking, at most 2 steps
+       after the common offset), every corner.
