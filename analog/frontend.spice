@@ -6,17 +6,33 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* 5/2 at 1 uA, so a 1/2 mirrors the 0.2 uA replica
-XMBIAS IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 5 x 1/2 at 1 uA, so a single 1/2 mirrors the 0.2 uA replica
+XMBIAS1 IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBIAS2 IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBIAS3 IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBIAS4 IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBIAS5 IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Ties the diode's drain to its gate, because two ports cannot share one
 * net. It carries no DC current, so its few kOhm cost nothing.
 XRBIAS IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=0.35 l=2
 
-* 5/2: 1 uA into the PMOS diode
-XMSINK PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 5 x 1/2: 1 uA into the PMOS diode
+XMSINK1 PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSINK2 PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSINK3 PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSINK4 PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSINK5 PBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 4/2 at 1 uA, the tail unit
 XMPBIAS PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2
