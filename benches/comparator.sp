@@ -109,17 +109,31 @@ meas tran res_out0 WHEN v(res)=$&half FALL=1 FROM=1.55u
 let dec_delay_ns = 1e9*max(dec_out0 - dec_clk0, dec_out1 - dec_clk1)
 let res_delay_ns = 1e9*max(res_out0 - res_clk0, res_out1 - res_clk1)
 
-* kickback across one evaluation, either outcome
+* kickback left at the end of the evaluation phase, and its peak, either outcome
 meas tran dec_int1a FIND v(int) AT=1.098u
-meas tran dec_int1b FIND v(int) AT=1.140u
+meas tran dec_int1b FIND v(int) AT=1.195u
+meas tran dec_int1h MAX v(int) FROM=1.1u TO=1.195u
+meas tran dec_int1l MIN v(int) FROM=1.1u TO=1.195u
 meas tran dec_int0a FIND v(int) AT=1.498u
-meas tran dec_int0b FIND v(int) AT=1.540u
+meas tran dec_int0b FIND v(int) AT=1.595u
+meas tran dec_int0h MAX v(int) FROM=1.5u TO=1.595u
+meas tran dec_int0l MIN v(int) FROM=1.5u TO=1.595u
 meas tran res_hold1a FIND v(hold) AT=1.199u
-meas tran res_hold1b FIND v(hold) AT=1.241u
+meas tran res_hold1b FIND v(hold) AT=1.296u
+meas tran res_hold1h MAX v(hold) FROM=1.201u TO=1.296u
+meas tran res_hold1l MIN v(hold) FROM=1.201u TO=1.296u
 meas tran res_hold0a FIND v(hold) AT=1.599u
-meas tran res_hold0b FIND v(hold) AT=1.641u
+meas tran res_hold0b FIND v(hold) AT=1.696u
+meas tran res_hold0h MAX v(hold) FROM=1.601u TO=1.696u
+meas tran res_hold0l MIN v(hold) FROM=1.601u TO=1.696u
 let dec_kick_uv = 1e6*max(abs(dec_int0b - dec_int0a), abs(dec_int1b - dec_int1a))
 let res_kick_uv = 1e6*max(abs(res_hold0b - res_hold0a), abs(res_hold1b - res_hold1a))
+let dec_peak0 = max(abs(dec_int0h - dec_int0a), abs(dec_int0l - dec_int0a))
+let dec_peak1 = max(abs(dec_int1h - dec_int1a), abs(dec_int1l - dec_int1a))
+let res_peak0 = max(abs(res_hold0h - res_hold0a), abs(res_hold0l - res_hold0a))
+let res_peak1 = max(abs(res_hold1h - res_hold1a), abs(res_hold1l - res_hold1a))
+let dec_kick_peak_uv = 1e6*max(dec_peak0, dec_peak1)
+let res_kick_peak_uv = 1e6*max(res_peak0, res_peak1)
 
 * supply current over four clocks, EN high
 meas tran dec_iavg AVG i(VDDD) FROM=0.4u TO=1.2u
@@ -132,6 +146,8 @@ echo "dec_delay_ns = $&dec_delay_ns"
 echo "dec_kick_uv = $&dec_kick_uv"
 echo "res_delay_ns = $&res_delay_ns"
 echo "res_kick_uv = $&res_kick_uv"
+echo "dec_kick_peak_uv = $&dec_kick_peak_uv"
+echo "res_kick_peak_uv = $&res_kick_peak_uv"
 echo "dec_idd_ua = $&dec_idd_ua"
 echo "res_idd_ua = $&res_idd_ua"
 echo "idd_ua = $&idd_ua"
