@@ -4,6 +4,12 @@ photocount converter, 500 nA over three conversions from power-up
 * converter.sp: whole converter with the controller in d_cosim
 * ------------------------------------------------------------------------------
 .param iph=500n
+
+* Simulation speed
+* Device bypass and KLU, and tolerances a little looser than the defaults,
+* keep three conversions of the whole core within about half an hour of
+* one thread. The packet is taken from charge integrals, which stay exact.
+.option bypass=1 klu reltol=2e-3 vntol=1e-5 abstol=1e-11 itl4=20
 .include ../analog/photocount_core.spice
 .include controller_driver.spice
 

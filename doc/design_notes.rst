@@ -1,0 +1,101 @@
+========================================
+photocount design notes
+========================================
+
+Each design failure met while building photocount is kept here with its cause
+and its fix, newest last within each block.
+
+1 Front end
+===========
+
+1.1 Gain collapsed with a diode-shunted load
+   A diode across the mirror output was meant to set the gain. In weak
+   inversion its conductance grows exponentially with the output swing, so
+   the gain fell from 22 to 5 across the photocurrent range and the bias
+   error reached -37 mV. The load is now a plain mirror and the gain is set
+   by the channel lengths.
+
+1.2 Gain too high with a plain mirror
+   With the input pair 0.5 to 1 um long the gain was about 30 and the phase
+   margin at 2 uA only 41 to 55 degrees. The pair is now 0.25 um long, for a
+   gain of 12 to 19 and a margin of 70 degrees or more.
+
+1.3 Offset too large
+   A 10/0.35 pair on a 7/0.25 load gave 7 mV of offset sigma. A 30/0.25 pair
+   on a 14/1 load gives about 4 mV.
+
+1.4 Shared mismatch and a width bin
+   Devices copied with m share one mismatch draw, and a single 16/2 tail fell
+   in another width bin than its 4/2 diode and gave 3.2 uA instead of 4 uA.
+   Every mirror is now built from separate unit instances.
+
+2 Packet
+========
+
+2.1 Replica and cascode in different model bins
+   pfet_01v8_lvt is binned in W and L. A W = 1 replica and a W = 3.4 cascode
+   fell in different bins and their currents were off by a factor of two.
+   Both are now built from identical 0.5/1 fingers.
+
+2.2 Cascode gate disturbed by each transfer
+   With 7 fingers of 1/2 the cascode gate fell 100 mV at the start of a
+   transfer and rose 180 mV during precharge, and recovered only at the
+   replica's 0.2 uA, so back-to-back packets were 5 % short. Fingers of
+   0.5/1 cut the gate charge about four times; back-to-back is now -0.15 %.
+
+2.3 Plate ended 33 mV above VS at a ratio of 3.5
+   The cascode's tail current runs in moderate inversion, not in the
+   subthreshold region that the ratio of 3.4 assumed. The ratio is now 6.
+
+2.4 Series switch beside the plate
+   With the switch between the plate and the cascode, the cascode source
+   jumped at turn-on, pushed its gate up 0.57 V and cut the packet to
+   76 fC. The switch is back between the cascode drain and INT.
+
+2.5 Series switch too weak
+   A 0.65/0.15 switch made the packet 7.5 % smaller at INT = 0.60 V than at
+   0.25 V at ss_cold. It is now 2/0.15.
+
+2.6 Decoupling on VS
+   A 1 pF capacitor on VS made back-to-back packets worse (-0.37 %), since it
+   holds the disturbance longer than the string restores it. VS has no
+   decoupling.
+
+2.7 Packet depends on the INT voltage
+   The packet is 2.3 to 2.5 % smaller at INT = 0.60 V than at 0.25 V at every
+   corner. The cascode's stop level moves with its drain voltage by 7.4 mV
+   over that range at L = 1 um. A longer cascode or a second stacked one
+   cuts the dependence but disturbs the gate so much that back-to-back
+   packets lose 1.5 to 7 %. It is kept: the mean INT at a transfer moves by
+   about 80 mV from zero to full scale, so the packet moves by about 0.55 %
+   and bows the transfer curve by about 0.03 % of full scale, inside the
+   0.05 % share that the plan gives it. The row packet_int_dependence holds
+   it at 3.5 %, the dependence that would use up that share.
+
+3 Controller and benches
+========================
+
+3.1 d_cosim pins in reverse order
+   The first trial read the controller's outputs in the wrong order. The
+   Icarus shim of d_cosim maps the first pin of a vector to its most
+   significant bit. The wrapper's vectors are declared to match.
+
+3.2 Output vector of 49 bits
+   The Icarus shim moves at most 32 bits a port, and a third bracketed list
+   on the d_cosim line is read as inout pins. The wrapper has two output
+   ports (31 drive bits and 18 code bits) given in one bracketed list.
+
+3.3 Phantom unknowns in the controller bench
+   Icarus reported $isunknown of a concatenation holding a signed part as
+   true while every bit was known. The bench checks each output on its own.
+
+3.4 Kit buffers dominated the converter run
+   With a kit buf_2 on each of the 31 controller lines, a stand-in core took
+   four minutes for three conversions, most of it loading the buffers'
+   devices. Each line now has one inverter, and the wrapper sends the lines
+   inverted; the same run took 90 s.
+
+3.5 Gate-level run bound to 0.5 ns steps
+   The supply bench's controller run used tran 0.5n with no maximum step,
+   which ngspice takes as the maximum, and took 13 minutes. A 10 ns maximum
+   step and a shorter window bring it to a few minutes.
