@@ -80,20 +80,46 @@ def budget(temperature, front_variance, comparator_volts, packet, hold, integrat
     return parts
 
 
+def run_deck(folder, name, text):
+    """Run a whole deck in the folder, and fail on any ngspice error."""
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as stream:
+        stream.write(text)
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
+        stream.write(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|failed!", log):
+        raise NoiseError(f"ngspice failed on {name}; see {os.path.join(folder, name)}.log")
+    return log
+
+
 def simulate(name, folder, header, netlist):
     """Run one body deck of this folder with the corner's header and the cells."""
     with open(os.path.join(BENCHES, name)) as stream:
         body = stream.read()
-    deck = os.path.join(folder, name.replace(".cir", ".sp"))
-    with open(deck, "w") as stream:
-        stream.write(f"noise estimate: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(deck.replace(".sp", ".log"), "w") as stream:
-        stream.write(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small", log):
-        raise NoiseError(f"ngspice failed on {name}; see {deck.replace('.sp', '.log')}")
-    return log
+    text = f"noise estimate: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+    return run_deck(folder, name.replace(".cir", ""), text)
+
+
+def estimate(folder, header, netlist, temperature):
+    """Every part of the estimate, from this corner's simulations and the netlist."""
+    with open(netlist) as stream:
+        cells = stream.read()
+    simulate("noise_frontend.cir", folder, header, netlist)
+    spectrum = np.loadtxt(os.path.join(folder, "frontend_noise.txt"), ndmin=2)
+    front = window_variance(spectrum[:, 0], spectrum[:, 1], CONVERSION)
+    log = simulate("noise_comparator.cir", folder, header, netlist)
+    found = re.findall(r"(?m)^comparator_noise_uv\s*=\s*(\S+)", log)
+    if len(found) != 1 or not math.isfinite(float(found[0])):
+        raise NoiseError("the comparator deck printed no single comparator_noise_uv")
+    comparator = float(found[0]) * 1e-6
+    parts = budget(temperature, front, comparator,
+                   packet=mim_capacitance(cells, "packet", "XCP"),
+                   hold=mim_capacitance(cells, "hold", "XCH"),
+                   integrator=mim_capacitance(cells, "integrator", "XC"),
+                   ramp=mim_capacitance(cells, "ramp", "XCR"))
+    return {"comparator_noise_uv": comparator * 1e6} | parts
 
 
 def main():
@@ -103,27 +129,11 @@ def main():
     try:
         if not (folder and header and netlist):
             raise NoiseError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-        with open(netlist) as stream:
-            cells = stream.read()
-        simulate("noise_frontend.cir", folder, header, netlist)
-        spectrum = np.loadtxt(os.path.join(folder, "frontend_noise.txt"), ndmin=2)
-        front = window_variance(spectrum[:, 0], spectrum[:, 1], CONVERSION)
-        log = simulate("noise_comparator.cir", folder, header, netlist)
-        found = re.findall(r"(?m)^comparator_noise_uv\s*=\s*(\S+)", log)
-        if len(found) != 1 or not math.isfinite(float(found[0])):
-            raise NoiseError("the comparator deck printed no single comparator_noise_uv")
-        comparator = float(found[0]) * 1e-6
-        parts = budget(temperature, front, comparator,
-                       packet=mim_capacitance(cells, "packet", "XCP"),
-                       hold=mim_capacitance(cells, "hold", "XCH"),
-                       integrator=mim_capacitance(cells, "integrator", "XC"),
-                       ramp=mim_capacitance(cells, "ramp", "XCR"))
+        parts = estimate(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]))
     except (NoiseError, OSError, ValueError, KeyError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print("estimate: .noise of the front end and the residue comparator, kT/C of the netlist's capacitors")
-    print(f"comparator_noise_uv = {comparator * 1e6:.4g}")
     for name, value in parts.items():
         print(f"{name} = {value:.5g}")
     return 0

@@ -40,9 +40,10 @@ tran 0.1n 160n
 let vstart = v(vdd)[0]/2
 let vlatch = v(vdd)[0]/10
 meas tran t_fall WHEN v(ckt)=$&vstart FALL=1
-meas tran t_on WHEN v(xtim.on)=$&vlatch RISE=1
-meas tran t_op WHEN v(xtim.op)=$&vlatch RISE=1
-let t_int = min(t_on, t_op) - t_fall
+* either side may win under mismatch
+let either = v(xtim.on)+v(xtim.op)
+meas tran t_latch WHEN either=$&vlatch RISE=1
+let t_int = t_latch - t_fall
 
 * input-referred density, weighted and integrated from 1 kHz
 noise v(sn,sp) vinp dec 20 1k 100G

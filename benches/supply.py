@@ -12,8 +12,10 @@ toggles, and that window's current stands for the whole conversion.
 
 import os
 import re
-import subprocess
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from noise import NoiseError, run_deck  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -27,7 +29,7 @@ class SupplyError(Exception):
     """A run failed or printed no figure."""
 
 
-def core_deck(converter, header, netlist):
+def core_deck(converter, header, netlist, kit):
     """The converter deck at full scale over one conversion, measuring the core's supply."""
     lines = converter.split("\n")[1:]
     text = "\n".join(lines)
@@ -41,6 +43,7 @@ def core_deck(converter, header, netlist):
     return f"""supply: analog core at {FULL_SCALE}
 .include {header}
 .include {netlist}
+.include {kit}
 {text}
 .param iph={FULL_SCALE}
 .control
@@ -90,16 +93,10 @@ print idd_logic_ua
 
 
 def run(folder, name, text):
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as stream:
-        stream.write(text)
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
-        stream.write(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|failed!", log):
-        raise SupplyError(f"ngspice failed on {name}; see {deck.replace('.sp', '.log')}")
-    return log
+    try:
+        return run_deck(folder, name, text)
+    except NoiseError as error:
+        raise SupplyError(str(error)) from None
 
 
 def figure(log, name):
@@ -126,7 +123,7 @@ def main():
         with open(os.path.join(ROOT, "benches", "converter.sp")) as stream:
             converter = stream.read()
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
-        core = run(folder, "core", core_deck(converter, header, netlist))
+        core = run(folder, "core", core_deck(converter, header, netlist, kit))
         logic = run(folder, "logic", logic_deck(header, kit))
         core_ua, ref_ua, logic_ua = figure(core, "idd_core_ua"), figure(core, "iref_ua"), figure(logic, "idd_logic_ua")
     except (SupplyError, OSError, ValueError) as error:

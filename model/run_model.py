@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# run_model.py: model bench, block simulations then the model's figures
+# ------------------------------------------------------------------------------
+"""Takes the model's parameters from block simulations at this corner.
+
+The packet and its dependence on INT come from the packet bench's deck, the
+taps and VTH from an operating point of the ramp with the replica's load,
+the capacitors from the netlist, and the noise of a code from the noise
+estimate. Every run is made here, in $SIGNOFF_DIR.
+"""
+
+import os
+import re
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import noise  # noqa: E402
+import photocount_model as model  # noqa: E402
+
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+INT_SPAN = 0.35
+TAPS = 208
+
+
+class ModelError(Exception):
+    """A block simulation failed or printed no figure."""
+
+
+def packet_deck(text, header, netlist, kit):
+    body = "\n".join(text.split("\n")[1:])
+    return f"model: packet\n.include {header}\n.include {netlist}\n.include {kit}\n{body}"
+
+
+def ramp_deck(header, netlist):
+    selects = " ".join(["vdd"] + ["0"] * 12 + ["vdd"] + ["0"] * 15)
+    probes = " ".join(f"v(xramp.t{tap})" for tap in range(TAPS))
+    return f"""model: ramp taps
+.include {header}
+.include {netlist}
+Vdd  vdd  0 {{vdd}}
+Vref vref 0 {{vref}}
+Ivs  vs   0 0.2u
+xramp vref vs vth ramp {selects} vdd 0 ramp
+.control
+set num_threads=1
+op
+print v(vth) {probes}
+.endc
+.end
+"""
+
+
+def run(folder, name, text):
+    try:
+        return noise.run_deck(folder, name, text)
+    except noise.NoiseError as error:
+        raise ModelError(str(error)) from None
+
+
+def printed(log, name):
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise ModelError(f"no single {name} in the log")
+    return float(found[0])
+
+
+def parameters(folder, header, netlist, temperature):
+    with open(netlist) as stream:
+        cells = stream.read()
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+    with open(os.path.join(ROOT, "benches", "packet.sp")) as stream:
+        packet_log = run(folder, "packet", packet_deck(stream.read(), header, netlist, kit))
+    ramp_log = run(folder, "ramp", ramp_deck(header, netlist))
+    taps = np.array([printed(ramp_log, f"v(xramp.t{tap})") for tap in range(TAPS)])
+    if np.any(np.diff(taps) <= 0):
+        raise ModelError("the ramp taps do not rise")
+    parts = noise.estimate(folder, header, netlist, temperature)
+    return model.Parameters(
+        packet=printed(packet_log, "q_single_fc") * 1e-15,
+        packet_slope=printed(packet_log, "q_int_pct") / 100 / INT_SPAN,
+        c_int=noise.mim_capacitance(cells, "integrator", "XC"),
+        c_hold=noise.mim_capacitance(cells, "hold", "XCH"),
+        vth=printed(ramp_log, "v(vth)"),
+        taps=taps,
+        noise_e=parts["total_e"],
+    )
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    try:
+        if not (folder and header and netlist):
+            raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        params = parameters(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]))
+        found = model.figures(params)
+    except (ModelError, noise.NoiseError, OSError, ValueError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"packet_fc = {params.packet * 1e15:.5g}")
+    print(f"packet_slope_pct_per_v = {params.packet_slope * 100:.4g}")
+    print(f"step_mv = {np.mean(np.diff(params.taps)) * 1e3:.5g}")
+    print(f"noise_e = {params.noise_e:.5g}")
+    for name, value in found.items():
+        print(f"{name} = {value:.5g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,67 @@
+# ------------------------------------------------------------------------------
+# test_model.py: known answers of the error model
+# ------------------------------------------------------------------------------
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "model"))
+import photocount_model as model  # noqa: E402
+
+PACKET = 540e-15
+C_INT, C_HOLD = 4.5e-12, 2.0e-12
+STEP = PACKET / 64 / (C_INT + C_HOLD)
+
+
+def ideal(**changes):
+    params = model.Parameters(packet=PACKET, packet_slope=0.0, c_int=C_INT, c_hold=C_HOLD, vth=0.40,
+                              taps=0.29 + STEP * np.arange(208))
+    for name, value in changes.items():
+        setattr(params, name, value)
+    return params
+
+
+def test_ideal_code_is_the_input_in_64ths_of_a_packet():
+    codes = model.convert(ideal(), 500e-9)
+    assert codes[1] == pytest.approx(64 * 500e-9 * 50e-6 / PACKET, abs=1)
+    assert model.convert(ideal(), 0.0)[1] == 0
+
+
+def test_inl_is_a_magnitude_for_either_sign():
+    currents = np.linspace(0, 1, 11)
+    bowed_up = 1000 * currents + 10 * currents * (1 - currents)
+    bowed_down = 1000 * currents - 10 * currents * (1 - currents)
+    assert model.inl_pct(currents, bowed_up) > 0
+    assert model.inl_pct(currents, bowed_up) == pytest.approx(model.inl_pct(currents, bowed_down), rel=0.01)
+    assert model.inl_pct(currents, 1000 * currents) == pytest.approx(0, abs=1e-9)
+    with pytest.raises(ValueError):
+        model.inl_pct(currents[:2], bowed_up[:2])
+
+
+def test_packet_slope_bends_the_curve_whatever_its_sign():
+    flat = model.figures(ideal(), points=11)["inl_pct"]
+    falling = model.figures(ideal(packet_slope=-0.07), points=11)["inl_pct"]
+    rising = model.figures(ideal(packet_slope=0.07), points=11)["inl_pct"]
+    assert flat < 0.02
+    assert falling > 3 * flat and rising > 3 * flat
+
+
+def test_dnl_counts_one_wide_or_narrow_step_in_lsb():
+    taps = 0.29 + STEP * np.arange(208)
+    wide, narrow = taps.copy(), taps.copy()
+    wide[101:] += 0.3 * STEP
+    narrow[101:] -= 0.3 * STEP
+    assert model.dnl_lsb(ideal()) == pytest.approx(0, abs=1e-9)
+    assert model.dnl_lsb(ideal(taps=wide)) == pytest.approx(0.3, rel=1e-6)
+    assert model.dnl_lsb(ideal(taps=narrow)) == pytest.approx(0.3, rel=1e-6)
+    assert model.dnl_lsb(ideal(packet=2 * PACKET)) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_dynamic_range_of_the_quantization_floor():
+    step_e = STEP * (C_INT + C_HOLD) / model.ELECTRON
+    expected = 20 * math.log10(100e-12 / model.ELECTRON / (step_e / math.sqrt(6)))
+    assert model.dynamic_range_db(ideal()) == pytest.approx(expected, rel=1e-9)
+    assert model.dynamic_range_db(ideal(noise_e=8000)) < expected
