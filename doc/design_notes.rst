@@ -66,11 +66,11 @@ and its fix, newest last within each block.
    corner. The cascode's stop level moves with its drain voltage by 7.4 mV
    over that range at L = 1 um. A longer cascode or a second stacked one
    cuts the dependence but disturbs the gate so much that back-to-back
-   packets lose 1.5 to 7 %. It is kept: the mean INT at a transfer moves by
-   about 80 mV from zero to full scale, so the packet moves by about 0.55 %
-   and bows the transfer curve by about 0.03 % of full scale, inside the
-   0.05 % share that the plan gives it. The row packet_int_dependence holds
-   it at 3.5 %, the dependence that would use up that share.
+   packets lose 1.5 to 7 %. In the error model this dependence alone bows
+   the transfer curve by about 0.10 % of full scale, twice the 0.05 % share
+   that the plan gives it, so the row packet_int_dependence (1.2 %, the
+   share's worth) is missed and open. The whole linearity row is still met
+   in the model, at 0.09 to 0.18 % of full scale.
 
 3 Controller and benches
 ========================
@@ -99,3 +99,10 @@ and its fix, newest last within each block.
    The supply bench's controller run used tran 0.5n with no maximum step,
    which ngspice takes as the maximum, and took 13 minutes. A 10 ns maximum
    step and a shorter window bring it to a few minutes.
+
+3.6 Packet file held its subcircuits twice
+   A late edit of analog/packet.spice left the packet subcircuit closed by
+   ".ends packet_inv" and followed by a second copy of every subcircuit.
+   Both copies were the same circuit, so the simulations were right, but a
+   change to one copy would have been simulated or not depending on which
+   definition ngspice kept. The file now holds each subcircuit once.
