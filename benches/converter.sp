@@ -1,4 +1,4 @@
-photocount converter, 500 nA over three conversions from power-up
+photocount converter, 500 nA over three conversions from power-up and reset
 
 * ------------------------------------------------------------------------------
 * converter.sp: whole converter with the controller in d_cosim
@@ -32,7 +32,9 @@ Rpdcom  pdcom    0      10
 Vclk    clk_src  0      pulse(0 {vdd} 0 1n 1n 99n 200n)
 Rclk    clk_src  clk_in 50
 xclkbuf clk_in   0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
-Vrst    rst_src  0      pwl(0 0 1.05u 0 1.051u {vdd})
+* Power-up with INT and HOLD discharged. RST_N stays low for 6 us, so that
+* packets bring INT into its window while SAMPLE keeps HOLD on it.
+Vrst    rst_src  0      pwl(0 0 6.05u 0 6.051u {vdd})
 Rrst    rst_src  rst_n  1k
 Crst    rst_n    0      10f
 
@@ -96,12 +98,14 @@ xcore in pdcom ibias vref clk sample ren
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + pkt res vdda 0 photocount_core
 
+.ic v(xcore.int)=0 v(xcore.hold)=0
+
 .control
 set num_threads=1
 save v(clk) v(pkt) v(res) v(sample) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp)
 + i(vref) @iph[current]
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 2n 152u 0 10n
+tran 2n 157u 0 10n
 rusage all
 let qref = -integ(i(vref))
 let qin = integ(@iph[current])

@@ -22,7 +22,7 @@ KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CONTROLLER_CELLS = os.path.join(ROOT, "build", "rtl", "controller_cells.spice")
 COSIM = os.path.join(ROOT, "build", "rtl", "controller_cosim.vvp")
 FULL_SCALE = "2u"
-START, STOP = 1.3e-6, 51.3e-6
+START, STOP = 6.3e-6, 56.3e-6
 
 
 class SupplyError(Exception):

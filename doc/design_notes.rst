@@ -106,3 +106,33 @@ and its fix, newest last within each block.
    Both copies were the same circuit, so the simulations were right, but a
    change to one copy would have been simulated or not depending on which
    definition ngspice kept. The file now holds each subcircuit once.
+
+3.7 Whole-converter run over its time budget
+   Three conversions of the whole core take about 250 timepoints a clock,
+   most of them at the clock edges, where the comparators regenerate and the
+   packet's register and phase chains switch, and each timepoint loads about
+   440 MOSFETs. With the kit's default tolerances a 10 us stretch took 224 s
+   of CPU. Device bypass, KLU and slightly looser tolerances in the
+   converter deck bring it to about 12 s per us, so one run still takes
+   well over the 15 minutes that the plan allows. The row converter_cpu
+   records it.
+
+3.8 Comparator decisions at 1 mV depend on the simulator's tolerance
+   With reltol = 1e-3 in every bench, the decision comparator at ff_hot
+   took the 1 mV overdrive decision one clock late, and the delay row read
+   205 ns. With reltol = 1e-4, the value it was designed with, it reads
+   5 ns. The block benches keep reltol = 1e-4; only the converter deck
+   loosens it for speed, where a decision near the threshold moves a packet
+   by one clock and leaves the charge balance intact.
+
+3.9 First codes after power-up clipped
+   The first whole-converter runs released RST_N after 1 us. The operating
+   point at power-up left INT near -0.4 V, since with no clock nothing but
+   the injection transistor's junction holds it, and packets needed about
+   5 us to bring INT into its window. The first sample was taken below the
+   first tap, and the hold then shared that low voltage with INT at the next
+   sample, so the second conversion's start residue was clipped and its code
+   was 2 to 5 % off. The bench now powers up with INT and HOLD discharged
+   and holds RST_N low for 6 us, during which packets settle INT and SAMPLE
+   keeps HOLD on it. RST_N must be held low for at least that long after
+   power-up, and the datasheet says so.

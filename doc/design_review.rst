@@ -72,7 +72,8 @@ The table lists every finding with its cover.
      - serious
      - Two-level multiplexer with one-hot selects; supply bench split into
        the core with d_cosim and the controller's cells over a short window.
-     - ``converter.cpu_s`` printed by every converter run.
+     - ``converter.cpu_s`` (converter_cpu, at most 900 s), printed by
+       every converter run.
    * - DR-7
      - VALID marked only changed codes, so a host missed repeated codes.
      - minor
@@ -91,7 +92,8 @@ The table lists every finding with its cover.
        readings.
      - minor
      - Floor of one step over the square root of 6.
-     - Not built yet: the error model, which computes the dynamic range.
+     - ``model.dr_db`` (dynamic_range), from the noise estimate and the
+       quantization of two readings.
    * - DR-10
      - HOLD started at 0 V and pulled INT down at the first sample after
        power-up.
@@ -109,8 +111,8 @@ The table lists every finding with its cover.
        ss_cold, so the first taps of a read were wrong.
      - minor
      - The multiplexer rests on tap 0 between reads.
-     - ``ramp.settle_err_steps`` (ramp_settling) and the controller bench
-       (selects on tap 0 between reads).
+     - ``ramp.settle_own_steps`` (ramp_settling, at most 0.25 steps), and the
+       controller bench (selects on tap 0 between reads).
    * - DR-13
      - pfet_01v8 needs a gate below VSS for a 0.9 V stop level.
      - serious
@@ -134,15 +136,16 @@ The table lists every finding with its cover.
      - A pruned binary tree still kept about 590 MOSFETs.
      - minor
      - Two-level multiplexer: 208 fine and 13 coarse switches.
-     - ``converter.cpu_s``.
+     - ``converter.cpu_s`` (converter_cpu).
    * - R2-1
      - The agreement row has no lower limit, so a signed figure of -20 %
        passes; the model's INL and DNL figures likewise.
      - serious
      - agreement.error_pct, model.inl_pct and model.dnl_lsb are defined as
        magnitudes (the largest absolute deviation).
-     - Not built yet: the agreement and model benches. Their tests must
-       feed errors of both signs.
+     - ``model.inl_pct`` and ``model.dnl_lsb`` are magnitudes, and their
+       tests feed errors of both signs. The agreement bench is not built
+       yet and is listed as open.
    * - R2-2
      - A residue read at half its true scale, or stuck, still passes the
        1 % conversion row at 500 nA.

@@ -34,7 +34,47 @@ The analog core and the controller exchange PKT and RES one way, and SAMPLE, REN
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from `signoff sim` runs of the benches on the schematic (every analog block as transistors, no layout yet) at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance). Each gives the worst corner, or the spread over corners. Rows held by the specification come first, then the project's own rows from the plan and its design review. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis, and the model rows come from the Python error model with parameters from block simulations at the same corner.
+
+| Row | Limit | Result | Bench, corner, view |
+|---|---|---|---|
+| Photodiode bias, highest, mean + 3 sigma | +/-40 mV | 24.8 mV | bias, ff_hot, 30 mismatch samples, schematic |
+| Photodiode bias, lowest, mean - 3 sigma | +/-40 mV | -24.0 mV | bias, ff_hot, 30 mismatch samples, schematic |
+| Injection efficiency at 5 nA | at least 96 % | 100.27 % | bias, ss_cold, schematic |
+| Loop phase margin at 2 nA, 50 nA, 2 uA | at least 55 deg | 69.8 deg | loop, ss_cold at 2 uA, schematic |
+| Input-referred noise at 10 nA (estimate) | at most 12,000 e- | 6,646 to 9,112 e- | noise, ff_hot worst, schematic |
+| Deviation from a best-fit line, 10 nA to 2 uA | at most 0.5 % FS | 0.09 to 0.22 % FS | model, ss_cold worst, model |
+| Supply current at 2 uA, logic included | at most 40 uA | 15.2 uA (core 8.9, controller cells 6.3); VREF 7.4 uA apart | supply, tt, schematic and kit cells |
+| Code of a 500 nA conversion, typical | +/-1 % | CONV_TT | converter, tt, schematic with the controller in d_cosim |
+| Code of a 500 nA conversion | +/-1 % | CONV_ALL | converter, every corner, schematic |
+| Model against the extracted converter | at most 1 % | not built | open |
+| Controller bench failures, reset unknowns | 0, 0 | 0, 0 (17 codes checked) | controller, Icarus |
+| Controller setup and hold slack, 5 % derate | at least 0 ns | 92.6 ns, 0.12 ns | flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty |
+| Controller routing violations | 0 | 0 | flow |
+| Dynamic range (stretch) | at least 80 dB | 89.2 dB | model, ff_hot worst, model |
+| Fine-step DNL with mismatch (stretch) | +/-0.5 LSB | 0.24 LSB | model, tt, 10 mismatch samples, model |
+
+The project's own rows, from the plan's budgets and the design review:
+
+| Row | Limit | Result | Bench, corner |
+|---|---|---|---|
+| Packet charge (DR-2) | at least 440 fC | 525 to 620 fC | packet, ff_hot to ss_cold |
+| Back-to-back packet (DR-1) | +/-0.5 % | -0.16 % | packet, ff_hot |
+| Cascode gate (DR-2, DR-13) | at least 0.1 V | 0.28 V | packet, ss_cold |
+| Plate stop against VS (DR-14) | +/-15 mV | -13.3 to +9.8 mV | packet |
+| Packet at INT 0.60 V against 0.25 V | +/-1.2 % | -2.3 to -2.4 %, missed and open | packet |
+| Runt charge (DR-15) | at most 1 fC | 0.0003 fC | packet, ff_hot |
+| Packets transferred less counted (DR-5) | +/-0.05 | -0.0007 | packet, ss_cold |
+| Amplifier gain (DR-8) | 12 to 20 | 12.6 to 18.9 | bias |
+| Front end supply | at most 7 uA | 6.05 uA | bias, tt |
+| Front end noise | at most 3,000 e- | 2,781 e- | noise, ss_cold |
+| Decision and residue delay | at most 50 ns | 17.7 ns, 37.7 ns | comparator, ss_cold |
+| Kickback left on INT and HOLD | at most 300 uV | 72 uV, 145 uV | comparator, ff_hot |
+| Residue comparator noise (estimate) | at most 100 uV | 122 uV, missed and open | noise, ff_hot |
+| VS, VTH, ramp step | 0.88-0.92 V, 0.38-0.42 V, 1.15-1.25 mV | 0.900 V, 0.400 V, 1.191-1.211 mV | ramp |
+| RAMP settling at a decision (DR-12) | at most 0.25 steps | 0.22 steps | ramp, ss_cold |
+CONV_OWN
+
 
 ## 3 Use
 
