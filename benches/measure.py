@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 """Edges, per-clock charges and residue reads from sampled waveforms."""
 
-import math
 
 import numpy as np
 

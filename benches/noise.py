@@ -94,6 +94,22 @@ def run_deck(folder, name, text):
     return log
 
 
+def printed(log, name):
+    """The one value printed as 'name = value' in an ngspice log."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise NoiseError(f"no single {name} in the log")
+    return float(found[0])
+
+
+def command_paths():
+    """The run folder, the corner's header and the cells that signoff gives a command bench."""
+    paths = [os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
+    if not all(paths):
+        raise NoiseError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    return paths
+
+
 def simulate(name, folder, header, netlist):
     """Run one body deck of this folder with the corner's header and the cells."""
     with open(os.path.join(BENCHES, name)) as stream:
@@ -109,11 +125,9 @@ def estimate(folder, header, netlist, temperature):
     simulate("noise_frontend.cir", folder, header, netlist)
     spectrum = np.loadtxt(os.path.join(folder, "frontend_noise.txt"), ndmin=2)
     front = window_variance(spectrum[:, 0], spectrum[:, 1], CONVERSION)
-    log = simulate("noise_comparator.cir", folder, header, netlist)
-    found = re.findall(r"(?m)^comparator_noise_uv\s*=\s*(\S+)", log)
-    if len(found) != 1 or not math.isfinite(float(found[0])):
-        raise NoiseError("the comparator deck printed no single comparator_noise_uv")
-    comparator = float(found[0]) * 1e-6
+    comparator = printed(simulate("noise_comparator.cir", folder, header, netlist), "comparator_noise_uv") * 1e-6
+    if not math.isfinite(comparator):
+        raise NoiseError("the comparator deck printed no finite comparator_noise_uv")
     parts = budget(temperature, front, comparator,
                    packet=mim_capacitance(cells, "packet", "XCP"),
                    hold=mim_capacitance(cells, "hold", "XCH"),
@@ -123,12 +137,8 @@ def estimate(folder, header, netlist, temperature):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
     try:
-        if not (folder and header and netlist):
-            raise NoiseError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        folder, header, netlist = command_paths()
         parts = estimate(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]))
     except (NoiseError, OSError, ValueError, KeyError) as error:
         print(f"noise: {error}", file=sys.stderr)

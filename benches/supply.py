@@ -15,7 +15,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from noise import NoiseError, run_deck  # noqa: E402
+from noise import NoiseError, command_paths, printed, run_deck  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -23,10 +23,6 @@ CONTROLLER_CELLS = os.path.join(ROOT, "build", "rtl", "controller_cells.spice")
 COSIM = os.path.join(ROOT, "build", "rtl", "controller_cosim.vvp")
 FULL_SCALE = "2u"
 START, STOP = 6.3e-6, 56.3e-6
-
-
-class SupplyError(Exception):
-    """A run failed or printed no figure."""
 
 
 def core_deck(converter, header, netlist, kit):
@@ -39,7 +35,7 @@ def core_deck(converter, header, netlist, kit):
     text = text.replace(".include controller_driver.spice", f".include {ROOT}/benches/controller_driver.spice")
     text = text.replace('sim_args=["$ROOT/build/rtl/controller_cosim.vvp"]', 'sim_args=["./controller_cosim.vvp"]')
     if "./controller_cosim.vvp" not in text:
-        raise SupplyError("the converter deck no longer names the controller's d_cosim file as expected")
+        raise NoiseError("the converter deck no longer names the controller's d_cosim file as expected")
     return f"""supply: analog core at {FULL_SCALE}
 .include {header}
 .include {netlist}
@@ -92,30 +88,12 @@ print idd_logic_ua
 """
 
 
-def run(folder, name, text):
-    try:
-        return run_deck(folder, name, text)
-    except NoiseError as error:
-        raise SupplyError(str(error)) from None
-
-
-def figure(log, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise SupplyError(f"no single {name} in the log")
-    return float(found[0])
-
-
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
     try:
-        if not (folder and header and netlist):
-            raise SupplyError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        folder, header, netlist = command_paths()
         for needed in (CONTROLLER_CELLS, COSIM):
             if not os.path.exists(needed):
-                raise SupplyError(f"{needed} is not built; run make rtl")
+                raise NoiseError(f"{needed} is not built; run make rtl")
         link = os.path.join(folder, "controller_cosim.vvp")
         if os.path.lexists(link):
             os.remove(link)
@@ -123,10 +101,10 @@ def main():
         with open(os.path.join(ROOT, "benches", "converter.sp")) as stream:
             converter = stream.read()
         kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
-        core = run(folder, "core", core_deck(converter, header, netlist, kit))
-        logic = run(folder, "logic", logic_deck(header, kit))
-        core_ua, ref_ua, logic_ua = figure(core, "idd_core_ua"), figure(core, "iref_ua"), figure(logic, "idd_logic_ua")
-    except (SupplyError, OSError, ValueError) as error:
+        core = run_deck(folder, "core", core_deck(converter, header, netlist, kit))
+        logic = run_deck(folder, "logic", logic_deck(header, kit))
+        core_ua, ref_ua, logic_ua = printed(core, "idd_core_ua"), printed(core, "iref_ua"), printed(logic, "idd_logic_ua")
+    except (NoiseError, OSError, ValueError) as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
     print(f"idd_core_ua = {core_ua:.4g}")

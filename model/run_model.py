@@ -11,7 +11,6 @@ estimate. Every run is made here, in $SIGNOFF_DIR.
 """
 
 import os
-import re
 import sys
 
 import numpy as np
@@ -26,10 +25,6 @@ import photocount_model as model  # noqa: E402
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 INT_SPAN = 0.35
 TAPS = 208
-
-
-class ModelError(Exception):
-    """A block simulation failed or printed no figure."""
 
 
 def packet_deck(text, header, netlist, kit):
@@ -56,52 +51,34 @@ print v(vth) {probes}
 """
 
 
-def run(folder, name, text):
-    try:
-        return noise.run_deck(folder, name, text)
-    except noise.NoiseError as error:
-        raise ModelError(str(error)) from None
-
-
-def printed(log, name):
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", log)
-    if len(found) != 1:
-        raise ModelError(f"no single {name} in the log")
-    return float(found[0])
-
-
 def parameters(folder, header, netlist, temperature):
     with open(netlist) as stream:
         cells = stream.read()
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
     with open(os.path.join(ROOT, "benches", "packet.sp")) as stream:
-        packet_log = run(folder, "packet", packet_deck(stream.read(), header, netlist, kit))
-    ramp_log = run(folder, "ramp", ramp_deck(header, netlist))
-    taps = np.array([printed(ramp_log, f"v(xramp.t{tap})") for tap in range(TAPS)])
+        packet_log = noise.run_deck(folder, "packet", packet_deck(stream.read(), header, netlist, kit))
+    ramp_log = noise.run_deck(folder, "ramp", ramp_deck(header, netlist))
+    taps = np.array([noise.printed(ramp_log, f"v(xramp.t{tap})") for tap in range(TAPS)])
     if np.any(np.diff(taps) <= 0):
-        raise ModelError("the ramp taps do not rise")
+        raise noise.NoiseError("the ramp taps do not rise")
     parts = noise.estimate(folder, header, netlist, temperature)
     return model.Parameters(
-        packet=printed(packet_log, "q_single_fc") * 1e-15,
-        packet_slope=printed(packet_log, "q_int_pct") / 100 / INT_SPAN,
+        packet=noise.printed(packet_log, "q_single_fc") * 1e-15,
+        packet_slope=noise.printed(packet_log, "q_int_pct") / 100 / INT_SPAN,
         c_int=noise.mim_capacitance(cells, "integrator", "XC"),
         c_hold=noise.mim_capacitance(cells, "hold", "XCH"),
-        vth=printed(ramp_log, "v(vth)"),
+        vth=noise.printed(ramp_log, "v(vth)"),
         taps=taps,
         noise_e=parts["total_e"],
     )
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
     try:
-        if not (folder and header and netlist):
-            raise ModelError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+        folder, header, netlist = noise.command_paths()
         params = parameters(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]))
         found = model.figures(params)
-    except (ModelError, noise.NoiseError, OSError, ValueError, KeyError) as error:
+    except (noise.NoiseError, OSError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"packet_fc = {params.packet * 1e15:.5g}")

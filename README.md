@@ -32,7 +32,26 @@ The analog core and the controller exchange PKT and RES one way, and SAMPLE, REN
 | photocount_core | analog/photocount_core.spice | the analog top level with estimated wire loads |
 | controller | rtl/controller.sv | packet count, conversion timing, residue read and code arithmetic |
 
-## 2 Results
+## 2 Ports and timing
+
+The IP has the ports below. The bench drives every input through a source impedance and with real edges.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, one supply for analog and logic |
+| VREF | input | 1.2 V reference for the packets and the ramp string, about 7.4 uA at full scale |
+| IBIAS | input | 1 uA bias current into the IP |
+| IN | analog | photodiode cathode, held at PDCOM |
+| PDCOM | input | photodiode anode, the zero-bias reference, tied to VSS on the board |
+| CLK | input | 5 MHz clock, 50 % duty |
+| RST_N | input | asynchronous reset, active low |
+| CODE[15:0] | output | signed code of the last complete conversion |
+| VALID | output | high for one clock when a new code is on CODE, once per conversion |
+| OVR | output | a packet in every clock, or a residue on the first or last tap |
+
+A conversion is 250 clocks. A decision is taken at each rising edge of CLK, registered as PKT at the falling edge, and a packet is delivered while CLK is low. SAMPLE is high in the last clock of a conversion, and the residue is read one tap a clock in the first 208 clocks of the next, so a code appears 208 clocks after the end of its conversion. The first code after reset has no start residue and is not flagged valid. RST_N must stay low for at least 6 us after power-up, so that packets bring INT into its window while SAMPLE keeps HOLD on it.
+
+## 3 Results
 
 The figures below come from `signoff sim` runs of the benches on the schematic (every analog block as transistors, no layout yet) at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance). Each gives the worst corner, or the spread over corners. Rows held by the specification come first, then the project's own rows from the plan and its design review. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis, and the model rows come from the Python error model with parameters from block simulations at the same corner.
 
@@ -76,7 +95,7 @@ The project's own rows, from the plan's budgets and the design review:
 CONV_OWN
 
 
-## 3 Use
+## 4 Use
 
 The project needs the machine's tools: ngspice 45 with d_cosim for Icarus, Icarus Verilog, Yosys, the stock OpenROAD flow, the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges the project; its last line decides, and only `SIGNOFF PASS` is signed off. Python packages (numpy, scipy, pytest) are installed by `make setup`.
 
@@ -90,7 +109,7 @@ Run the tests: the unit tests of the measurement code, then `signoff run` on eac
 
 `.ci/run` does the second on a fresh machine. Items not met or not built yet are listed, with their reasons, in `signoff/pending`, which the tests print.
 
-## 4 Repository
+## 5 Repository
 
 | Folder | Contents |
 |---|---|
