@@ -3,6 +3,8 @@
 # flow.sh: controller through the stock OpenROAD flow, timed and checked
 # ------------------------------------------------------------------------------
 set -euo pipefail
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 root=$(pwd)
 work=$(realpath -m "${SIGNOFF_DIR:-build/flow}/orfs")
 rm -rf "$work"
