@@ -103,17 +103,18 @@ xcore in pdcom ibias vref clk sample ren
 .control
 set num_threads=1
 save v(clk) v(pkt) v(res) v(sample) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp)
-+ i(vref) @iph[current]
++ i(vref) @iph[current] @m.xcore.xpacket.xser.msky130_fd_pr__nfet_01v8[id]
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 2n 157u 0 10n
 rusage all
 let qref = -integ(i(vref))
+let qpkt = integ(@m.xcore.xpacket.xser.msky130_fd_pr__nfet_01v8[id])
 let qin = integ(@iph[current])
-linearize v(clk) v(pkt) v(res) v(sample) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp) qref qin
+linearize v(clk) v(pkt) v(res) v(sample) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp) qref qpkt qin
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set wr_singlescale
 set wr_vecnames
-wrdata converter.dat v(clk) v(pkt) v(res) v(sample) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp) qref qin
+wrdata converter.dat v(clk) v(pkt) v(res) v(sample) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp) qref qpkt qin
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -18,7 +18,14 @@ PERIOD = 200e-9
 TAPS = 208
 CODE_BITS = [f"v(code{bit})" for bit in range(15, -1, -1)]
 COLUMNS = ["v(clk)", "v(pkt)", "v(res)", "v(sample)", "v(valid)", "v(xcore.int)", "v(xcore.hold)",
-           "v(xcore.ramp)", "qref", "qin"] + CODE_BITS
+           "v(xcore.ramp)", "qpkt", "qin"] + CODE_BITS
+# The controller's input bridge takes PKT and RES 0.1 ns after the clock
+# crosses mid-supply; a residue decision near its threshold can resolve as
+# late as that edge, so they are read just after it, as the controller does.
+TAKEN = 0.2e-9
+# The series switch is open 50 ns into a clock, so the packet of a clock is
+# the charge into INT between those instants.
+QUIET = 50e-9
 
 
 def cpu_seconds(log):
@@ -38,16 +45,17 @@ def analyse(wave, vdd, target=1):
 
     # Packets, counted and transferred
     edges = edges[(edges > 5e-9) & (edges < time[-1] - PERIOD)]
-    pkt = at(time, wave["v(pkt)"], edges - 2e-9) > half
-    charge = at(time, wave["qref"], edges)
-    transfers = pkt[1:]
-    packet, excess = packet_charges(charge, transfers)
+    pkt = at(time, wave["v(pkt)"], edges + TAKEN) > half
     start, stop = samples[target], samples[target + 1]
     closing = (edges > start) & (edges <= stop)
+    # The average packet is taken over the clocks of the conversion judged,
+    # whose packets are exactly those that its code counts.
+    window = edges[(edges > start - PERIOD) & (edges <= stop)]
+    inside = pkt[(edges > start - PERIOD) & (edges <= stop)]
+    charge = at(time, wave["qpkt"], window + QUIET)
+    packet, excess = packet_charges(charge, inside[1:], lag=0)
     counted = int(np.count_nonzero(pkt & closing))
-    moved = np.zeros(len(edges), dtype=bool)
-    moved[1:-1] = excess[1:] > packet / 2
-    transferred = int(np.count_nonzero(moved & closing))
+    transferred = int(np.count_nonzero(excess > packet / 2))
 
     # Code of the target conversion
     valid = crossings(time, wave["v(valid)"], half)
@@ -65,7 +73,7 @@ def analyse(wave, vdd, target=1):
         if first + TAPS + 1 >= len(edges):
             break
         steps = edges[first + 1:first + TAPS + 1]
-        reads.append(int(np.count_nonzero(at(time, wave["v(res)"], steps - 2e-9) > half)))
+        reads.append(int(np.count_nonzero(at(time, wave["v(res)"], steps + TAKEN) > half)))
         holds.append(float(at(time, wave["v(xcore.hold)"], edges[first] + 60e-9)))
         taps.append(at(time, wave["v(xcore.ramp)"], edges[first:first + TAPS] + 95e-9))
     spread, _ = residue_error(reads, holds, taps)

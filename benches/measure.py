@@ -56,19 +56,21 @@ def bits_to_code(bits):
     return value - 65536 if value >= 32768 else value
 
 
-def packet_charges(charge_at_edges, transfers):
+def packet_charges(charge_at_edges, transfers, lag=0):
     """Average packet, and per-clock charge above the quiet level.
 
-    charge_at_edges holds the cumulative reference charge at successive rising
-    edges; transfers[k] tells whether a packet moved during clock k, so that
-    clock k + 1 recharges it.
+    charge_at_edges holds a cumulative charge at successive clock edges, and
+    transfers[k] tells whether a packet moved during clock k. The packet's
+    charge shows in clock k + lag: 0 where it is taken as it flows into INT,
+    1 where it is taken as the reference recharges the plate.
     """
     per_clock = np.diff(charge_at_edges)
     transfers = np.asarray(transfers, dtype=bool)
-    if len(transfers) != len(per_clock):
-        raise MeasureError("one transfer flag a clock is needed")
-    after = per_clock[1:][transfers[:-1]]
-    quiet = per_clock[1:][~transfers[:-1]]
+    if len(transfers) != len(per_clock) or lag not in (0, 1):
+        raise MeasureError("one transfer flag a clock is needed, and a lag of 0 or 1")
+    shown = per_clock[lag:]
+    flags = transfers[:len(transfers) - lag]
+    after, quiet = shown[flags], shown[~flags]
     if len(after) < 2 or len(quiet) < 2:
         raise MeasureError("too few clocks with and without a packet to size it")
     baseline = np.median(quiet)

@@ -34,9 +34,19 @@ def test_packet_is_recharge_above_the_quiet_level():
     transfers = np.array([1, 0, 1, 1, 0, 0, 1, 0], dtype=bool)
     per_clock = [quiet] + [quiet + packet * moved for moved in transfers[:-1]]
     charge = np.concatenate([[0], np.cumsum(per_clock)])
-    found, excess = packet_charges(charge, transfers)
+    found, excess = packet_charges(charge, transfers, lag=1)
     assert found == pytest.approx(packet, rel=1e-9)
     assert np.count_nonzero(excess > found / 2) == np.count_nonzero(transfers[:-1])
+
+
+def test_packet_flowing_in_its_own_clock():
+    quiet, packet = -2e-16, 530e-15
+    transfers = np.array([0, 1, 1, 0, 1, 0, 0, 1], dtype=bool)
+    charge = np.concatenate([[0], np.cumsum(quiet + packet * transfers)])
+    found, excess = packet_charges(charge, transfers, lag=0)
+    assert found == pytest.approx(packet, rel=1e-9)
+    assert list(excess > found / 2) == list(transfers)
+    assert packet_charges(charge, transfers, lag=1)[0] < packet / 2
 
 
 def test_packet_needs_both_kinds_of_clock():
@@ -44,6 +54,8 @@ def test_packet_needs_both_kinds_of_clock():
         packet_charges(np.arange(6.0), np.ones(5, dtype=bool))
     with pytest.raises(MeasureError):
         packet_charges(np.arange(6.0), np.ones(4, dtype=bool))
+    with pytest.raises(MeasureError):
+        packet_charges(np.arange(6.0), np.array([1, 0, 1, 0, 1], dtype=bool), lag=2)
 
 
 def test_error_sign_and_scale():
