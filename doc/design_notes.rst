@@ -136,3 +136,29 @@ and its fix, newest last within each block.
    and holds RST_N low for 6 us, during which packets settle INT and SAMPLE
    keeps HOLD on it. RST_N must be held low for at least that long after
    power-up, and the datasheet says so.
+
+3.10 Packet taken from the reference's recharge
+   The converter bench first sized the packet from the charge that VREF
+   gives back to the plate in the clock after a transfer. That charge was 1
+   to 7 % below the charge that reaches INT, more at the fast corner, so the
+   500 nA codes read 1 to 6 % low against it while the charge on INT
+   balanced. The packet is now the charge through the series switch into
+   INT, averaged over the clocks of the conversion judged, and the measured
+   error is within 0.1 % at every corner.
+
+3.11 Uneven packets
+   Charge through the series switch shows most packets at 555 to 595 fC at
+   tt, with single packets of 756 fC, and packets of 1.2 to 2.3 pC while the
+   hold shares INT during the power-up reset. Every one of them is counted,
+   so the code's charge balance holds, but the packet is not yet the fixed
+   charge that the plan describes. The cause, a cascode gate or stop level
+   disturbed at times, or an overlap of the switch phases, is not yet found.
+
+3.12 RES resolving at the sampling edge
+   When HOLD lies within a small fraction of a step of a tap, the residue
+   comparator resolves only near the next rising edge, where the controller
+   takes RES. The controller then counts that tap either way, which is
+   within the residue's quantization, but a reading of RES 2 ns before the
+   edge differed from the controller's by up to three taps. The bench reads
+   PKT and RES 0.2 ns after the edge, as the controller's input bridge does,
+   and still differs by one tap at ff_hot.
