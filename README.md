@@ -102,6 +102,10 @@ The project's own rows, from the plan's budgets and the design review:
 The converter figures were computed from the runs of the converter bench at each corner before its packet was taken from the series switch's current, by the same charge balance: the average packet of the conversion is the input charge plus the change of the held charge, over the packets counted. The supply figure comes from a run with a 1 us reset.
 
 
+The plot below shows one run of the converter bench at tt and 500 nA on the schematic, with the controller in d_cosim: INT between packets, HOLD after each sample, and RAMP stepping one tap a clock through each residue read. The bumps on HOLD and RAMP where RAMP crosses HOLD are the residue comparator's kickback near its threshold, which the residue tracking row measures.
+
+![converter run at tt](doc/converter_tt.png)
+
 ## 4 Use
 
 The project needs the machine's tools: ngspice 45 with d_cosim for Icarus, Icarus Verilog, Yosys, the stock OpenROAD flow, the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges the project; its last line decides, and only `SIGNOFF PASS` is signed off. Python packages (numpy, scipy, pytest) are installed by `make setup`.
