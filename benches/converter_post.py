@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, at, bits_to_code, crossings, error_pct,  # noqa: E402
-                     packet_charges, read_table, residue_error)
+                     int_packets, read_table, residue_error)
 
 PERIOD = 200e-9
 TAPS = 208
@@ -50,12 +50,15 @@ def analyse(wave, vdd, target=1):
     closing = (edges > start) & (edges <= stop)
     # The average packet is taken over the clocks of the conversion judged,
     # whose packets are exactly those that its code counts.
+    # INT's own steps size the packets, as the switch's drain current does not
+    # give the charge that stays on INT. The last clock of the conversion,
+    # in which the hold shares INT, is counted but not sized.
     window = edges[(edges > start - PERIOD) & (edges <= stop)]
     inside = pkt[(edges > start - PERIOD) & (edges <= stop)]
-    charge = at(time, wave["qpkt"], window + QUIET)
-    packet, excess = packet_charges(charge, inside[1:], lag=0)
+    packet, charge = int_packets(at(time, wave["v(xcore.int)"], window[:-1] + QUIET),
+                                 at(time, wave["qin"], window[:-1] + QUIET), inside[1:-1])
     counted = int(np.count_nonzero(pkt & closing))
-    transferred = int(np.count_nonzero(excess > packet / 2))
+    transferred = int(np.count_nonzero(charge > packet / 2)) + int(inside[-1])
 
     # Code of the target conversion
     valid = crossings(time, wave["v(valid)"], half)

@@ -77,6 +77,28 @@ def packet_charges(charge_at_edges, transfers, lag=0):
     return float(np.mean(after) - baseline), per_clock - baseline
 
 
+def int_packets(int_volts, photo_charge, transfers):
+    """Average packet, and each clock's charge into INT, from INT's own steps.
+
+    int_volts and photo_charge are INT and the cumulative photocharge at the
+    same instant of successive clocks, and transfers[k] tells whether a
+    packet landed in clock k. The quiet clocks give C_INT as photocharge over
+    droop, and each clock's charge is C_INT times its step plus its
+    photocharge.
+    """
+    step = np.diff(np.asarray(int_volts, dtype=float))
+    photo = np.diff(np.asarray(photo_charge, dtype=float))
+    transfers = np.asarray(transfers, dtype=bool)
+    if len(transfers) != len(step) or len(photo) != len(step):
+        raise MeasureError("one transfer flag and one photocharge a clock are needed")
+    quiet = ~transfers & (step < 0)
+    if np.count_nonzero(quiet) < 2 or np.count_nonzero(transfers) < 2:
+        raise MeasureError("too few clocks with and without a packet to size it")
+    capacitance = float(np.median(-photo[quiet] / step[quiet]))
+    charge = capacitance * step + photo
+    return float(np.mean(charge[transfers])), charge
+
+
 def residue_error(reads, holds, taps):
     """Residue reads against the held voltage on the tap scale, in steps.
 

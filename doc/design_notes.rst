@@ -137,14 +137,19 @@ and its fix, newest last within each block.
    keeps HOLD on it. RST_N must be held low for at least that long after
    power-up, and the datasheet says so.
 
-3.10 Packet taken from the reference's recharge
+3.10 Packet taken from the reference's recharge, then from the switch
    The converter bench first sized the packet from the charge that VREF
    gives back to the plate in the clock after a transfer. That charge was 1
-   to 7 % below the charge that reaches INT, more at the fast corner, so the
-   500 nA codes read 1 to 6 % low against it while the charge on INT
-   balanced. The packet is now the charge through the series switch into
-   INT, averaged over the clocks of the conversion judged, and the measured
-   error is within 0.1 % at every corner.
+   to 7 % below the charge that stays on INT, more at the fast corner, so the
+   500 nA codes read 1 to 6 % low against it while INT's charge balanced.
+   The integral of the series switch's drain current was tried next, and at
+   ff_hot it gave 780 fC a packet where INT gained 510 fC, since in the
+   clocks with the large packets of note 3.11 it is not the charge that
+   stays on INT. The packet is now taken from INT's own steps: C_INT comes
+   from the photocharge over the droop of the clocks without a packet, and
+   each clock's charge is C_INT times its step plus its photocharge,
+   averaged over the conversion judged. The error is then within 0.13 % at
+   every corner and at 500 nA and 2 uA.
 
 3.11 Uneven packets
    Charge through the series switch shows most packets at 555 to 595 fC at

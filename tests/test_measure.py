@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from measure import (MeasureError, bits_to_code, crossings, error_pct,  # noqa: E402
+from measure import (MeasureError, bits_to_code, crossings, error_pct, int_packets,  # noqa: E402
                      packet_charges, read_table, residue_error)
 
 
@@ -101,3 +101,17 @@ def test_table_must_be_whole(tmp_path):
         read_table(garbled, ["time", "v(a)"])
     with pytest.raises(MeasureError):
         read_table(tmp_path / "missing.dat", ["time"])
+
+
+def test_packets_from_int_steps_and_photocharge():
+    capacitance, packet, photo = 4.6e-12, 552e-15, 100e-15
+    transfers = np.array([0, 1, 0, 0, 1, 1, 0, 1], dtype=bool)
+    steps = (packet * transfers - photo) / capacitance
+    volts = np.concatenate([[0.4], 0.4 + np.cumsum(steps)])
+    charge = photo * np.arange(len(volts))
+    found, each = int_packets(volts, charge, transfers)
+    assert found == pytest.approx(packet, rel=1e-9)
+    assert np.allclose(each[~transfers], 0, atol=1e-20)
+    assert int_packets(volts, 2 * charge, transfers)[0] == pytest.approx(2 * packet, rel=1e-9)
+    with pytest.raises(MeasureError):
+        int_packets(volts, charge, transfers[:-1])

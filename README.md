@@ -63,9 +63,9 @@ The figures below come from `signoff sim` runs of the benches on the schematic (
 | Loop phase margin at 2 nA, 50 nA, 2 uA | at least 55 deg | 69.8 deg | loop, ss_cold at 2 uA, schematic |
 | Input-referred noise at 10 nA (estimate) | at most 12,000 e- | 6,646 to 9,112 e- | noise, ff_hot worst, schematic |
 | Deviation from a best-fit line, 10 nA to 2 uA | at most 0.5 % FS | 0.09 to 0.22 % FS | model, ss_cold worst, model |
-| Supply current at 2 uA, logic included | at most 40 uA | 15.2 uA (core 8.9, controller cells 6.3); VREF 7.4 uA apart | supply, tt, schematic and kit cells, run before the 6 us power-up reset was added |
-| Code of a 500 nA conversion, typical | +/-1 % | -0.09 % (code 2896, 46 packets of 552 fC) | converter, tt, schematic with the controller in d_cosim |
-| Code of a 500 nA conversion | +/-1 % | -0.07 % (ss_cold), +0.06 % (ff_hot) | converter, schematic |
+| Supply current at 2 uA, logic included | at most 40 uA | 16.8 uA (core 11.0, controller cells 5.8); VREF 7.2 uA apart | supply, tt, schematic and kit cells |
+| Code of a 500 nA conversion, typical | +/-1 % | -0.01 % (code 2896, 46 packets of 552 fC) | converter, tt, schematic with the controller in d_cosim |
+| Code of a 500 nA conversion | +/-1 % | +0.00 % (ss_cold, 598 fC packets), +0.12 % (ff_hot, 510 fC) | converter, schematic |
 | Model against the extracted converter | at most 1 % | not built | open |
 | Controller bench failures, reset unknowns | 0, 0 | 0, 0 (17 codes checked) | controller, Icarus |
 | Controller setup and hold slack, 5 % derate | at least 0 ns | 92.6 ns, 0.12 ns | flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty |
@@ -94,13 +94,12 @@ The project's own rows, from the plan's budgets and the design review:
 | RAMP settling at a decision (DR-12) | at most 0.25 steps | 0.22 steps | ramp, ss_cold |
 | INT over a 2 uA run (DR-3) | 0.25 to 0.60 V | 0.252 to 0.450 V | converter at 2 uA, ff_hot to ss_cold |
 | Residue reads at 500 nA and 2 uA (DR-4) | taps 1 to 207 | 52 to 164 | converter |
-| Residue reads against HOLD | at most 2 steps | 1.9 to 3.1 steps, missed and open | converter |
+| Residue reads against HOLD | at most 2 steps | 1.9 to 3.1 steps at 500 nA, missed and open | converter |
 | Packets transferred less counted (DR-5) | +/-0.5 | 0 | converter, every corner |
 | Code against 64 x count + reads | +/-0.5 | 0 at tt and ss_cold, -1 at ff_hot, missed and open | converter |
-| CPU time of a whole-converter run (DR-6) | at most 900 s | 2,540 to 2,950 s, missed and open | converter |
+| CPU time of a whole-converter run (DR-6) | at most 900 s | 2,340 to 2,950 s, missed and open | converter |
 
-The converter figures were computed from the runs of the converter bench at each corner before its packet was taken from the series switch's current, by the same charge balance: the average packet of the conversion is the input charge plus the change of the held charge, over the packets counted. The supply figure comes from a run with a 1 us reset.
-
+The converter and supply figures come from the converter and supply benches of a whole `signoff run` made before the last change of the converter's measurement script; the script as committed was rerun on the waveforms of those runs and of earlier runs of the same deck, which gave the same codes. The converter's packet is taken from INT's own steps, with C_INT from the droop between packets.
 
 The plot below shows one run of the converter bench at tt and 500 nA on the schematic, with the controller in d_cosim: INT between packets, HOLD after each sample, and RAMP stepping one tap a clock through each residue read. The bumps on HOLD and RAMP where RAMP crosses HOLD are the residue comparator's kickback near its threshold, which the residue tracking row measures.
 
