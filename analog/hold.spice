@@ -31,9 +31,9 @@ XID3 SD2    SD3   VDD VSS hold_inv_slow
 XIG  SD3    GATE  VDD VSS hold_inv
 XIGN GATE   GATEN VDD VSS hold_inv
 
-* hold capacitor, 2 x 22.2 um x 22.2 um, about 2 pF
-XCH1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-XCH2 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* hold capacitor, 2 x 21 um x 21 um, about 1.8 pF, the packet's MIM unit
+XCH1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCH2 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * switch and half-size dummy on the HOLD side
 * 0.84/0.15: HOLD settles well within a clock at ss_cold and INT 0.60 V

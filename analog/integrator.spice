@@ -2,9 +2,12 @@
 * integrator.spice: integration capacitor on INT
 * ------------------------------------------------------------------------------
 .subckt integrator INT VSS
-* 4 x 24 um x 23.6 um at 2 fF/um2, about 4.5 pF; four units keep each plate square
-XC1 INT VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=23.6
-XC2 INT VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=23.6
-XC3 INT VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=23.6
-XC4 INT VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=23.6
+* 6 x 21 um x 21 um, about 5.4 pF. The unit is the packet capacitor's, so
+* C_INT + C_HOLD tracks C_P over MIM density and the residue scale the packet.
+XC1 INT VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC2 INT VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC3 INT VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC4 INT VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC5 INT VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XC6 INT VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 .ends integrator
