@@ -1,15 +1,21 @@
-photocount converter, 500 nA over three conversions from power-up and reset
+photocount converter, 500 nA from power-up and reset to the first valid code
 
 * ------------------------------------------------------------------------------
 * converter.sp: whole converter with the controller in d_cosim
 * ------------------------------------------------------------------------------
 .param iph=500n
 
-* Simulation speed
-* Device bypass and KLU, and tolerances a little looser than the defaults,
-* keep three conversions of the whole core within about half an hour of
-* one thread. The packet is taken from charge integrals, which stay exact.
-.option bypass=1 klu reltol=2e-3 vntol=1e-5 abstol=1e-11 itl4=20
+* Run length
+* The first valid code is read out 208 clocks after the end of the first
+* conversion, near 99 us. The rows at 2 uA need INT over one conversion and
+* the residue read after reset, so that run stops at 58 us.
+.csparam tstop={iph > 1u ? 58u : 100u}
+
+* Simulation accuracy
+* At reltol 2e-3 both StrongARMs decided wrongly with tens of mV of
+* overdrive. 1e-3 with device bypass decides rightly, and every decision is
+* checked against its simulated inputs.
+.option bypass=1 klu reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=20
 .include ../analog/photocount_core.spice
 .include controller_driver.spice
 
@@ -102,19 +108,19 @@ xcore in pdcom ibias vref clk sample ren
 
 .control
 set num_threads=1
-save v(clk) v(pkt) v(res) v(sample) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp)
-+ i(vref) @iph[current] @m.xcore.xpacket.xser.msky130_fd_pr__nfet_01v8[id]
+save v(clk) v(pkt) v(res) v(sample) v(ren) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp)
++ v(xcore.vth) v(xcore.dec) @iph[current]
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-tran 2n 157u 0 10n
+tran 2n $&tstop 0 10n
 rusage all
-let qref = -integ(i(vref))
-let qpkt = integ(@m.xcore.xpacket.xser.msky130_fd_pr__nfet_01v8[id])
 let qin = integ(@iph[current])
-linearize v(clk) v(pkt) v(res) v(sample) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp) qref qpkt qin
+linearize v(clk) v(pkt) v(res) v(sample) v(ren) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp)
++ v(xcore.vth) v(xcore.dec) qin
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set wr_singlescale
 set wr_vecnames
-wrdata converter.dat v(clk) v(pkt) v(res) v(sample) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp) qref qpkt qin
+wrdata converter.dat v(clk) v(pkt) v(res) v(sample) v(ren) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp)
++ v(xcore.vth) v(xcore.dec) qin
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end
