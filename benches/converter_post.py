@@ -12,13 +12,13 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import (MeasureError, at, bits_to_code, crossings, error_pct,  # noqa: E402
-                     int_packets, read_table, residue_error)
+                     group_reads, int_packets, read_table, residue_error, wrong_decisions)
 
 PERIOD = 200e-9
 TAPS = 208
 CODE_BITS = [f"v(code{bit})" for bit in range(15, -1, -1)]
-COLUMNS = ["v(clk)", "v(pkt)", "v(res)", "v(sample)", "v(valid)", "v(xcore.int)", "v(xcore.hold)",
-           "v(xcore.ramp)", "qpkt", "qin"] + CODE_BITS
+COLUMNS = ["v(clk)", "v(pkt)", "v(res)", "v(sample)", "v(ren)", "v(valid)", "v(xcore.int)",
+           "v(xcore.hold)", "v(xcore.ramp)", "v(xcore.vth)", "v(xcore.dec)", "qin"] + CODE_BITS
 # The controller's input bridge takes PKT and RES 0.1 ns after the clock
 # crosses mid-supply; a residue decision near its threshold can resolve as
 # late as that edge, so they are read just after it, as the controller does.
@@ -26,6 +26,17 @@ TAKEN = 0.2e-9
 # The series switch is open 50 ns into a clock, so the packet of a clock is
 # the charge into INT between those instants.
 QUIET = 50e-9
+# A decision is read at the end of its own half clock.
+SETTLED = 95e-9
+# Decisions are judged beyond the comparators' offsets and kicks.
+MARGIN = 10e-3
+# A packet lifts INT by 75 mV or more at every corner, and INT droops by
+# less than 75 mV a clock at full scale, so a rise of 30 mV above the
+# quiet droop is a transfer.
+JUMP = 30e-3
+# C_HOLD over C_INT, two MIM units against six. INT plus this share of HOLD
+# keeps its charge when the hold joins or leaves INT.
+HOLD_SHARE = 2 / 6
 
 
 def cpu_seconds(log):
@@ -35,70 +46,120 @@ def cpu_seconds(log):
     return float(match[1])
 
 
-def analyse(wave, vdd, target=1):
+def decisions(wave, half, edges, falls, start):
+    """Decisions of both comparators after reset that disagree with their inputs."""
     time = wave["time"]
-    half = vdd / 2
-    edges = crossings(time, wave["v(clk)"], half)
-    samples = crossings(time, wave["v(sample)"], half, rising=False)
-    if len(samples) < target + 2:
-        raise MeasureError(f"only {len(samples)} samples in the run")
+    rises = edges[(edges > start) & (edges < time[-1] - PERIOD)]
+    overdrive = at(time, wave["v(xcore.vth)"], rises) - at(time, wave["v(xcore.int)"], rises)
+    decided = at(time, wave["v(xcore.dec)"], rises + SETTLED) > half
+    wrong_decision, _ = wrong_decisions(overdrive, decided, MARGIN)
 
-    # Packets, counted and transferred
-    edges = edges[(edges > 5e-9) & (edges < time[-1] - PERIOD)]
+    reads = falls[(falls > start) & (falls < time[-1] - PERIOD) & (at(time, wave["v(ren)"], falls) > half)]
+    overdrive = at(time, wave["v(xcore.hold)"], reads) - at(time, wave["v(xcore.ramp)"], reads)
+    decided = at(time, wave["v(res)"], reads + PERIOD / 2 + TAKEN) > half
+    wrong_residue, _ = wrong_decisions(overdrive, decided, MARGIN)
+    return {
+        "wrong_decisions": wrong_decision + wrong_residue,
+        "wrong_decision_comparator": wrong_decision,
+        "wrong_residue_comparator": wrong_residue,
+        "decisions_checked": len(rises) + len(reads),
+    }
+
+
+def residue_reads(wave, half, falls, start):
+    """Each whole read after reset: its residue, the held voltage and the taps as compared."""
+    time = wave["time"]
+    evaluations = falls[(falls > start) & (at(time, wave["v(ren)"], falls) > half)]
+    reads, holds, taps = [], [], []
+    for run in group_reads(evaluations[evaluations < time[-1] - PERIOD], PERIOD, TAPS):
+        reads.append(int(np.count_nonzero(at(time, wave["v(res)"], run + PERIOD / 2 + TAKEN) > half)))
+        holds.append(float(at(time, wave["v(xcore.hold)"], run[0] - 5e-9)))
+        taps.append(at(time, wave["v(xcore.ramp)"], run - 5e-9))
+    if not reads:
+        raise MeasureError("no whole residue read in the run")
+    return reads, holds, taps
+
+
+def conversion(wave, half, edges, samples, reads, target):
+    """Code of the target conversion against its input charge and its own packets."""
+    time = wave["time"]
     pkt = at(time, wave["v(pkt)"], edges + TAKEN) > half
     start, stop = samples[target], samples[target + 1]
     closing = (edges > start) & (edges <= stop)
-    # The average packet is taken over the clocks of the conversion judged,
-    # whose packets are exactly those that its code counts.
-    # INT's own steps size the packets, as the switch's drain current does not
-    # give the charge that stays on INT. The last clock of the conversion,
-    # in which the hold shares INT, is counted but not sized.
-    window = edges[(edges > start - PERIOD) & (edges <= stop)]
-    inside = pkt[(edges > start - PERIOD) & (edges <= stop)]
-    packet, charge = int_packets(at(time, wave["v(xcore.int)"], window[:-1] + QUIET),
-                                 at(time, wave["qin"], window[:-1] + QUIET), inside[1:-1])
     counted = int(np.count_nonzero(pkt & closing))
-    transferred = int(np.count_nonzero(charge > packet / 2)) + int(inside[-1])
 
-    # Code of the target conversion
+    # Packets from INT's own steps after reset. The clocks in which the hold
+    # joins or leaves INT are not used to size a packet, because their
+    # steps land on C_INT + C_HOLD.
+    clocks = edges[(edges > samples[0]) & (edges < time[-1] - PERIOD)]
+    flags = pkt[(edges > samples[0]) & (edges < time[-1] - PERIOD)][1:]
+    instants = clocks + QUIET
+    steps = np.diff(at(time, wave["v(xcore.int)"], instants))
+    shared = steps + HOLD_SHARE * np.diff(at(time, wave["v(xcore.hold)"], instants))
+    photo = np.diff(at(time, wave["qin"], instants))
+    hold_edges = np.concatenate([samples, crossings(time, wave["v(sample)"], half)])
+    keep = np.array([not np.any((hold_edges > begin) & (hold_edges <= end))
+                     for begin, end in zip(instants[:-1], instants[1:])])
+    moved = shared - np.median(shared[keep & ~flags]) > JUMP
+    inside = (clocks[1:] > start) & (clocks[1:] <= stop)
+    transferred = int(np.count_nonzero(moved & inside))
+
     valid = crossings(time, wave["v(valid)"], half)
     owner = np.searchsorted(samples, valid) - 2
     if target not in owner:
         raise MeasureError(f"no valid code of conversion {target}")
     when = valid[list(owner).index(target)] + 50e-9
     code = bits_to_code([at(time, wave[name], when) > half for name in CODE_BITS])
-    charge_in = float(at(time, wave["qin"], stop) - at(time, wave["qin"], start))
-
-    # Residue reads against HOLD
-    reads, holds, taps = [], [], []
-    for sample in samples:
-        first = np.searchsorted(edges, sample - 5e-9)
-        if first + TAPS + 1 >= len(edges):
-            break
-        steps = edges[first + 1:first + TAPS + 1]
-        reads.append(int(np.count_nonzero(at(time, wave["v(res)"], steps + TAKEN) > half)))
-        holds.append(float(at(time, wave["v(xcore.hold)"], edges[first] + 60e-9)))
-        taps.append(at(time, wave["v(xcore.ramp)"], edges[first:first + TAPS] + 95e-9))
-    spread, _ = residue_error(reads, holds, taps)
     if len(reads) < target + 2:
         raise MeasureError(f"only {len(reads)} residue reads in the run")
-    arithmetic = code - (64 * counted + reads[target] - reads[target + 1])
-
-    settled = time > samples[0]
-    return {
-        "error_pct": error_pct(code, charge_in, packet),
+    figures = {
         "code": code,
-        "packet_fc": packet * 1e15,
+        "packets_counted": counted,
+        "packets_transferred": transferred,
+        "count_error": transferred - counted,
+        "arith_error": code - (64 * counted + reads[target] - reads[target + 1]),
+    }
+
+    # The packet is sized where two packets or more landed after reset, so
+    # a run with one packet a conversion is judged on its code arithmetic,
+    # count and reads alone.
+    if np.count_nonzero(flags[keep]) >= 2:
+        volts = np.concatenate([[0.0], np.cumsum(steps[keep])])
+        charge = np.concatenate([[0.0], np.cumsum(photo[keep])])
+        packet, _ = int_packets(volts, charge, flags[keep])
+        charge_in = float(at(time, wave["qin"], stop) - at(time, wave["qin"], start))
+        figures["packet_fc"] = packet * 1e15
+        figures["error_pct"] = error_pct(code, charge_in, packet)
+    return figures
+
+
+def analyse(wave, vdd, target=0):
+    time = wave["time"]
+    half = vdd / 2
+    edges = crossings(time, wave["v(clk)"], half)
+    edges = edges[edges > 5e-9]
+    falls = crossings(time, wave["v(clk)"], half, rising=False)
+    samples = crossings(time, wave["v(sample)"], half, rising=False)
+    if len(samples) < 2:
+        raise MeasureError(f"only {len(samples)} samples in the run")
+    start = samples[0]
+
+    figures = decisions(wave, half, edges, falls, start)
+    reads, holds, taps = residue_reads(wave, half, falls, start)
+    spread, _ = residue_error(reads, holds, taps)
+    settled = time > start
+    figures |= {
         "int_min_v": float(wave["v(xcore.int)"][settled].min()),
         "int_max_v": float(wave["v(xcore.int)"][settled].max()),
         "tap_min": min(reads),
         "tap_max": max(reads),
-        "packets_counted": counted,
-        "packets_transferred": transferred,
-        "count_error": transferred - counted,
-        "arith_error": arithmetic,
         "residue_err_steps": spread,
     }
+
+    # The code is judged where the run reaches it
+    if len(samples) >= target + 2 and len(reads) >= target + 2:
+        figures |= conversion(wave, half, edges, samples, reads, target)
+    return figures
 
 
 def main():

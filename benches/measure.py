@@ -56,27 +56,6 @@ def bits_to_code(bits):
     return value - 65536 if value >= 32768 else value
 
 
-def packet_charges(charge_at_edges, transfers, lag=0):
-    """Average packet, and per-clock charge above the quiet level.
-
-    charge_at_edges holds a cumulative charge at successive clock edges, and
-    transfers[k] tells whether a packet moved during clock k. The packet's
-    charge shows in clock k + lag: 0 where it is taken as it flows into INT,
-    1 where it is taken as the reference recharges the plate.
-    """
-    per_clock = np.diff(charge_at_edges)
-    transfers = np.asarray(transfers, dtype=bool)
-    if len(transfers) != len(per_clock) or lag not in (0, 1):
-        raise MeasureError("one transfer flag a clock is needed, and a lag of 0 or 1")
-    shown = per_clock[lag:]
-    flags = transfers[:len(transfers) - lag]
-    after, quiet = shown[flags], shown[~flags]
-    if len(after) < 2 or len(quiet) < 2:
-        raise MeasureError("too few clocks with and without a packet to size it")
-    baseline = np.median(quiet)
-    return float(np.mean(after) - baseline), per_clock - baseline
-
-
 def int_packets(int_volts, photo_charge, transfers):
     """Average packet, and each clock's charge into INT, from INT's own steps.
 
@@ -97,6 +76,40 @@ def int_packets(int_volts, photo_charge, transfers):
     capacitance = float(np.median(-photo[quiet] / step[quiet]))
     charge = capacitance * step + photo
     return float(np.mean(charge[transfers])), charge
+
+
+def wrong_decisions(overdrive, decided, margin):
+    """Decisions whose sign disagrees with their simulated input by more than margin.
+
+    overdrive: the comparator's input difference at each decision, positive
+    where the decision should be high. decided: the decisions taken.
+    """
+    overdrive = np.asarray(overdrive, dtype=float)
+    decided = np.asarray(decided, dtype=bool)
+    if overdrive.shape != decided.shape or overdrive.size == 0 or not np.all(np.isfinite(overdrive)):
+        raise MeasureError("each decision needs one finite input difference")
+    wrong = (overdrive > margin) & ~decided | (overdrive < -margin) & decided
+    return int(np.count_nonzero(wrong)), overdrive[wrong]
+
+
+def group_reads(times, period, taps):
+    """Evaluation times split into whole residue reads of taps evaluations each.
+
+    A read is a run of evaluations one period apart. The last run may be cut
+    by the end of the simulation and is dropped; any other run of another
+    length is an error, because every read must evaluate every tap.
+    """
+    times = np.asarray(times, dtype=float)
+    if times.size == 0:
+        return []
+    breaks = np.flatnonzero(np.diff(times) > 1.5 * period) + 1
+    runs = np.split(times, breaks)
+    if len(runs[-1]) < taps:
+        runs = runs[:-1]
+    for run in runs:
+        if len(run) != taps:
+            raise MeasureError(f"a read evaluated {len(run)} taps, not {taps}")
+    return runs
 
 
 def residue_error(reads, holds, taps):

@@ -15,7 +15,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from noise import NoiseError, command_paths, printed, run_deck  # noqa: E402
+from simulation import SimulationError, command_paths, printed, run_deck  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -35,7 +35,7 @@ def core_deck(converter, header, netlist, kit):
     text = text.replace(".include controller_driver.spice", f".include {ROOT}/benches/controller_driver.spice")
     text = text.replace('sim_args=["$ROOT/build/rtl/controller_cosim.vvp"]', 'sim_args=["./controller_cosim.vvp"]')
     if "./controller_cosim.vvp" not in text:
-        raise NoiseError("the converter deck no longer names the controller's d_cosim file as expected")
+        raise SimulationError("the converter deck no longer names the controller's d_cosim file as expected")
     return f"""supply: analog core at {FULL_SCALE}
 .include {header}
 .include {netlist}
@@ -93,7 +93,7 @@ def main():
         folder, header, netlist = command_paths()
         for needed in (CONTROLLER_CELLS, COSIM):
             if not os.path.exists(needed):
-                raise NoiseError(f"{needed} is not built; run make rtl")
+                raise SimulationError(f"{needed} is not built; run make rtl")
         link = os.path.join(folder, "controller_cosim.vvp")
         if os.path.lexists(link):
             os.remove(link)
@@ -104,7 +104,7 @@ def main():
         core = run_deck(folder, "core", core_deck(converter, header, netlist, kit))
         logic = run_deck(folder, "logic", logic_deck(header, kit))
         core_ua, ref_ua, logic_ua = printed(core, "idd_core_ua"), printed(core, "iref_ua"), printed(logic, "idd_logic_ua")
-    except (NoiseError, OSError, ValueError) as error:
+    except (SimulationError, OSError, ValueError) as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
     print(f"idd_core_ua = {core_ua:.4g}")

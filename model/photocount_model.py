@@ -7,6 +7,11 @@ INT moves by -I T / C in a clock and by Q(v) / C when a packet lands, where
 C is C_INT, or C_INT + C_HOLD in the clock that samples. The packet follows
 INT to first order, Q(v) = Q_P (1 + slope (v - VTH)). A residue is the
 number of taps below HOLD, and a code is 64 N + r(start) - r(end).
+
+A residue step holds the tap step times C_INT + C_HOLD in charge, so a
+packet that differs from 64 of them by a ratio error e makes the code jump
+by 64 e at every count step. That seam is printed, and the fine-step DNL is
+taken from the transfer over a fine sweep with unquantized residues.
 """
 
 import dataclasses
@@ -39,11 +44,16 @@ def residue(params, hold):
     return int(np.count_nonzero(params.taps < hold - params.residue_offset))
 
 
-def convert(params, current, conversions=3):
+def residue_place(params, hold):
+    """HOLD's place on the tap ladder in steps, unquantized, for the fine transfer."""
+    return float(np.interp(hold - params.residue_offset, params.taps, np.arange(len(params.taps))))
+
+
+def convert(params, current, conversions=3, read=residue):
     """Codes of successive conversions from a start with INT and HOLD at VTH."""
     v = params.vth
     hold = v
-    start = residue(params, hold)
+    start = read(params, hold)
     pkt = False
     codes = []
     for _ in range(conversions):
@@ -61,7 +71,7 @@ def convert(params, current, conversions=3):
                 count += 1
             v -= params.efficiency * current * PERIOD / 2 / node
         hold = v
-        end = residue(params, hold)
+        end = read(params, hold)
         codes.append(64 * count + start - end)
         start = end
     return codes
@@ -85,13 +95,38 @@ def inl_pct(currents, codes):
     return float(100 * np.max(np.abs(codes - (slope * currents + offset))) / span)
 
 
-def dnl_lsb(params):
-    """Largest absolute deviation of a fine step from a 64th of the packet, in LSB.
+def seam_lsb(params):
+    """Code jump at every count step, 64 times the ratio error of a packet against 64 residue steps."""
+    step = float(np.mean(np.diff(params.taps)))
+    return 64 * (params.packet / (64 * step * (params.c_int + params.c_hold)) - 1)
 
-    A residue step is worth its tap step on INT plus HOLD, in charge.
+
+def sweep_dnl_lsb(params, centre=1e-6, count_steps=4, points=4):
+    """Largest deviation of the code's rise over one LSB of input from one LSB.
+
+    The input is swept in 1/points of an LSB across count_steps count steps,
+    with unquantized residues, so every seam between the count and the
+    residue scale shows as a jump.
     """
-    steps = np.diff(params.taps) * (params.c_int + params.c_hold)
-    return float(np.max(np.abs(steps * 64 / params.packet - 1)))
+    lsb = params.packet / 64 / (CLOCKS * PERIOD)
+    currents = centre + lsb / points * np.arange(64 * count_steps * points + points)
+    codes = np.array([convert(params, current, 1, residue_place)[0] for current in currents])
+    gain = np.polyfit(currents, codes, 1)[0]
+    if not gain > 0:
+        raise ValueError("the fine transfer does not rise")
+    rise = (codes[points:] - codes[:-points]) / (gain * lsb)
+    return float(np.max(np.abs(rise - 1)))
+
+
+def step_dnl_lsb(params):
+    """Largest deviation of one tap step from the mean step, in steps."""
+    steps = np.diff(params.taps)
+    return float(np.max(np.abs(steps / steps.mean() - 1)))
+
+
+def dnl_lsb(params):
+    """Fine-step DNL in LSB: the seam from the fine transfer, or the widest or narrowest tap."""
+    return max(sweep_dnl_lsb(params), step_dnl_lsb(params))
 
 
 def dynamic_range_db(params):
@@ -106,5 +141,6 @@ def figures(params, points=41):
     return {
         "inl_pct": inl_pct(currents, transfer(params, currents)),
         "dnl_lsb": dnl_lsb(params),
+        "seam_lsb": seam_lsb(params),
         "dr_db": dynamic_range_db(params),
     }

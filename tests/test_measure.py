@@ -8,8 +8,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from measure import (MeasureError, bits_to_code, crossings, error_pct, int_packets,  # noqa: E402
-                     packet_charges, read_table, residue_error)
+from measure import (MeasureError, bits_to_code, crossings, error_pct, group_reads,  # noqa: E402
+                     int_packets, read_table, residue_error, wrong_decisions)
 
 
 def test_crossings_find_each_edge_and_direction():
@@ -27,35 +27,6 @@ def test_code_is_signed_and_most_significant_first():
     assert bits_to_code([0, 0, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 1, 1]) == 2963
     with pytest.raises(MeasureError):
         bits_to_code([1] * 15)
-
-
-def test_packet_is_recharge_above_the_quiet_level():
-    quiet, packet = 1e-12, 540e-15
-    transfers = np.array([1, 0, 1, 1, 0, 0, 1, 0], dtype=bool)
-    per_clock = [quiet] + [quiet + packet * moved for moved in transfers[:-1]]
-    charge = np.concatenate([[0], np.cumsum(per_clock)])
-    found, excess = packet_charges(charge, transfers, lag=1)
-    assert found == pytest.approx(packet, rel=1e-9)
-    assert np.count_nonzero(excess > found / 2) == np.count_nonzero(transfers[:-1])
-
-
-def test_packet_flowing_in_its_own_clock():
-    quiet, packet = -2e-16, 530e-15
-    transfers = np.array([0, 1, 1, 0, 1, 0, 0, 1], dtype=bool)
-    charge = np.concatenate([[0], np.cumsum(quiet + packet * transfers)])
-    found, excess = packet_charges(charge, transfers, lag=0)
-    assert found == pytest.approx(packet, rel=1e-9)
-    assert list(excess > found / 2) == list(transfers)
-    assert packet_charges(charge, transfers, lag=1)[0] < packet / 2
-
-
-def test_packet_needs_both_kinds_of_clock():
-    with pytest.raises(MeasureError):
-        packet_charges(np.arange(6.0), np.ones(5, dtype=bool))
-    with pytest.raises(MeasureError):
-        packet_charges(np.arange(6.0), np.ones(4, dtype=bool))
-    with pytest.raises(MeasureError):
-        packet_charges(np.arange(6.0), np.array([1, 0, 1, 0, 1], dtype=bool), lag=2)
 
 
 def test_error_sign_and_scale():
@@ -115,3 +86,37 @@ def test_packets_from_int_steps_and_photocharge():
     assert int_packets(volts, 2 * charge, transfers)[0] == pytest.approx(2 * packet, rel=1e-9)
     with pytest.raises(MeasureError):
         int_packets(volts, charge, transfers[:-1])
+
+
+def test_wrong_decisions_beyond_the_margin_of_either_sign():
+    overdrive = np.array([0.05, -0.05, 0.02, -0.02, 0.005, -0.005])
+    right = overdrive > 0
+    assert wrong_decisions(overdrive, right, 0.01)[0] == 0
+    count, found = wrong_decisions(overdrive, ~right, 0.01)
+    assert count == 4
+    assert sorted(found) == [-0.05, -0.02, 0.02, 0.05]
+    assert wrong_decisions(overdrive, np.ones(6, dtype=bool), 0.01)[0] == 2
+    assert wrong_decisions(overdrive, np.zeros(6, dtype=bool), 0.01)[0] == 2
+    assert wrong_decisions(overdrive, ~right, 0.03)[0] == 2
+
+
+def test_wrong_decisions_need_one_finite_input_each():
+    with pytest.raises(MeasureError):
+        wrong_decisions([0.1, 0.2], [True], 0.01)
+    with pytest.raises(MeasureError):
+        wrong_decisions([], [], 0.01)
+    with pytest.raises(MeasureError):
+        wrong_decisions([np.nan], [True], 0.01)
+
+
+def test_reads_are_whole_runs_of_evaluations():
+    period = 200e-9
+    first = 1e-6 + period * np.arange(208)
+    second = 60e-6 + period * np.arange(208)
+    cut = 110e-6 + period * np.arange(50)
+    reads = group_reads(np.concatenate([first, second, cut]), period, 208)
+    assert len(reads) == 2
+    assert reads[1][0] == pytest.approx(60e-6)
+    assert group_reads([], period, 208) == []
+    with pytest.raises(MeasureError):
+        group_reads(np.concatenate([first[:207], second]), period, 208)

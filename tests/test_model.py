@@ -54,10 +54,20 @@ def test_dnl_counts_one_wide_or_narrow_step_in_lsb():
     wide, narrow = taps.copy(), taps.copy()
     wide[101:] += 0.3 * STEP
     narrow[101:] -= 0.3 * STEP
-    assert model.dnl_lsb(ideal()) == pytest.approx(0, abs=1e-9)
-    assert model.dnl_lsb(ideal(taps=wide)) == pytest.approx(0.3, rel=1e-6)
-    assert model.dnl_lsb(ideal(taps=narrow)) == pytest.approx(0.3, rel=1e-6)
-    assert model.dnl_lsb(ideal(packet=2 * PACKET)) == pytest.approx(0.5, rel=1e-6)
+    assert model.step_dnl_lsb(ideal()) == pytest.approx(0, abs=1e-9)
+    assert model.step_dnl_lsb(ideal(taps=wide)) == pytest.approx(0.3, rel=0.01)
+    assert model.step_dnl_lsb(ideal(taps=narrow)) == pytest.approx(0.3, rel=0.01)
+    assert model.dnl_lsb(ideal(taps=wide)) >= 0.29
+
+
+def test_ratio_error_of_one_percent_is_a_seam_of_064_lsb():
+    assert model.seam_lsb(ideal()) == pytest.approx(0, abs=1e-9)
+    assert model.seam_lsb(ideal(packet=1.01 * PACKET)) == pytest.approx(0.64, rel=1e-6)
+    assert model.seam_lsb(ideal(packet=0.99 * PACKET)) == pytest.approx(-0.64, rel=1e-6)
+    assert model.sweep_dnl_lsb(ideal()) == pytest.approx(0, abs=0.01)
+    assert model.dnl_lsb(ideal(packet=1.01 * PACKET)) == pytest.approx(0.64, abs=0.02)
+    assert model.dnl_lsb(ideal(packet=0.99 * PACKET)) == pytest.approx(0.64, abs=0.02)
+    assert model.dnl_lsb(ideal(packet=1.07 * PACKET)) > 4
 
 
 def test_dynamic_range_of_the_quantization_floor():

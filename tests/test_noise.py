@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from noise import ELECTRON, NoiseError, budget, mim_capacitance, window_variance  # noqa: E402
+from noise import ELECTRON, budget, window_variance  # noqa: E402
+from simulation import SimulationError, mim_capacitance  # noqa: E402
 
 
 def test_white_shot_noise_gives_poisson_charge():
@@ -22,9 +23,9 @@ def test_white_shot_noise_gives_poisson_charge():
 
 
 def test_spectrum_must_be_a_rising_finite_table():
-    with pytest.raises(NoiseError):
+    with pytest.raises(SimulationError):
         window_variance([10.0, 1.0], [1.0, 1.0], 50e-6)
-    with pytest.raises(NoiseError):
+    with pytest.raises(SimulationError):
         window_variance([1.0, 10.0], [1.0, float("nan")], 50e-6)
 
 
@@ -44,9 +45,9 @@ XCH1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=40 m=1
 def test_capacitors_are_read_from_their_own_subcircuit():
     assert mim_capacitance(NETLIST, "packet", "XCP") == pytest.approx(1.8e-12)
     assert mim_capacitance(NETLIST, "hold", "XCH") == pytest.approx(2.0e-12)
-    with pytest.raises(NoiseError):
+    with pytest.raises(SimulationError):
         mim_capacitance(NETLIST, "hold", "XCP")
-    with pytest.raises(NoiseError):
+    with pytest.raises(SimulationError):
         mim_capacitance(NETLIST, "ramp", "XCR")
 
 
