@@ -57,9 +57,10 @@ def mcon(cell, x, y):
     box(cell, "met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
 
 
-def via1(cell, x, y):
+def via1(cell, x, y, pad=True):
     square(cell, "via1", x, y, 0.15)
-    box(cell, "met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
+    if pad:
+        box(cell, "met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
     box(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
@@ -85,7 +86,7 @@ def poly_contact(cell, x, y, width):
 
 def contact_column(cell, x, y1, y2):
     """Licons up a source or drain, under an li1 strip as long as the diffusion."""
-    count = max(1, int((y2 - y1 - 0.29) / 0.34 + 1e-6) + 1)
+    count = max(1, int((y2 - y1 - 0.33) / 0.34 + 1e-6) + 1)
     start = (y1 + y2) / 2 - (count - 1) * 0.17
     for index in range(count):
         square(cell, "licon", x, round(start + 0.34 * index, 3), 0.17)
@@ -233,8 +234,8 @@ class Row:
         # VSS rail and substrate taps
         box(cell, "met1", left, 0.0, right, 0.6)
         box(cell, "li", left, 0.0, right, 0.6)
-        box(cell, "tap", left + 0.1, 0.1, right - 0.1, 0.5)
-        box(cell, "psdm", left - 0.025, -0.025, right + 0.025, 0.625)
+        box(cell, "tap", left + 0.1, 0.075, right - 0.1, 0.525)
+        box(cell, "psdm", left - 0.025, -0.05, right + 0.025, 0.65)
         self._stitch(left + 0.3, right - 0.3, 0.3, mcons=True)
         box(cell, "nsdm", left - 0.025, 0.675, right + 0.025, self.n_top + 0.125)
         label(cell, "met1", "VSS", left + 0.3, 0.3)
@@ -268,8 +269,8 @@ class Row:
         top = self.p_top + 0.8
         for bulk, x1, x2 in runs:
             box(cell, "nwell", x1 - 0.3, self.p_bottom - 0.3, x2 + 0.3, top + 0.3)
-            box(cell, "tap", x1 - 0.05, top - 0.5, x2 + 0.05, top - 0.1)
-            box(cell, "nsdm", x1 - 0.175, top - 0.625, x2 + 0.175, top + 0.025)
+            box(cell, "tap", x1 - 0.05, top - 0.525, x2 + 0.05, top - 0.075)
+            box(cell, "nsdm", x1 - 0.175, top - 0.65, x2 + 0.175, top + 0.05)
             box(cell, "li", x1 - 0.05, top - 0.6, x2 + 0.05, top)
             self._stitch(round(x1 + 0.1, 2), round(x2 - 0.1, 2), top - 0.3, mcons=bulk == "VDD")
 
@@ -288,7 +289,7 @@ class Row:
             else:
                 start = y
             via1(cell, x, start)
-            via1(cell, x, y)
+            via1(cell, x, y, pad=False)
             box(cell, "met2", x - 0.13, min(start, y) - 0.16, x + 0.13, max(start, y) + 0.16)
         for net, (low, high) in self.spans.items():
             y = self.track_y[tracks[net]]
