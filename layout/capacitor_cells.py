@@ -132,13 +132,11 @@ class Row:
     def __init__(self, cell, strips, outside=None, x0=0.0):
         self.cell, self.strips, self.x0 = cell, strips, x0
         self.outside = outside or {}
-        self.pins = []
         self.places = []
 
     def draw(self):
-        cell = self.cell
-        wn = max([s.w for s in self.strips if s.kind == "n"], default=0.42)
-        wp = max([s.w for s in self.strips if s.kind == "p"], default=0.42)
+        widest_n = max([strip.w for strip in self.strips if strip.kind == "n"], default=0.42)
+        widest_p = max([strip.w for strip in self.strips if strip.kind == "p"], default=0.42)
 
         # placement
         cursor, last_bulk = self.x0, None
@@ -152,12 +150,12 @@ class Row:
         self.x1 = cursor - STRIP_GAP
 
         # rows in y
-        self.n_top = 0.8 + wn
+        self.n_top = 0.8 + widest_n
         pins = self._pins()
         tracks = self._tracks(pins)
         self.track_y = [self.n_top + 0.8 + TRACK * index for index in range(max(tracks.values(), default=0) + 1)]
         self.p_bottom = self.track_y[-1] + 0.8
-        self.p_top = self.p_bottom + wp
+        self.p_top = self.p_bottom + widest_p
 
         for strip, x in zip(self.strips, self.places):
             self._strip(strip, x)
@@ -172,7 +170,7 @@ class Row:
             rail = "VSS" if strip.kind == "n" else "VDD"
             column = x + 0.15
             for index, net in enumerate(strip.columns):
-                if net not in (rail, strip.bulk) or (strip.kind == "p" and net == strip.bulk and net != "VDD"):
+                if net != rail:
                     pins.append((net, column, strip.kind, "sd"))
                 if index < len(strip.gates):
                     gate = column + strip.reach
@@ -183,6 +181,7 @@ class Row:
         return pins
 
     def _tracks(self, pins):
+        """Each net's span goes on the lowest track that is free over it."""
         spans = {}
         for net, x, _, _ in pins:
             low, high = spans.get(net, (x, x))
@@ -371,9 +370,9 @@ def integrator(layout):
     return cell
 
 
-def mim_block(cell, row, net, x_stack, y_track):
-    """A 3 x 4 array with two active units, right of the row, wired to net's
-    track through a stack at x_stack."""
+def mim_block(cell, row, x_stack, y_track):
+    """A 3 x 4 array with two active units right of the row, wired down to
+    the channel track at y_track through a via stack at x_stack."""
     x0 = x_stack + 4.0
     lane, reach, width, height = mim_array(cell, x0, 0.0, 3, 4, {(1, 1), (1, 2)})
     escape(cell, lane, reach, x_stack - 0.5)
@@ -414,7 +413,7 @@ def hold(layout):
     x_stack = probe_width(strips) + 1.0
     row = Row(cell, strips, {"HOLD": x_stack}).draw()
     row.label_ports(["INT", "SAMPLE", "HOLD"])
-    mim_block(cell, row, "HOLD", x_stack, row.track_y[row.tracks["HOLD"]])
+    mim_block(cell, row, x_stack, row.track_y[row.tracks["HOLD"]])
     return cell
 
 
@@ -486,20 +485,23 @@ def packet(layout):
     strips.append(mosfet("XPRE", "p", 2.0, 0.35, "TOP", "PREN", "VREF", "VREF", lvt=True))
 
     # Cascode fingers interleaved with the replica's. The wells follow the
-    # sources (TOP and VS), so each group sits in a well of its own, and the
-    # row ends carry dummies shorted to TOP.
-    cascode = ["TOP", "DRN", "TOP", "DRN", "TOP"]
-    strips.append(Strip("XCAS_A", "p", 0.5, 1, ["TOP"] + cascode, ["TOP"] + ["VCG"] * 4, "TOP", lvt=True))
-    strips.append(Strip("XREP_A", "p", 0.5, 1, ["VS", "VCG"], ["VCG"], "VS", lvt=True))
-    strips.append(Strip("XCAS_B", "p", 0.5, 1, cascode, ["VCG"] * 4, "TOP", lvt=True))
-    strips.append(Strip("XREP_B", "p", 0.5, 1, ["VS", "VCG"], ["VCG"], "VS", lvt=True))
-    strips.append(Strip("XCAS_C", "p", 0.5, 1, cascode + ["TOP"], ["VCG"] * 4 + ["TOP"], "TOP", lvt=True))
+    # sources (TOP and VS), so each group has a well and a diffusion of its
+    # own. Every diffusion ends in dummies shorted to the column beside them,
+    # so each active finger has the same poly neighbours.
+    cascode = ["TOP", "TOP", "DRN", "TOP", "DRN", "TOP", "TOP"]
+    cascode_gates = ["TOP"] + ["VCG"] * 4 + ["TOP"]
+    replica = ["VS", "VS", "VCG", "VCG"]
+    replica_gates = ["VS", "VCG", "VCG"]
+    for group in "ABC":
+        strips.append(Strip("XCAS_" + group, "p", 0.5, 1, cascode, cascode_gates, "TOP", lvt=True))
+        if group != "C":
+            strips.append(Strip("XREP_" + group, "p", 0.5, 1, replica, replica_gates, "VS", lvt=True))
 
     cell = layout.create_cell("packet")
     x_stack = probe_width(strips) + 1.0
     row = Row(cell, strips, {"TOP": x_stack}).draw()
     row.label_ports(["CLK", "DEC", "INT", "VREF", "VS", "NBIAS", "PKT"])
-    mim_block(cell, row, "TOP", x_stack, row.track_y[row.tracks["TOP"]])
+    mim_block(cell, row, x_stack, row.track_y[row.tracks["TOP"]])
     return cell
 
 
