@@ -23,7 +23,7 @@ GRID       = 5      # nm
 PIN_PITCH  = 0.46   # between met2 pin columns
 STRIP_GAP  = 0.30   # diffusion to diffusion between strips
 WELL_GAP   = 1.90   # extra room where the n-well changes net
-TRACK      = 0.46   # channel track pitch
+TRACK      = 0.92   # channel track pitch, wide against coupling
 MIM        = 21.0   # unit capacitor side
 MIM_PITCH  = 23.0
 MIM_MARGIN = 2.5    # bottom plate beyond the outer units
@@ -111,13 +111,37 @@ class Strip:
     """One diffusion with its fingers. columns holds the source and drain nets
     left to right, gates the finger nets between them."""
 
-    def __init__(self, name, kind, w, l, columns, gates, bulk, lvt=False):
+    def __init__(self, name, kind, w, l, columns, gates, bulk, lvt=False, joined=False):
         self.name, self.kind, self.w, self.l = name, kind, w, l
         self.columns, self.gates, self.bulk, self.lvt = columns, gates, bulk, lvt
+        self.joined = joined
         self.reach = max(PIN_PITCH, l / 2 + 0.14)
 
     def width(self):
         return 0.3 + 2 * self.reach * len(self.gates)
+
+    def positions(self, x):
+        columns = [x + 0.15 + 2 * self.reach * index for index in range(len(self.columns))]
+        return columns, [column + self.reach for column in columns[:-1]]
+
+    def tied(self, index):
+        """Column beside gate index on the same net, if any."""
+        for column in (index, index + 1):
+            if self.columns[column] == self.gates[index]:
+                return column
+        return None
+
+    def groups(self):
+        """Runs of untied gates on one net, which share a poly bar."""
+        runs = []
+        for index, net in enumerate(self.gates):
+            if self.tied(index) is not None:
+                continue
+            if runs and runs[-1][0] == net and runs[-1][-1] == index - 1:
+                runs[-1].append(index)
+            else:
+                runs.append([net, index])
+        return [run[1:] for run in runs]
 
 
 def mosfet(name, kind, w, l, drain, gate, source, bulk, lvt=False):
@@ -168,14 +192,16 @@ class Row:
         pins = []
         for strip, x in zip(self.strips, self.places):
             rail = "VSS" if strip.kind == "n" else "VDD"
-            column = x + 0.15
-            for index, net in enumerate(strip.columns):
-                if net != rail:
-                    pins.append((net, column, strip.kind, "sd"))
-                if index < len(strip.gates):
-                    gate = column + strip.reach
-                    pins.append((strip.gates[index], gate, strip.kind, "g"))
-                    column = gate + strip.reach
+            columns, gates = strip.positions(x)
+            if strip.joined:
+                first = {}
+                for net, column in zip(strip.columns, columns):
+                    first.setdefault(net, column)
+                pins += [(net, column, strip.kind, "sd") for net, column in first.items()]
+                pins += [(strip.gates[run[0]], gates[run[0]], strip.kind, "g") for run in strip.groups()]
+                continue
+            pins += [(net, column, strip.kind, "sd") for net, column in zip(strip.columns, columns) if net != rail]
+            pins += [(net, gate, strip.kind, "g") for net, gate in zip(strip.gates, gates)]
         for net, x in self.outside.items():
             pins.append((net, x, "x", "x"))
         return pins
@@ -207,24 +233,49 @@ class Row:
         if strip.lvt:
             box(cell, "lvtn", x - 0.18, y1 - 0.18, x + strip.width() + 0.18, y2 + 0.18)
         rail = "VSS" if n else "VDD"
-        column = x + 0.15
-        for index, net in enumerate(strip.columns):
+        columns, gates = strip.positions(x)
+        pad = self.n_top + 0.335 if n else self.p_bottom - 0.335
+        for net, column in zip(strip.columns, columns):
             contact_column(cell, column, y1, y2)
             if net in (rail, strip.bulk):
                 if n:
                     box(cell, "li", column - 0.085, 0.0, column + 0.085, y2)
                 else:
                     box(cell, "li", column - 0.085, y1, column + 0.085, self.p_top + 0.8)
-            if index < len(strip.gates):
-                gate = column + strip.reach
-                half = strip.l / 2
-                pad = self.n_top + 0.335 if n else self.p_bottom - 0.335
-                if n:
-                    box(cell, "poly", gate - half, y1 - 0.13, gate + half, pad)
-                else:
-                    box(cell, "poly", gate - half, pad, gate + half, y2 + 0.13)
-                poly_contact(cell, gate, pad, strip.l)
-                column = gate + strip.reach
+        for gate in gates:
+            half = strip.l / 2
+            if n:
+                box(cell, "poly", gate - half, y1 - 0.13, gate + half, pad)
+            else:
+                box(cell, "poly", gate - half, pad, gate + half, y2 + 0.13)
+            poly_contact(cell, gate, pad, strip.l)
+        if strip.joined:
+            self._join(strip, columns, gates, pad, y2)
+
+    def _join(self, strip, columns, gates, pad, top):
+        """Wire a PMOS island inside itself: tied gates by li1 to their
+        column, gate runs by a poly bar, and the columns of each net other
+        than the bulk by a met1 bar over the diffusion."""
+        cell = self.cell
+        for index, gate in enumerate(gates):
+            column = strip.tied(index)
+            if column is not None:
+                box(cell, "li", min(gate, columns[column]) - 0.085, pad - 0.085,
+                    max(gate, columns[column]) + 0.085, pad + 0.085)
+                box(cell, "li", columns[column] - 0.085, pad - 0.085, columns[column] + 0.085, self.p_bottom)
+        for run in strip.groups():
+            if len(run) > 1:
+                box(cell, "poly", gates[run[0]], pad - 0.135, gates[run[-1]], pad + 0.135)
+        bar = top + 0.4
+        assert bar + 0.17 + 0.14 <= self.p_top + 0.2, "no room for the met1 bar"
+        for net in set(strip.columns) - {strip.bulk}:
+            places = [column for name, column in zip(strip.columns, columns) if name == net]
+            if len(places) < 2:
+                continue
+            for column in places:
+                box(cell, "li", column - 0.085, top, column + 0.085, bar + 0.085)
+                mcon(cell, column, bar)
+            box(cell, "met1", places[0] - 0.13, bar - 0.13, places[-1] + 0.13, bar + 0.13)
 
     def _rails(self):
         cell = self.cell
@@ -493,9 +544,9 @@ def packet(layout):
     replica = ["VS", "VS", "VCG", "VCG"]
     replica_gates = ["VS", "VCG", "VCG"]
     for group in "ABC":
-        strips.append(Strip("XCAS_" + group, "p", 0.5, 1, cascode, cascode_gates, "TOP", lvt=True))
+        strips.append(Strip("XCAS_" + group, "p", 0.5, 1, cascode, cascode_gates, "TOP", lvt=True, joined=True))
         if group != "C":
-            strips.append(Strip("XREP_" + group, "p", 0.5, 1, replica, replica_gates, "VS", lvt=True))
+            strips.append(Strip("XREP_" + group, "p", 0.5, 1, replica, replica_gates, "VS", lvt=True, joined=True))
 
     cell = layout.create_cell("packet")
     x_stack = probe_width(strips) + 1.0
