@@ -33,7 +33,7 @@ XHLD int sample hold vdd 0 hold
 
 .control
 set num_threads=1
-save v(int) v(hold) v(sample)
+save v(int) v(hold)
 tran 0.1n 1100n 0 0.5n
 
 * error at the falling edge of SAMPLE, 200 ns after its rise

@@ -357,9 +357,9 @@ class Row:
 # ==============================================================================
 def mim_array(cell, x0, y0, columns, rows, active):
     """Unit MIM capacitors on one met3 bottom plate (VSS). Units outside active
-    form the dummy ring; each shorts its top plate to the bottom plate on its
-    outer side. Returns the escape lane's height, between the two lowest
-    active rows on the left."""
+    form the dummy ring, and each shorts its top plate to the bottom plate on
+    its outer side. Returns the height of the escape lane, which runs between
+    the two lowest active rows, and the middle of the first active column."""
     width = 2 * MIM_MARGIN + columns * MIM_PITCH - (MIM_PITCH - MIM)
     height = 2 * MIM_MARGIN + rows * MIM_PITCH - (MIM_PITCH - MIM)
     box(cell, "met3", x0, y0, x0 + width, y0 + height)
@@ -371,27 +371,30 @@ def mim_array(cell, x0, y0, columns, rows, active):
         for row in range(rows):
             x, y = corner(column, row)
             box(cell, "capm", x, y, x + MIM, y + MIM)
-            box(cell, "met4", x + 0.5, y + 0.5, x + MIM - 0.5, y + MIM - 0.5)
+            # Met4 only over the via3 array and on 1 um bridges. Magic takes
+            # met4 over the bottom plate for wiring capacitance, which the top
+            # plate in fact shields.
+            box(cell, "met4", x + 8.5, y + 8.5, x + 12.5, y + 12.5)
             for i in range(8):
                 for j in range(8):
                     square(cell, "via3", x + 9.1 + 0.4 * i, y + 9.1 + 0.4 * j, 0.2)
             middle = MIM / 2
             if (column, row) in active:
                 if (column + 1, row) in active:
-                    box(cell, "met4", x + MIM - 0.5, y + middle - 2, x + MIM_PITCH + 0.5, y + middle + 2)
+                    box(cell, "met4", x + middle, y + middle - 0.5, x + MIM_PITCH + middle, y + middle + 0.5)
                 if (column, row + 1) in active:
-                    box(cell, "met4", x + middle - 2, y + MIM - 0.5, x + middle + 2, y + MIM_PITCH + 0.5)
+                    box(cell, "met4", x + middle - 0.5, y + middle, x + middle + 0.5, y + MIM_PITCH + middle)
                 continue
 
             # dummy short on the outer side
             if row == 0:
-                tab, via = (x + middle - 0.5, y - 0.9, x + middle + 0.5, y + 1.0), (x + middle, y - 0.65)
+                tab, via = (x + middle - 0.5, y - 0.9, x + middle + 0.5, y + middle), (x + middle, y - 0.65)
             elif row == rows - 1:
-                tab, via = (x + middle - 0.5, y + MIM - 1.0, x + middle + 0.5, y + MIM + 0.9), (x + middle, y + MIM + 0.65)
+                tab, via = (x + middle - 0.5, y + middle, x + middle + 0.5, y + MIM + 0.9), (x + middle, y + MIM + 0.65)
             elif column == 0:
-                tab, via = (x - 0.9, y + middle - 0.5, x + 1.0, y + middle + 0.5), (x - 0.65, y + middle)
+                tab, via = (x - 0.9, y + middle - 0.5, x + middle, y + middle + 0.5), (x - 0.65, y + middle)
             else:
-                tab, via = (x + MIM - 1.0, y + middle - 0.5, x + MIM + 0.9, y + middle + 0.5), (x + MIM + 0.65, y + middle)
+                tab, via = (x + middle, y + middle - 0.5, x + MIM + 0.9, y + middle + 0.5), (x + MIM + 0.65, y + middle)
             box(cell, "met4", *tab)
             square(cell, "via3", *via, 0.2)
 
@@ -399,7 +402,7 @@ def mim_array(cell, x0, y0, columns, rows, active):
     low_row = min(row for _, row in active)
     x, y = corner(low_column, low_row)
     lane = y + MIM + (MIM_PITCH - MIM) / 2
-    return lane, x + MIM / 2, width, height
+    return lane, x + MIM / 2
 
 
 def escape(cell, lane, reach, x_end):
@@ -412,7 +415,7 @@ def escape(cell, lane, reach, x_end):
 def integrator(layout):
     cell = layout.create_cell("integrator")
     active = {(column, row) for column in (1, 2) for row in (1, 2, 3)}
-    lane, reach, width, height = mim_array(cell, 0.0, 0.0, 4, 5, active)
+    lane, reach = mim_array(cell, 0.0, 0.0, 4, 5, active)
     escape(cell, lane, reach, -3.0)
     box(cell, "met4", -3.0, lane - 1.0, -1.0, lane + 1.0)
     label(cell, "met4", "INT", -2.0, lane)
@@ -425,7 +428,7 @@ def mim_block(cell, row, x_stack, y_track):
     """A 3 x 4 array with two active units right of the row, wired down to
     the channel track at y_track through a via stack at x_stack."""
     x0 = x_stack + 4.0
-    lane, reach, width, height = mim_array(cell, x0, 0.0, 3, 4, {(1, 1), (1, 2)})
+    lane, reach = mim_array(cell, x0, 0.0, 3, 4, {(1, 1), (1, 2)})
     escape(cell, lane, reach, x_stack - 0.5)
     box(cell, "met4", x_stack - 0.5, y_track - 0.3, x_stack + 0.5, lane)
     via2(cell, x_stack, y_track)
