@@ -3,6 +3,7 @@
 # capacitor_cells.py: integrator, hold and packet layouts
 # ------------------------------------------------------------------------------
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
@@ -125,8 +126,8 @@ class Strip:
         return columns, [column + self.reach for column in columns[:-1]]
 
     def tied(self, index):
-        """Column beside gate index on the same net, if any."""
-        for column in (index, index + 1):
+        """Column beside gate index on the same net, the outer one first."""
+        for column in (index, index + 1) if index == 0 else (index + 1, index):
             if self.columns[column] == self.gates[index]:
                 return column
         return None
@@ -153,9 +154,10 @@ class Row:
     channel of met1 tracks between them. Every terminal that is not on its
     rail climbs to its net's track on a met2 column of its own."""
 
-    def __init__(self, cell, strips, outside=None, x0=0.0):
+    def __init__(self, cell, strips, outside=None, fixed=None, x0=0.0):
         self.cell, self.strips, self.x0 = cell, strips, x0
         self.outside = outside or {}
+        self.fixed = fixed or {}
         self.places = []
 
     def draw(self):
@@ -207,22 +209,29 @@ class Row:
         return pins
 
     def _tracks(self, pins):
-        """Each net's span goes on the lowest track that is free over it."""
+        """Each net's span goes on the lowest track that is free over it,
+        after the nets with a track of their own."""
         spans = {}
         for net, x, _, _ in pins:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
         self.spans = spans
-        ends, tracks = [], {}
+        taken, tracks = defaultdict(list), {}
+
+        def free(index, low, high):
+            return all(low - other_high >= 0.9 or other_low - high >= 0.9 for other_low, other_high in taken[index])
+
+        for net, index in self.fixed.items():
+            tracks[net] = index
+            taken[index].append(spans[net])
         for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
-            for index, end in enumerate(ends):
-                if low - end >= 0.9:
-                    ends[index] = high
-                    tracks[net] = index
-                    break
-            else:
-                ends.append(high)
-                tracks[net] = len(ends) - 1
+            if net in tracks:
+                continue
+            index = 0
+            while not free(index, low, high):
+                index += 1
+            tracks[net] = index
+            taken[index].append((low, high))
         return tracks
 
     def _strip(self, strip, x):
@@ -318,7 +327,7 @@ class Row:
                 runs.append([strip.bulk, x, x + strip.width()])
         top = self.p_top + 0.8
         for bulk, x1, x2 in runs:
-            box(cell, "nwell", x1 - 0.3, self.p_bottom - 0.3, x2 + 0.3, top + 0.3)
+            box(cell, "nwell", x1 - 0.3, self.p_bottom - 0.18, x2 + 0.3, top + 0.3)
             box(cell, "tap", x1 - 0.05, top - 0.525, x2 + 0.05, top - 0.075)
             box(cell, "nsdm", x1 - 0.175, top - 0.65, x2 + 0.175, top + 0.05)
             box(cell, "li", x1 - 0.05, top - 0.6, x2 + 0.05, top)
@@ -441,11 +450,11 @@ def mim_block(cell, row, x_stack, y_track):
         via2(cell, x, 0.3)
 
 
-def probe_width(strips):
+def probe_width(strips, fixed=None):
     """Right end of a row, drawn once in a scratch layout."""
     scratch = db.Layout()
     scratch.dbu = 0.001
-    return Row(scratch.create_cell("scratch"), strips).draw().x1
+    return Row(scratch.create_cell("scratch"), strips, fixed=fixed).draw().x1
 
 
 def hold(layout):
@@ -534,8 +543,8 @@ def packet(layout):
     inverter("XISF4", "SERF3", "SERF")
 
     # mirror, series switch and precharge
-    strips.append(mosfet("XMIR", "n", 1.0, 2, "VCG", "NBIAS", "VSS", "VSS"))
     strips.append(mosfet("XSER", "n", 2.0, 0.15, "INT", "SER", "DRN", "VSS"))
+    strips.append(mosfet("XMIR", "n", 1.0, 2, "VCG", "NBIAS", "VSS", "VSS"))
     strips.append(mosfet("XPRE", "p", 2.0, 0.35, "TOP", "PREN", "VREF", "VREF", lvt=True))
 
     # Cascode fingers interleaved with the replica's. The wells follow the
@@ -551,9 +560,11 @@ def packet(layout):
         if group != "C":
             strips.append(Strip("XREP_" + group, "p", 0.5, 1, replica, replica_gates, "VS", lvt=True, joined=True))
 
+    # VCG keeps two tracks away from the swinging TOP and DRN
+    fixed = {"DRN": 1, "TOP": 3, "VCG": 5}
     cell = layout.create_cell("packet")
-    x_stack = probe_width(strips) + 1.0
-    row = Row(cell, strips, {"TOP": x_stack}).draw()
+    x_stack = probe_width(strips, fixed) + 1.0
+    row = Row(cell, strips, {"TOP": x_stack}, fixed).draw()
     row.label_ports(["CLK", "DEC", "INT", "VREF", "VS", "NBIAS", "PKT"])
     mim_block(cell, row, x_stack, row.track_y[row.tracks["TOP"]])
     return cell
