@@ -152,7 +152,8 @@ def mosfet(name, kind, w, l, drain, gate, source, bulk, lvt=False):
 class Row:
     """NMOS strips along a VSS rail, PMOS strips along a VDD rail, and a
     channel of met1 tracks between them. Every terminal that is not on its
-    rail climbs to its net's track on a met2 column of its own."""
+    rail climbs to its net's track on a met2 column of its own, except in
+    joined strips, which are wired inside first and send one pin per net."""
 
     def __init__(self, cell, strips, outside=None, fixed=None, x0=0.0):
         self.cell, self.strips, self.x0 = cell, strips, x0
