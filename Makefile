@@ -10,10 +10,11 @@ CELLS   := build/rtl/controller_cells.spice
 KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 IPH     ?= 500n
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup rtl controller-bench converter test unit signoff clean
+.PHONY: all setup rtl layout controller-bench converter test unit signoff clean
 
-all: rtl
+all: rtl layout
 
 setup:
 	bash scripts/setup.sh
@@ -35,6 +36,10 @@ build/rtl/controller_cells.json: rtl/controller.sv
 $(CELLS): build/rtl/controller_cells.json scripts/cells_to_spice.py
 	$(PYTHON) scripts/cells_to_spice.py $< controller $(KIT_HD)/spice/sky130_fd_sc_hd.spice $@
 
+# Drawn cells of the core
+layout:
+	$(PYTHON_EXE) layout/capacitor_cells.py build/gds
+
 # Self-checking controller bench with its reset test
 controller-bench: build/rtl/controller_tb.vvp
 	vvp -n $<
@@ -44,14 +49,14 @@ build/rtl/controller_tb.vvp: rtl/controller.sv benches/controller_tb.sv
 	iverilog -g2012 -Wall -s controller_tb -o $@ $^
 
 # Whole converter at the typical corner
-converter: rtl
+converter: rtl layout
 	signoff sim $(CONFIG) converter --corner tt
 
 # Tests and sign-off
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

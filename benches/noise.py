@@ -79,9 +79,9 @@ def estimate(folder, header, netlist, temperature):
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
     integrator, hold = node_capacitances(folder, header, netlist, kit)
     parts = budget(temperature, front, comparator,
-                   packet=mim_capacitance(cells, "packet", "XCP"),
+                   packet=mim_capacitance(cells, "packet", "TOP"),
                    hold=hold, integrator=integrator,
-                   ramp=mim_capacitance(cells, "ramp", "XCR"))
+                   ramp=mim_capacitance(cells, "ramp", "RAMP"))
     return {"comparator_noise_uv": comparator * 1e6, "c_int_pf": integrator * 1e12, "c_hold_pf": hold * 1e12} | parts
 
 

@@ -45,15 +45,19 @@ def command_paths():
     return paths
 
 
-def mim_capacitance(netlist, subcircuit, prefix):
-    """Sum of the MIM units named prefix* inside one subcircuit, at the kit's nominal density."""
+def mim_capacitance(netlist, subcircuit, node):
+    """Sum of the MIM units whose top plate is node inside one subcircuit, at the kit's nominal density.
+
+    Extracted cells name their devices anew and keep their shorted dummies,
+    so the units are found by the net on their top plate.
+    """
     body = re.search(rf"(?ims)^\.subckt\s+{subcircuit}\b(.*?)^\.ends", netlist)
     if not body:
         raise SimulationError(f"the netlist has no subcircuit {subcircuit}")
     total = 0.0
     for line in body[1].replace("\n+", " ").split("\n"):
         words = line.split()
-        if not words or not words[0].upper().startswith(prefix.upper()) or "cap_mim" not in line:
+        if len(words) < 3 or "cap_mim" not in line or words[1].lower() != node.lower():
             continue
         size = dict(re.findall(r"(?i)\b(w|l|m|mult)\s*=\s*([0-9.eE+-]+)", line))
         size = {key.lower(): float(value) for key, value in size.items()}
@@ -61,7 +65,7 @@ def mim_capacitance(netlist, subcircuit, prefix):
             raise SimulationError(f"{words[0]} in {subcircuit} has no w and l")
         total += MIM_DENSITY * size["w"] * size["l"] * size.get("m", 1) * size.get("mult", 1)
     if total == 0:
-        raise SimulationError(f"no MIM unit named {prefix}* in {subcircuit}")
+        raise SimulationError(f"no MIM unit on {node} in {subcircuit}")
     return total
 
 

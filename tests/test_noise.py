@@ -35,6 +35,7 @@ XCP1 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=15
 XCP2 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=30
 + l=15
 XM1 A B C D sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X7 VSS VSS sky130_fd_pr__cap_mim_m3_1 l=21 w=21
 .ends packet
 .subckt hold INT SAMPLE HOLD VDD VSS
 XCH1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=40 m=1
@@ -43,12 +44,13 @@ XCH1 HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=40 m=1
 
 
 def test_capacitors_are_read_from_their_own_subcircuit():
-    assert mim_capacitance(NETLIST, "packet", "XCP") == pytest.approx(1.8e-12)
-    assert mim_capacitance(NETLIST, "hold", "XCH") == pytest.approx(2.0e-12)
+    assert mim_capacitance(NETLIST, "packet", "TOP") == pytest.approx(1.8e-12)
+    assert mim_capacitance(NETLIST, "packet", "top") == pytest.approx(1.8e-12)
+    assert mim_capacitance(NETLIST, "hold", "HOLD") == pytest.approx(2.0e-12)
     with pytest.raises(SimulationError):
-        mim_capacitance(NETLIST, "hold", "XCP")
+        mim_capacitance(NETLIST, "hold", "TOP")
     with pytest.raises(SimulationError):
-        mim_capacitance(NETLIST, "ramp", "XCR")
+        mim_capacitance(NETLIST, "ramp", "RAMP")
 
 
 def test_budget_matches_the_plan_and_orders_its_parts():
