@@ -48,19 +48,18 @@ XTN2  TM    LIVE  VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 
 * StrongARM core
 * ------------------------------------------------------------------------------
 * tail switch
-* 3/1: limits the pair current, so the pair stays near weak inversion, and
-* keeps the integration of the larger loads within 40 ns at ss_cold
-XTAIL TAIL  TAILB VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 2/1: limits the pair current, so the pair stays near weak inversion
+XTAIL TAIL  TAILB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input pair
-* 12/0.5 lvt: gm/I and flicker area for the noise
-XINP  XN    INP   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XINN  XP    INN   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 8/0.5 lvt: gm/I and flicker area for the noise
+XINP  XN    INP   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XINN  XP    INN   TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * integration capacitors
-* 15 x 15 um, about 460 fF: integration time for the 100 uV noise target
-XLOADN XN   VSS   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
-XLOADP XP   VSS   sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* 12 x 12 um, about 300 fF: integration time for the noise target
+XLOADN XN   VSS   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XLOADP XP   VSS   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * latch
 * 1/0.15: minimum regeneration time constant at small size
