@@ -154,3 +154,47 @@ The table lists every finding with its cover.
        tap scale.
      - ``converter.residue_err_steps`` (residue_tracking, at most 2 steps
        after the common offset), every corner.
+   * - DR-21
+     - RES comes from a latch that can resolve at the edge that takes it,
+       and it entered the eight-bit residue sum directly. A late RES taken
+       by some bits of the sum and not others can move a read by up to 128
+       taps.
+     - serious
+     - RES passes one flip-flop before any other register. The sum runs one
+       clock behind REN, so the code appears one clock later.
+     - Controller bench: the crossing tap of four reads resolves at the
+       rising edge, is taken high in some and low in others, and each read
+       must enter both of its codes with the same value; VALID one clock
+       after the last evaluation (controller_failures). The flow's timing
+       script fails unless RES reaches exactly one register.
+   * - DR-22
+     - Each residue evaluation kicks HOLD, 0.8 to 1.6 mV over a read. A
+       read stopped at its crossing would make that kick depend on the
+       residue, an error of up to one step.
+     - serious
+     - REN is high for exactly 208 clocks in every read, taps 0 to 207 in
+       order.
+     - Controller bench: the REN-high clocks of every read and the tap of
+       each evaluation are checked (controller_failures).
+   * - DR-23
+     - RST_N released within the recovery time of some registers and not
+       others kept SAMPLE high through clock 0 while the count and the read
+       started, so the first valid code came out 64 high.
+     - minor
+     - RST_N asserts at once and is released through a two-flop
+       synchronizer that resets every other register. SAMPLE stays high in
+       reset.
+     - Controller bench: two releases at the rising edge, the read must
+       start at the edge that opens the hold, and every code checked
+       (controller_failures); recovery and removal timed by the flow
+       (controller_setup_slack, controller_hold_slack).
+   * - DR-24
+     - The constraint file took RES and PKT at the falling edge, although
+       RES settles up to 38 ns later at ss_cold.
+     - minor
+     - RES arrives half a period plus the residue comparator's 50 ns limit
+       after the rising edge, PKT half a period plus 5 ns, and RST_N is a
+       false path into the synchronizer.
+     - ``flow.setup_slack_ns`` and ``flow.hold_slack_ns``
+       (controller_setup_slack, controller_hold_slack) at the slow and fast
+       Liberty corners.

@@ -24,6 +24,9 @@ module controller #(
 
   localparam int TAPS = COARSE * FINE;
 
+  logic [1:0]  reset_sync;
+  logic        res_taken;
+  logic        tally;
   logic [7:0]  clock_index;
   logic [7:0]  count;
   logic [7:0]  count_done;
@@ -33,16 +36,38 @@ module controller #(
   logic        start_known;
   logic        start_clipped;
 
+  wire reset_n      = reset_sync[1];
   wire last_clock   = clock_index == 8'(CLOCKS - 1);
-  wire read_last    = ren && clock_index == 8'(TAPS - 1);
-  wire [7:0] residue_end = residue + 8'(res);
+  wire ren_last     = ren && clock_index == 8'(TAPS - 1);
+  wire read_last    = tally && clock_index == 8'(TAPS);
+  wire [7:0] residue_end = residue + 8'(res_taken);
   wire end_clipped  = residue_end == 8'd0 || residue_end == 8'(TAPS);
+
+  // Reset synchronizer
+  // RST_N asserts every register at once but is released through two flops,
+  // so that a release near an edge cannot start some registers a clock
+  // before the others. The first flop takes RST_N itself as data, which is
+  // high whenever it is clocked, to avoid a tie cell in the kit netlist.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], rst_n};
+
+  // RES synchronizer
+  // The residue latch can resolve at the very edge that takes RES, so RES
+  // enters this one flop and nothing else.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)
+      res_taken <= 1'b0;
+    else
+      res_taken <= res;
 
   // Conversion timing
   // Reset parks the sequence in the last clock, so that SAMPLE is high and
   // HOLD tracks INT until the first edge after reset.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       clock_index <= 8'(CLOCKS - 1);
       sample      <= 1'b1;
     end else begin
@@ -53,8 +78,8 @@ module controller #(
   // Packet count
   // PKT sampled at an edge belongs to the transfer that this edge ends, so
   // the edge that opens the hold still counts for the closing conversion.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       count          <= 8'd0;
       count_done     <= 8'd0;
       saturated_done <= 1'b0;
@@ -67,26 +92,32 @@ module controller #(
     end
 
   // Residue read
-  // Tap t is selected during clock t and compared at its falling edge, and
-  // RES is taken at the next rising edge. The selects rest on tap 0.
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  // Tap t is selected during clock t and compared at its falling edge. RES
+  // is taken at the next rising edge and summed one clock later, so the sum
+  // runs one clock behind REN and the read ends in clock TAPS. REN is high
+  // for exactly TAPS clocks in every read. The selects rest on tap 0.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       ren        <= 1'b0;
+      tally      <= 1'b0;
       residue    <= 8'd0;
       sel_coarse <= COARSE'(1);
       sel_fine   <= FINE'(1);
-    end else if (last_clock) begin
-      ren        <= 1'b1;
-      residue    <= 8'd0;
-      sel_coarse <= COARSE'(1);
-      sel_fine   <= FINE'(1);
-    end else if (ren) begin
-      residue <= residue_end;
-      if (read_last) begin
+    end else begin
+      tally <= ren;
+      if (tally)
+        residue <= residue_end;
+
+      if (last_clock) begin
+        ren        <= 1'b1;
+        residue    <= 8'd0;
+        sel_coarse <= COARSE'(1);
+        sel_fine   <= FINE'(1);
+      end else if (ren_last) begin
         ren        <= 1'b0;
         sel_coarse <= COARSE'(1);
         sel_fine   <= FINE'(1);
-      end else begin
+      end else if (ren) begin
         sel_fine <= {sel_fine[FINE-2:0], sel_fine[FINE-1]};
         if (sel_fine[FINE-1])
           sel_coarse <= {sel_coarse[COARSE-2:0], 1'b0};
@@ -94,8 +125,8 @@ module controller #(
     end
 
   // Code
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       code          <= '0;
       valid         <= 1'b0;
       ovr           <= 1'b0;
