@@ -11,7 +11,7 @@ KIT_HD  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 IPH     ?= 500n
 
-.PHONY: all setup rtl controller-bench converter test unit signoff clean
+.PHONY: all setup rtl controller-bench converter crossings test unit signoff clean
 
 all: rtl
 
@@ -46,6 +46,15 @@ build/rtl/controller_tb.vvp: rtl/controller.sv benches/controller_tb.sv
 # Whole converter at the typical corner
 converter: rtl
 	signoff sim $(CONFIG) converter --corner tt
+
+# Block benches at the corner crossings, run once outside CI
+CROSSING_CONFIG  := crossings/photocount_crossings.toml
+CROSSING_CORNERS := ss_hot_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := bias loop packet comparator ramp
+
+crossings:
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 --schematic -j 1 --out build/crossings
 
 # Tests and sign-off
 unit:
