@@ -12,7 +12,7 @@ LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 IPH     ?= 500n
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup rtl layout controller-bench converter test unit signoff clean
+.PHONY: all setup rtl layout controller-bench converter crossings test unit signoff clean
 
 all: rtl layout
 
@@ -51,6 +51,15 @@ build/rtl/controller_tb.vvp: rtl/controller.sv benches/controller_tb.sv
 # Whole converter at the typical corner
 converter: rtl layout
 	signoff sim $(CONFIG) converter --corner tt
+
+# Block benches at the corner crossings, run once outside CI
+CROSSING_CONFIG  := crossings/photocount_crossings.toml
+CROSSING_CORNERS := ss_hot_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
+CROSSING_BENCHES := bias loop packet comparator ramp
+
+crossings:
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 --schematic -j 1 --out build/crossings
 
 # Tests and sign-off
 unit:
