@@ -105,8 +105,10 @@ XCP2 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XPRE TOP  PREN  VREF VREF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode gate replica
-* 2 x 0.5/1: 0.2 uA near threshold at VS, gate 0.27 V or more
-XREP VCG  VCG   VS   VS   sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=2
+* 2 x 0.5/1: 0.2 uA near threshold at VS, gate 0.27 V or more. Separate
+* instances, so that each finger draws its own mismatch.
+XREP1 VCG  VCG   VS   VS   sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XREP2 VCG  VCG   VS   VS   sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 1/2: 1:5 of the 1 uA bias diode
 XMIR VCG  NBIAS VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -114,7 +116,18 @@ XMIR VCG  NBIAS VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 * 12 x 0.5/1: 6 x the replica, plate ends near VS after the transfer.
 * The ratio is 6, not 3.4, because the tail runs in moderate inversion. L = 1
 * keeps the gate charge small, so VCG recovers from each transfer within a clock.
-XCAS DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=12
+XCAS1  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS2  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS3  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS4  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS5  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS6  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS7  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS8  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS9  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS10 DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS11 DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS12 DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * 2/0.15: passes the packet at INT 0.60 V and ss_cold
 XSER INT  SER   DRN  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
