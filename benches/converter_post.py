@@ -91,8 +91,9 @@ def conversion(wave, half, edges, samples, reads, target):
     # Packets from INT's own steps after reset. The clocks in which the hold
     # joins or leaves INT are not used to size a packet, because their
     # steps land on C_INT + C_HOLD.
-    clocks = edges[(edges > samples[0]) & (edges < time[-1] - PERIOD)]
-    flags = pkt[(edges > samples[0]) & (edges < time[-1] - PERIOD)][1:]
+    after = (edges > samples[0] - PERIOD / 2) & (edges < time[-1] - PERIOD)
+    clocks = edges[after]
+    flags = pkt[after][1:]
     instants = clocks + QUIET
     steps = np.diff(at(time, wave["v(xcore.int)"], instants))
     shared = steps + HOLD_SHARE * np.diff(at(time, wave["v(xcore.hold)"], instants))

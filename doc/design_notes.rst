@@ -167,3 +167,55 @@ and its fix, newest last within each block.
    edge differed from the controller's by up to three taps. The bench reads
    PKT and RES 0.2 ns after the edge, as the controller's input bridge does,
    and still differs by one tap at ff_hot.
+
+4 Residue scale, comparators and layout
+=======================================
+
+4.1 Residue scale unequal to the packet
+   64 taps of 1.20 mV on C_INT + C_HOLD (about 6.7 pF) held 515 fC against
+   a 552 fC packet, so the code jumped by about 4.6 codes at every count
+   step. The three capacitors were sized from drawn area each on its own,
+   and the string's section from VS to VREF was six long units, unlike the
+   tap units. C_P, C_INT and C_HOLD are now 2, 6 and 2 units of one 21 um
+   MIM, and the section is made of the tap's own 240 Ohm unit, so that MIM
+   density, sheet and head resistance cancel in the ratio. The model's
+   bench at tt on the schematic then printed a seam of 0.04 LSB.
+
+4.2 Drawn packet's plate parasitics
+   The drawn packet carries about 47 fF of wiring on TOP, and the packet
+   grew by 4 to 5 % against the schematic, a seam of 2.1 LSB at tt. The
+   string's packet section was cut from 240 to 233 units, which brings the
+   seam to 0.17 LSB at tt (model bench, extracted integrator, hold and
+   packet). About 4 fF of coupling between TOP and VCG in the first-cut
+   layout also moves the cascode gate during a transfer. On the extracted
+   packet the back-to-back packet reads -0.52 % at ff_hot against the
+   row's 0.5 %, the plate stops 14.8 mV below VS at ff_hot, and the packet
+   falls by 3.0 to 3.1 % from INT 0.25 V to 0.60 V (packet bench, every
+   corner). A shield or a longer path between VCG and the plate is the fix
+   still to be drawn.
+
+4.3 Copies made with m shared one mismatch draw
+   The cascode (m = 12) and its replica (m = 2) each drew one mismatch
+   sample, which the kit also does not scale by m, so the plate stop's
+   spread over 10 samples was about 1.85 times too large (19 mV sigma at
+   tt). Every finger is now an instance of its own. Even so the spread is
+   near 10 mV sigma, beyond the row's 15 mV for every sample, and
+   plate_stop_mismatch is open.
+
+4.4 Residue comparator noise, three attempts
+   The estimate is 122 uV at ff_hot against 100 uV. Larger integration
+   loads (15 um MIM) gave 102.9 uV but a residue delay of 55.8 ns at
+   ss_cold. Adding a 3/1 tail and a 12/0.5 pair gave 97.6 uV and 40.1 ns,
+   but the wider pair loads RAMP, whose settling at the decision rose to
+   0.35 steps at ss_cold against 0.25. A 3/1 tail with the 8/0.5 pair gave
+   107.7 uV and 0.27 steps. The comparator was kept as it was, so the
+   noise row stays open at 122 uV (noise bench, ff_hot, schematic). The
+   total noise estimate is met at every corner.
+
+4.5 Fine-step DNL from the packet's INT dependence
+   The fine transfer of the model, with unquantized residues, jumps by 2.5
+   to 3.5 LSB where the count changes, even with the seam under 0.2 LSB.
+   The packet's dependence on INT (-6.7 %/V on the schematic, -8.6 %/V on
+   the drawn packet) changes the charge of every packet when one more
+   packet reshuffles the clock pattern. The stretch row fine_dnl is missed
+   for that reason. The cure is the same as for note 2.7.

@@ -7,7 +7,9 @@ photocount design review
 
 The plan of photocount was reviewed before any design work by reviewers who had
 no part in it and who worked concrete cases through it. The findings are DR-1 to
-DR-16 below, and cases R2-1 and R2-2 come from a second reading of the plan. Each
+DR-16 below, and cases R2-1 and R2-2 come from a second reading of the plan.
+DR-17 to DR-26 come from the review of the first build, which reran the whole
+sign-off and read the converter's waveforms. Each
 row gives the failing case, its severity, the fix taken into the design and the
 test or run whose figure would move if the fault came back. A figure named
 ``bench.name`` is printed by that bench and held by the sign-off row in
@@ -154,6 +156,63 @@ The table lists every finding with its cover.
        tap scale.
      - ``converter.residue_err_steps`` (residue_tracking, at most 2 steps
        after the common offset), every corner.
+   * - DR-17
+     - At reltol 2e-3 the residue comparator decided 13 to 34 of the 208
+       evaluations of a read wrongly, with up to 68 mV of overdrive.
+     - serious
+     - The converter deck runs at reltol 1e-3 with device bypass and ends
+       at the first valid code after reset (about 100 us, 58 us at 2 uA).
+     - ``converter.wrong_decisions``, every decision of both comparators
+       after reset against its simulated inputs beyond 10 mV, at every
+       corner and at 10 nA, 500 nA and 2 uA (wrong_decisions,
+       wrong_decisions_fullscale, wrong_decisions_dark); the CPU time of
+       every run (converter_cpu).
+   * - DR-18
+     - 64 taps of 1.20 mV on about 6.7 pF held 515 fC against a 552 fC
+       packet, a jump of 4.6 codes at every count step.
+     - serious
+     - C_P, C_INT and C_HOLD use one 21 um MIM unit (2, 6 and 2 units), and
+       the string's section from VS to VREF is 233 tap units, set for the
+       drawn packet's plate parasitics.
+     - ``model.seam_lsb`` at every corner, within 0.64 at tt (seam), with
+       the packet, the taps and C_INT + C_HOLD from simulations at the
+       corner.
+   * - DR-19
+     - The model's fine-step DNL divided one tap by a 64th of the packet,
+       so a ratio error e printed as e and not as the 64 e seam, and it took
+       C_INT and C_HOLD from drawn area at nominal density.
+     - serious
+     - ``model.dnl_lsb`` is the larger of the fine transfer's worst rise
+       over one LSB (a sweep in quarter LSBs across four count steps with
+       unquantized residues) and the widest or narrowest tap. C_INT and
+       C_HOLD come from a transient of the core at the corner.
+     - Unit test: a 1 % ratio error prints 0.64 LSB as seam and as DNL.
+       ``model.c_int_pf`` and ``model.c_hold_pf`` printed at every corner.
+   * - DR-20
+     - The plate's stop error spreads over corners and mismatch, about one
+       code of seam for every 4.7 mV.
+     - serious
+     - The seam is printed at every corner. Each cascode and replica finger
+       is an instance of its own, so that each draws its own mismatch.
+     - ``model.seam_lsb`` at every corner; packet_charge_mismatch and
+       plate_stop_mismatch with 10 samples a corner.
+   * - DR-25
+     - At ss, 1.62 V and 70 C the plate ended 15.96 mV from VS against the
+       row's 15 mV.
+     - minor
+     - Kept as a crossing and listed as open.
+     - ``make crossings`` (the crossing record).
+   * - DR-26
+     - At 10 nA the converter's measurement found too few packets to size
+       one, so the converter had never been judged below about 100 nA.
+     - minor
+     - Transfers are counted from INT plus its share of HOLD, so the
+       clocks that sample count too, and the packet is sized over every
+       clock after reset. A run with fewer than two packets is judged on
+       its count, arithmetic, reads and decisions.
+     - converter_count_dark, converter_arithmetic_dark,
+       residue_range_low_dark, residue_range_high_dark and
+       wrong_decisions_dark at 10 nA.
    * - DR-21
      - RES comes from a latch that can resolve at the edge that takes it,
        and it entered the eight-bit residue sum directly. A late RES taken
