@@ -12,10 +12,11 @@ photocount converter, 500 nA from power-up and reset to the first valid code
 .csparam tstop={iph > 1u ? 58u : 100u}
 
 * Simulation accuracy
-* At reltol 2e-3 both StrongARMs decided wrongly with tens of mV of
-* overdrive. 1e-3 with device bypass decides rightly, and every decision is
-* checked against its simulated inputs.
-.option bypass=1 klu reltol=1e-3 vntol=1e-5 abstol=1e-11 itl4=20
+* At reltol 1e-3 the residue comparator still decided wrongly with up to
+* 12 mV of overdrive, with or without device bypass. At 1e-4 every decision
+* of the same window is right, for about 1.2 times the CPU time, and the
+* bench checks every decision against its simulated inputs.
+.option bypass=1 klu reltol=1e-4 vntol=1e-5 abstol=1e-11 itl4=20
 .include ../analog/photocount_core.spice
 .include controller_driver.spice
 

@@ -219,3 +219,13 @@ and its fix, newest last within each block.
    the drawn packet) changes the charge of every packet when one more
    packet reshuffles the clock pattern. The stretch row fine_dnl is missed
    for that reason. The cure is the same as for note 2.7.
+
+4.6 Residue decisions wrong at reltol 1e-3
+   With the converter deck at reltol 1e-3 and device bypass, one read at tt
+   and 500 nA decided taps between +12 and -7 mV of HOLD erratically, one
+   of them wrong beyond 10 mV (converter_post on the run's waveforms). Two
+   28 us windows of the same deck were run again: without bypass at 1e-3
+   the same evaluation was wrong (11.9 mV) in 742 s of CPU, and at reltol
+   1e-4 with bypass every evaluation was right, with a single crossing
+   between +1.0 and -0.2 mV, in 795 s. The comparator is sound, and the
+   converter deck runs at 1e-4.

@@ -160,8 +160,10 @@ The table lists every finding with its cover.
      - At reltol 2e-3 the residue comparator decided 13 to 34 of the 208
        evaluations of a read wrongly, with up to 68 mV of overdrive.
      - serious
-     - The converter deck runs at reltol 1e-3 with device bypass and ends
-       at the first valid code after reset (about 100 us, 58 us at 2 uA).
+     - The converter deck runs at reltol 1e-4 with device bypass, since
+       1e-3 still left decisions wrong at 10 to 12 mV of overdrive, and it
+       ends at the first valid code after reset (about 100 us, 58 us at
+       2 uA).
      - ``converter.wrong_decisions``, every decision of both comparators
        after reset against its simulated inputs beyond 10 mV, at every
        corner and at 10 nA, 500 nA and 2 uA (wrong_decisions,
