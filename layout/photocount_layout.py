@@ -1,0 +1,451 @@
+# ------------------------------------------------------------------------------
+# photocount_layout.py: front end and comparator layouts
+# ------------------------------------------------------------------------------
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+NWELL  = (64, 20)
+DIFF   = (65, 20)
+TAP    = (65, 44)
+POLY   = (66, 20)
+LICON  = (66, 44)
+POLYRES = (66, 13)
+LI     = (67, 20)
+MCON   = (67, 44)
+MET1   = (68, 20)
+VIA1   = (68, 44)
+MET2   = (69, 20)
+MET2_LABEL = (69, 5)
+MET2_PIN = (69, 16)
+VIA2   = (69, 44)
+MET3   = (70, 20)
+VIA3   = (70, 44)
+MET4   = (71, 20)
+CAPM   = (89, 44)
+RPM    = (86, 20)
+NSDM   = (93, 44)
+PSDM   = (94, 20)
+NPC    = (95, 20)
+LVTN   = (125, 44)
+
+# ------------------------------------------------------------------------------
+# Drawing rules, in nm
+# ------------------------------------------------------------------------------
+COLUMN      = 340    # source or drain between gates
+LICON_SIZE  = 170
+LICON_PITCH = 340
+MCON_SIZE   = 170
+MCON_PITCH  = 360
+WIRE1       = 260    # met1 column, wide enough to enclose via1
+TRACK       = 280    # met2 track, wide enough to enclose via2
+TRACK_PITCH = 500
+JUMPER      = 330    # met3
+JUMPER_PITCH = 700
+SEGMENT_GAP = 800
+ROW_GAP     = 1400
+GATE_DROP   = 320
+TAP_REACH   = 12000  # latch-up rules ask for a tap within 15 um    # poly contact top below the diffusion
+
+
+def um(value):
+    return int(round(value * 1000))
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+def read_subcircuit(cell):
+    text = open(os.path.join(ROOT, "analog", cell + ".spice")).read()
+    text = re.sub(r"\n\+", " ", text)
+    ports, devices = [], {}
+    inside = False
+    for line in text.splitlines():
+        words = line.split("*")[0].split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and words[1] == cell:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].upper() == "X":
+            nets = [word for word in words[1:] if "=" not in word]
+            sizes = dict(word.lower().split("=") for word in words[1:] if "=" in word)
+            devices[words[0]] = {"nets": nets[:-1], "model": nets[-1],
+                                 "w": float(sizes.get("w", 0)), "l": float(sizes.get("l", 0))}
+    return ports, devices
+
+
+# ------------------------------------------------------------------------------
+# Cell drawing
+# ------------------------------------------------------------------------------
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.layers = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        if layer not in self.layers:
+            self.layers[layer] = self.layout.layer(*layer)
+        self.cell.shapes(self.layers[layer]).insert(
+            db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def label(self, text, x, y):
+        for layer in (MET2_LABEL, MET2_PIN):
+            if layer not in self.layers:
+                self.layers[layer] = self.layout.layer(*layer)
+        self.cell.shapes(self.layers[MET2_LABEL]).insert(db.Text(text, x, y))
+        self.box(MET2_PIN, x - 100, y - 100, x + 100, y + 100)
+        self.cell.shapes(self.layers[MET2_PIN]).insert(db.Text(text, x, y))
+
+    def write(self, path):
+        for layer in (NWELL, NSDM, PSDM, LVTN, NPC):
+            if layer in self.layers:
+                index = self.layers[layer]
+                merged = db.Region(self.cell.shapes(index))
+                merged.merge()
+                self.cell.shapes(index).clear()
+                self.cell.shapes(index).insert(merged)
+        self.layout.write(path)
+
+
+def contact_column(drawing, x, y1, y2):
+    """Licons, li1 and mcons up a source or drain column from y1 to y2."""
+    count = max(1, (y2 - y1 - 2 * 60 - LICON_SIZE) // LICON_PITCH + 1)
+    span = (count - 1) * LICON_PITCH + LICON_SIZE
+    bottom = (y1 + y2 - span) // 2
+    for index in range(count):
+        y = bottom + index * LICON_PITCH
+        drawing.box(LICON, x - 85, y, x + 85, y + LICON_SIZE)
+    li_bottom, li_top = bottom - 80, bottom + span + 80
+    drawing.box(LI, x - 85, li_bottom, x + 85, li_top)
+    count = max(1, (li_top - li_bottom - MCON_SIZE) // MCON_PITCH + 1)
+    span = (count - 1) * MCON_PITCH + MCON_SIZE
+    low = (li_bottom + li_top - span) // 2
+    for index in range(count):
+        y = low + index * MCON_PITCH
+        drawing.box(MCON, x - 85, y, x + 85, y + MCON_SIZE)
+    return low - 60, low + span + 60
+
+
+# ------------------------------------------------------------------------------
+# Rows of transistors
+# ------------------------------------------------------------------------------
+# A row is drawn from its diffusion tops at y = 0 downwards. Sources and drains
+# leave upwards on met1, gates leave downwards, and both end on met2 tracks.
+class Row:
+    def __init__(self, devices, kind, bulk, units, tap=True):
+        self.devices, self.kind, self.bulk = devices, kind, bulk
+        self.units, self.tap = units, tap
+        self.up, self.down = [], []      # (net, x, y of the met1 end)
+        self.resistor = None
+
+    def columns(self):
+        """Segments of [net, (device, gate net, length), net, ...] with their finger width."""
+        total = {}
+        for unit in self.units:
+            if unit != "dummy":
+                total[unit[0]] = total.get(unit[0], 0) + unit[1]
+        segments, current, width, length, dummy = [], None, None, None, False
+        for unit in self.units:
+            if unit == "dummy":
+                if current:
+                    current += [("dummy", current[-1], length), current[-1]]
+                else:
+                    dummy = True
+                continue
+            name, fingers = unit
+            device = self.devices[name]
+            drain, gate, source = device["nets"][:3]
+            finger = um(device["w"]) // total[name]
+            length = um(device["l"])
+            order = None
+            if current and width == finger:
+                if current[-1] == source:
+                    order = (source, drain)
+                elif current[-1] == drain:
+                    order = (drain, source)
+            if order is None:
+                current, width = [source], finger
+                segments.append((current, width))
+                order = (source, drain)
+                if dummy:
+                    current[:0] = [source, ("dummy", source, length)]
+                    dummy = False
+            first, second = order
+            for index in range(fingers):
+                current += [(name, gate, length), second if index % 2 == 0 else first]
+        return segments
+
+    def draw(self, drawing, x0, y0):
+        pmos = self.kind.startswith("p")
+        lvt = self.kind.endswith("lvt")
+        x = x0
+        self.up, self.down = [], []
+        outline = []
+        segments = self.columns() if self.units else []
+        widths = [width for _, width in segments] or [um(1)]
+
+        height = max(410, min(widths))
+        if self.tap:
+            drawing.box(TAP, x, y0 - height, x + 410, y0)
+            drawing.box(NSDM if pmos else PSDM, x - 125, y0 - height - 125, x + 535, y0)
+            low, high = contact_column(drawing, x + 205, y0 - height, y0)
+            self.up.append((self.bulk, x + 205, high, low))
+            outline.append((x, y0 - height, x + 410, y0))
+            x += 410 + SEGMENT_GAP
+
+        for columns, width in segments:
+            start = x
+            pads = []
+            for item in columns:
+                if isinstance(item, str):
+                    low, high = contact_column(drawing, x + COLUMN // 2, y0 - width, y0)
+                    self.up.append((item, x + COLUMN // 2, high, low))
+                    x += COLUMN
+                else:
+                    _, gate, length = item
+                    centre = x + length // 2
+                    licon_top = y0 - width - GATE_DROP
+                    licon_bottom = licon_top - LICON_SIZE
+                    half = max(length // 2, 135)
+                    drawing.box(POLY, x, y0 + 130, x + length, licon_bottom - 80)
+                    drawing.box(POLY, centre - half, licon_bottom - 80, centre + half, licon_top + 80)
+                    drawing.box(LICON, centre - 85, licon_bottom, centre + 85, licon_top)
+                    drawing.box(LI, centre - 85, licon_bottom - 80, centre + 85, licon_top + 80)
+                    drawing.box(MCON, centre - 85, licon_bottom, centre + 85, licon_top)
+                    self.down.append((gate, centre, licon_bottom - 60, licon_top + 60))
+                    pads.append((centre - half, licon_bottom - 80, centre + half, licon_top + 80))
+                    x += length
+            drawing.box(DIFF, start, y0 - width, x, y0)
+            drawing.box(PSDM if pmos else NSDM, start - 125, y0 - width - 125, x + 125, y0 + 125)
+            if lvt:
+                drawing.box(LVTN, start - 180, y0 - width - 180, x + 180, y0 + 180)
+            if pads:
+                drawing.box(NPC, min(p[0] for p in pads) - 100, min(p[1] for p in pads) - 20,
+                            max(p[2] for p in pads) + 100, max(p[3] for p in pads) + 20)
+            outline.append((start, y0 - width, x, y0))
+            x += SEGMENT_GAP
+
+        # The tap runs along the top of the row, so that every diffusion is
+        # within the latch-up distance of one.
+        if self.tap:
+            drawing.box(TAP, x0, y0 - 10, x0 + 410, y0 + 810)
+            drawing.box(TAP, x0, y0 + 400, x - SEGMENT_GAP, y0 + 810)
+            drawing.box(NSDM if pmos else PSDM, x0 - 125, y0 + 275, x - SEGMENT_GAP + 125, y0 + 935)
+            drawing.box(NSDM if pmos else PSDM, x0 - 125, y0 - 125, x0 + 535, y0 + 935)
+            outline.append((x0, y0, x - SEGMENT_GAP, y0 + 810))
+            for centre in range(x0 + 205, x - SEGMENT_GAP - 200, 4000):
+                drawing.box(LICON, centre - 85, y0 + 520, centre + 85, y0 + 690)
+                drawing.box(LI, centre - 185, y0 + 520, centre + 185, y0 + 690)
+
+        if self.resistor:
+            x = self.draw_resistor(drawing, x, y0)
+            outline.append((x - 1000, y0 - 6160, x, y0))
+
+        if pmos and outline:
+            drawing.box(NWELL, min(o[0] for o in outline) - 180, min(o[1] for o in outline) - 180,
+                        max(o[2] for o in outline) + 180, max(o[3] for o in outline) + 180)
+        self.right = x
+        self.bottom = min([o[1] for o in outline] + [d[2] for d in self.down])
+        self.top = y0 + 1100
+
+    def draw_resistor(self, drawing, x, y0):
+        """A res_high_po of 0.35 um by 2 um with the kit's contact heads, vertical."""
+        name = self.resistor
+        first, second = self.devices[name]["nets"][:2]
+        length = um(self.devices[name]["l"])
+        centre = x + 640
+        top = y0
+        head = 2080
+        bottom = top - 2 * head - length
+        drawing.box(POLY, centre - 175, bottom, centre + 175, top)
+        drawing.box(RPM, centre - 635, bottom - 200, centre + 635, top + 200)
+        drawing.box(PSDM, centre - 285, bottom - 110, centre + 285, top + 110)
+        drawing.box(NPC, centre - 270, bottom - 95, centre + 270, top + 95)
+        drawing.box(POLYRES, centre - 175, bottom + head, centre + 175, top - head)
+        for high, low, net, upward in ((top - 80, top - 2080, first, True),
+                                       (bottom + 2080, bottom + 80, second, False)):
+            drawing.box(LICON, centre - 95, low, centre + 95, high)
+            drawing.box(LI, centre - 175, low - 80, centre + 175, high + 80)
+            count = (high - low - MCON_SIZE) // MCON_PITCH + 1
+            span = (count - 1) * MCON_PITCH + MCON_SIZE
+            start = (high + low - span) // 2
+            for index in range(count):
+                y = start + index * MCON_PITCH
+                drawing.box(MCON, centre - 85, y, centre + 85, y + MCON_SIZE)
+            low, high = start - 60, start + span + 60
+            if upward:
+                self.up.append((net, centre, high, low))
+            else:
+                self.down.append((net, centre, low, high))
+        return x + 1280
+
+
+# ------------------------------------------------------------------------------
+# MIM capacitors
+# ------------------------------------------------------------------------------
+class Capacitors:
+    def __init__(self, devices, names):
+        self.devices, self.names = devices, names
+        self.down = []
+
+    def draw(self, drawing, x0, y0):
+        """Bottom plates rest at y0 + 1200, and both plates drop met3 below."""
+        x = x0
+        self.down = []
+        for name in self.names:
+            device = self.devices[name]
+            top_net, bottom_net = device["nets"][:2]
+            width, length = um(device["w"]), um(device["l"])
+            base = y0 + 1400
+            drawing.box(CAPM, x, base, x + width, base + length)
+            drawing.box(MET3, x - 200, base - 200, x + width + 200, base + length + 200)
+            drawing.box(MET4, x + 200, base + 200, x + width - 200, base + length - 200)
+            via = 400
+            while via + 200 <= width - 400:
+                step = 400
+                while step + 200 <= length - 400:
+                    drawing.box(VIA3, x + via, base + step, x + via + 200, base + step + 200)
+                    step += 400
+                via += 400
+
+            # top plate down to its own met3 stub
+            stub = x + width - 800
+            drawing.box(MET4, stub, base - 1000, stub + 600, base + 600)
+            drawing.box(VIA3, stub + 200, base - 900, stub + 400, base - 700)
+            drawing.box(MET3, stub, base - 1000, stub + 600, base - 600)
+            self.down.append((top_net, stub + 300, base - 1000, "met3"))
+
+            # bottom plate
+            self.down.append((bottom_net, x + 165, base - 200, "met3"))
+            x += width + 1600
+        self.right = x
+        self.bottom = y0
+        self.top = y0 + 1400 + max(um(self.devices[n]["l"]) for n in self.names) + 200
+
+
+# ------------------------------------------------------------------------------
+# Channels: one met2 track per net, met3 jumpers between channels
+# ------------------------------------------------------------------------------
+def build(cell, rows, capacitors=None):
+    ports, devices = read_subcircuit(cell)
+    for row in rows:
+        row.devices = devices
+    if capacitors:
+        capacitors.devices = devices
+    drawing = Drawing(cell)
+    scratch = Drawing(cell)
+
+    # stack rows between their channels
+    taps = []           # (net, x, y of met1 end, layer)
+    tracks = {}         # channel index -> {net: y}
+    y = 0
+    channel = 0
+    for row in rows:
+        row.draw(scratch, 0, 0)
+        gate_nets = sorted({net for net, *_ in row.down})
+        gate_tracks = {net: y + 300 + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
+        tracks[channel] = gate_tracks
+        below = y + 300 + len(gate_nets) * TRACK_PITCH + 200
+        row_y = below - row.bottom
+        row.draw(drawing, 0, row_y)
+        for net, x, low, high in row.down:
+            taps.append((channel, net, x, high, "down"))
+        channel += 1
+        up_nets = sorted({net for net, *_ in row.up})
+        start = row.top + 500
+        tracks[channel] = {net: start + index * TRACK_PITCH for index, net in enumerate(up_nets)}
+        for net, x, high, low in row.up:
+            taps.append((channel, net, x, low, "up"))
+        channel += 1
+        y = start + len(up_nets) * TRACK_PITCH + ROW_GAP
+
+    if capacitors:
+        cap_nets = sorted({n for name in capacitors.names for n in devices[name]["nets"][:2]})
+        tracks[channel] = {net: y + 300 + index * TRACK_PITCH for index, net in enumerate(cap_nets)}
+        capacitors.draw(drawing, 0, y + 300 + len(cap_nets) * TRACK_PITCH)
+        for net, x, top, _ in capacitors.down:
+            taps.append((channel, net, x, top, "met3"))
+        channel += 1
+
+    # met1 and met3 drops onto the tracks
+    reach = {}
+    for index, net, x, end, how in taps:
+        track = tracks[index][net]
+        if how == "up":
+            drawing.box(MET1, x - WIRE1 // 2, end, x + WIRE1 // 2, track + 160)
+            drawing.box(VIA1, x - 75, track - 75, x + 75, track + 75)
+        elif how == "down":
+            drawing.box(MET1, x - WIRE1 // 2, track - 160, x + WIRE1 // 2, end)
+            drawing.box(VIA1, x - 75, track - 75, x + 75, track + 75)
+        else:
+            drawing.box(MET3, x - 165, track - 165, x + 165, end)
+            drawing.box(VIA2, x - 100, track - 100, x + 100, track + 100)
+        low, high = reach.get((index, net), (x, x))
+        reach[(index, net)] = (min(low, x), max(high, x))
+
+    # tracks, and jumpers for nets in more than one channel
+    right = max([row.right for row in rows] + ([capacitors.right] if capacitors else [])) + 1000
+    spread = {}
+    for (index, net) in reach:
+        spread.setdefault(net, []).append(index)
+    jumped = sorted(net for net, where in spread.items() if len(where) > 1 or net in ports)
+    jumper_x = {net: right + index * JUMPER_PITCH for index, net in enumerate(jumped)}
+    for (index, net), (low, high) in reach.items():
+        track = tracks[index][net]
+        if net in jumper_x:
+            high = jumper_x[net]
+            drawing.box(VIA2, high - 100, track - 100, high + 100, track + 100)
+        drawing.box(MET2, low - 250, track - TRACK // 2, high + 250, track + TRACK // 2)
+    for net, x in jumper_x.items():
+        levels = [tracks[index][net] for index in spread[net]]
+        low, high = min(levels) - 165, max(levels) + 165
+        if high - low < 800:
+            low, high = low - 250, low + 800
+        drawing.box(MET3, x - JUMPER // 2, low, x + JUMPER // 2, high)
+
+    # port labels on met2, at the jumper
+    for net in ports:
+        if net not in spread:
+            raise ValueError(f"{cell}: port {net} is not drawn")
+        index = spread[net][0]
+        drawing.label(net, jumper_x[net], tracks[index][net])
+    return drawing
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+def frontend():
+    mirror = ["XMBIAS1", "XMSINK1", "XMSINK2", "XMBIAS2", "XMBIAS3",
+              "XMSINK3", "XMSINK4", "XMBIAS4", "XMBIAS5", "XMSINK5"]
+    resistor = Row(None, "nmos", "VSS", [], tap=False)
+    resistor.resistor = "XRBIAS"
+    rows = [
+        Row(None, "nmos", "VSS", ["dummy"] + [(name, 2) for name in mirror] + ["dummy"]),
+        resistor,
+        Row(None, "nmos_lvt", "VSS", ["dummy", ("XMLOADD", 2), ("XMLOADO", 4), ("XMLOADD", 2),
+                                      "dummy", ("XMINJ", 1)]),
+        Row(None, "pmos", "VDD", ["dummy", ("XMTAIL1", 2), ("XMTAIL2", 2), ("XMPBIAS", 2),
+                                  ("XMTAIL3", 2), ("XMTAIL4", 2), "dummy"]),
+        Row(None, "pmos", "TAIL", ["dummy", ("XMINP", 2), ("XMINN", 4), ("XMINP", 4),
+                                   ("XMINN", 4), ("XMINP", 2), "dummy"]),
+    ]
+    return build("frontend", rows)
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
+    os.makedirs(out, exist_ok=True)
+    for name, maker in [("frontend", frontend)]:
+        maker().write(os.path.join(out, name + ".gds"))
