@@ -151,12 +151,13 @@ class Row:
 
     def columns(self):
         """Segments of [net, (device, gate net, length), net, ...] with their finger width."""
+        units = [unit if isinstance(unit, tuple) or unit == "dummy" else (unit, 1) for unit in self.units]
         total = {}
-        for unit in self.units:
+        for unit in units:
             if unit != "dummy":
                 total[unit[0]] = total.get(unit[0], 0) + unit[1]
         segments, current, width, length, dummy = [], None, None, None, False
-        for unit in self.units:
+        for index, unit in enumerate(units):
             if unit == "dummy":
                 if current:
                     current += [("dummy", current[-1], length), current[-1]]
@@ -175,11 +176,17 @@ class Row:
                 elif current[-1] == drain:
                     order = (drain, source)
             if order is None:
-                current, width = [source], finger
-                segments.append((current, width))
+                # Start so that the next unit can share the last column.
                 order = (source, drain)
+                following = units[index + 1] if index + 1 < len(units) else None
+                if fingers % 2 and following and following != "dummy":
+                    nets = self.devices[following[0]]["nets"]
+                    if source in (nets[0], nets[2]):
+                        order = (drain, source)
+                current, width = [order[0]], finger
+                segments.append((current, width))
                 if dummy:
-                    current[:0] = [source, ("dummy", source, length)]
+                    current[:0] = [order[0], ("dummy", order[0], length)]
                     dummy = False
             first, second = order
             for index in range(fingers):
@@ -300,14 +307,14 @@ class Capacitors:
         self.down = []
 
     def draw(self, drawing, x0, y0):
-        """Bottom plates rest at y0 + 1200, and both plates drop met3 below."""
+        """Bottom plates rest at y0 + 2400, and both plates drop met3 below."""
         x = x0
         self.down = []
         for name in self.names:
             device = self.devices[name]
             top_net, bottom_net = device["nets"][:2]
             width, length = um(device["w"]), um(device["l"])
-            base = y0 + 1400
+            base = y0 + 2400
             drawing.box(CAPM, x, base, x + width, base + length)
             drawing.box(MET3, x - 200, base - 200, x + width + 200, base + length + 200)
             drawing.box(MET4, x + 200, base + 200, x + width - 200, base + length - 200)
@@ -319,19 +326,19 @@ class Capacitors:
                     step += 400
                 via += 400
 
-            # top plate down to its own met3 stub
+            # top plate down to its own met3 stub, clear of the bottom plate
             stub = x + width - 800
-            drawing.box(MET4, stub, base - 1000, stub + 600, base + 600)
-            drawing.box(VIA3, stub + 200, base - 900, stub + 400, base - 700)
-            drawing.box(MET3, stub, base - 1000, stub + 600, base - 600)
-            self.down.append((top_net, stub + 300, base - 1000, "met3"))
+            drawing.box(MET4, stub, base - 2000, stub + 600, base + 600)
+            drawing.box(VIA3, stub + 200, base - 1900, stub + 400, base - 1700)
+            drawing.box(MET3, stub, base - 2000, stub + 600, base - 1600)
+            self.down.append((top_net, stub + 300, base - 1600, "met3"))
 
             # bottom plate
             self.down.append((bottom_net, x + 165, base - 200, "met3"))
-            x += width + 1600
+            x += width + 2000
         self.right = x
         self.bottom = y0
-        self.top = y0 + 1400 + max(um(self.devices[n]["l"]) for n in self.names) + 200
+        self.top = y0 + 2400 + max(um(self.devices[n]["l"]) for n in self.names) + 200
 
 
 # ------------------------------------------------------------------------------
@@ -444,8 +451,36 @@ def frontend():
     return build("frontend", rows)
 
 
+def comparator(cell, pair, capacitors, logic_n, logic_p):
+    rows = [
+        Row(None, "nmos", "VSS", logic_n),
+        Row(None, "pmos", "VDD", logic_p),
+        Row(None, "pmos_lvt", "TAIL", ["dummy", ("XINP", 2), ("XINN", 4), ("XINP", 2), "dummy"]),
+    ]
+    return build(cell, rows, Capacitors(None, capacitors))
+
+
+def decision_comparator():
+    logic_n = ["XDN1", "XDN2", "XDN4", "XDN3", "XQN1", "XQN2", "XBN2", "XBN1",
+               "XTN1", "XTN2", "XISN", "XIRN", "XLVN", "XRON", "XROP",
+               "XLNN", "XLNP", "XRXN", "XRXP"]
+    logic_p = ["XDP1", "XDP2", "XDP4", "XDP3", "XQP1", "XQP2", "XBP1", "XBP2",
+               "XISP", "XIRP", "XTP1", "XTP2", "XLVP", "XTAIL", "XLPN", "XLPP"]
+    return comparator("decision_comparator", None, ["XLOADN", "XLOADP"], logic_n, logic_p)
+
+
+def residue_comparator():
+    logic_n = ["XDN1", "XDN2", "XDN4", "XDN3", "XQN1", "XQN2", "XBN2", "XBN1",
+               "XTN1", "XTN2", "XISN", "XIRN", "XLVN", "XRON", "XROP", "XNN1", "XNN2", "XENN",
+               "XLNN", "XLNP", "XRXN", "XRXP"]
+    logic_p = ["XDP1", "XDP2", "XDP4", "XDP3", "XQP1", "XQP2", "XBP1", "XBP2",
+               "XISP", "XIRP", "XENP", "XLVP", "XTP1", "XTP2", "XNP1", "XNP2", "XTAIL", "XLPN", "XLPP"]
+    return comparator("residue_comparator", None, ["XLOADN", "XLOADP"], logic_n, logic_p)
+
+
 if __name__ == "__main__":
     out = sys.argv[1] if len(sys.argv) > 1 else "build/gds"
     os.makedirs(out, exist_ok=True)
-    for name, maker in [("frontend", frontend)]:
+    for name, maker in [("frontend", frontend), ("decision_comparator", decision_comparator),
+                        ("residue_comparator", residue_comparator)]:
         maker().write(os.path.join(out, name + ".gds"))
