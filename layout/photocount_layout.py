@@ -344,6 +344,26 @@ class Capacitors:
 # ------------------------------------------------------------------------------
 # Channels: one met2 track per net, met3 jumpers between channels
 # ------------------------------------------------------------------------------
+def draw_track(drawing, low, level, places, high=None):
+    high = max(places + [high if high is not None else low])
+    for x in places:
+        drawing.box(VIA2, x - 100, level - 100, x + 100, level + 100)
+    drawing.box(MET2, low - 250, level - TRACK // 2, high + 250, level + TRACK // 2)
+
+
+def lay_tracks(nets, base):
+    """Tracks from base upwards, with VSS between every two signals as a shield."""
+    sequence = []
+    for net in sorted(nets):
+        if net != "VSS":
+            sequence += [None, net] if sequence else [net]
+    if "VSS" in nets or sequence:
+        sequence.insert(0, "VSS" if "VSS" in nets else None)
+    levels = {net: base + index * TRACK_PITCH for index, net in enumerate(sequence) if net}
+    shields = [base + index * TRACK_PITCH for index, net in enumerate(sequence) if not net]
+    return levels, shields, base + len(sequence) * TRACK_PITCH
+
+
 def build(cell, rows, capacitors=None):
     ports, devices = read_subcircuit(cell)
     for row in rows:
@@ -356,31 +376,30 @@ def build(cell, rows, capacitors=None):
     # stack rows between their channels
     taps = []           # (net, x, y of met1 end, layer)
     tracks = {}         # channel index -> {net: y}
+    shields = {}        # channel index -> [y of VSS shields]
     y = 0
     channel = 0
     for row in rows:
         row.draw(scratch, 0, 0)
         gate_nets = sorted({net for net, *_ in row.down})
-        gate_tracks = {net: y + 300 + index * TRACK_PITCH for index, net in enumerate(gate_nets)}
-        tracks[channel] = gate_tracks
-        below = y + 300 + len(gate_nets) * TRACK_PITCH + 200
+        tracks[channel], shields[channel], below = lay_tracks(gate_nets, y + 300)
+        below += 200
         row_y = below - row.bottom
         row.draw(drawing, 0, row_y)
         for net, x, low, high in row.down:
             taps.append((channel, net, x, high, "down"))
         channel += 1
         up_nets = sorted({net for net, *_ in row.up})
-        start = row.top + 500
-        tracks[channel] = {net: start + index * TRACK_PITCH for index, net in enumerate(up_nets)}
+        tracks[channel], shields[channel], end = lay_tracks(up_nets, row.top + 500)
         for net, x, high, low in row.up:
             taps.append((channel, net, x, low, "up"))
         channel += 1
-        y = start + len(up_nets) * TRACK_PITCH + ROW_GAP
+        y = end + ROW_GAP
 
     if capacitors:
         cap_nets = sorted({n for name in capacitors.names for n in devices[name]["nets"][:2]})
-        tracks[channel] = {net: y + 300 + index * TRACK_PITCH for index, net in enumerate(cap_nets)}
-        capacitors.draw(drawing, 0, y + 300 + len(cap_nets) * TRACK_PITCH)
+        tracks[channel], shields[channel], end = lay_tracks(cap_nets, y + 300)
+        capacitors.draw(drawing, 0, end)
         for net, x, top, _ in capacitors.down:
             taps.append((channel, net, x, top, "met3"))
         channel += 1
@@ -406,20 +425,32 @@ def build(cell, rows, capacitors=None):
     spread = {}
     for (index, net) in reach:
         spread.setdefault(net, []).append(index)
-    jumped = sorted(net for net, where in spread.items() if len(where) > 1 or net in ports)
-    jumper_x = {net: right + index * JUMPER_PITCH for index, net in enumerate(jumped)}
+    jumped = sorted(net for net, where in spread.items() if (len(where) > 1 or net in ports) and net != "VSS")
+    order = []
+    for net in jumped:
+        order += [net, "VSS"] if "VSS" in spread else [net]
+    jumpers = {}
+    for index, net in enumerate(order):
+        jumpers.setdefault(net, []).append(right + index * JUMPER_PITCH)
+    for index, levels in shields.items():
+        left = min(low for (where, _), (low, _) in reach.items() if where == index)
+        for level in levels:
+            reach[(index, None)] = (left, left)
+            tracks[index][None] = level
+            draw_track(drawing, left, level, jumpers.get("VSS", []))
     for (index, net), (low, high) in reach.items():
-        track = tracks[index][net]
-        if net in jumper_x:
-            high = jumper_x[net]
-            drawing.box(VIA2, high - 100, track - 100, high + 100, track + 100)
-        drawing.box(MET2, low - 250, track - TRACK // 2, high + 250, track + TRACK // 2)
-    for net, x in jumper_x.items():
+        if net:
+            draw_track(drawing, low, tracks[index][net], jumpers.get(net, []), high)
+    for net, places in jumpers.items():
         levels = [tracks[index][net] for index in spread[net]]
+        if net == "VSS":
+            levels += [level for found in shields.values() for level in found]
         low, high = min(levels) - 165, max(levels) + 165
         if high - low < 800:
             low, high = low - 250, low + 800
-        drawing.box(MET3, x - JUMPER // 2, low, x + JUMPER // 2, high)
+        for x in places:
+            drawing.box(MET3, x - JUMPER // 2, low, x + JUMPER // 2, high)
+    jumper_x = {net: places[0] for net, places in jumpers.items()}
 
     # port labels on met2, at the jumper
     for net in ports:
