@@ -377,15 +377,21 @@ def build(cell, rows, capacitors=None):
     taps = []           # (net, x, y of met1 end, layer)
     tracks = {}         # channel index -> {net: y}
     shields = {}        # channel index -> [y of VSS shields]
+    # Rows end flush on the right, next to the jumpers, to keep tracks short.
+    for row in rows:
+        row.draw(scratch, 0, 0)
+    if capacitors:
+        capacitors.draw(scratch, 0, 0)
+    edge = max([row.right for row in rows] + ([capacitors.right] if capacitors else []))
+
     y = 0
     channel = 0
     for row in rows:
-        row.draw(scratch, 0, 0)
         gate_nets = sorted({net for net, *_ in row.down})
         tracks[channel], shields[channel], below = lay_tracks(gate_nets, y + 300)
         below += 200
         row_y = below - row.bottom
-        row.draw(drawing, 0, row_y)
+        row.draw(drawing, edge - row.right, row_y)
         for net, x, low, high in row.down:
             taps.append((channel, net, x, high, "down"))
         channel += 1
@@ -399,7 +405,7 @@ def build(cell, rows, capacitors=None):
     if capacitors:
         cap_nets = sorted({n for name in capacitors.names for n in devices[name]["nets"][:2]})
         tracks[channel], shields[channel], end = lay_tracks(cap_nets, y + 300)
-        capacitors.draw(drawing, 0, end)
+        capacitors.draw(drawing, edge - capacitors.right, end)
         for net, x, top, _ in capacitors.down:
             taps.append((channel, net, x, top, "met3"))
         channel += 1
@@ -472,10 +478,10 @@ def frontend():
     rows = [
         Row(None, "nmos", "VSS", ["dummy"] + [(name, 2) for name in mirror] + ["dummy"]),
         resistor,
-        Row(None, "nmos_lvt", "VSS", ["dummy", ("XMLOADD", 2), ("XMLOADO", 4), ("XMLOADD", 2),
-                                      "dummy", ("XMINJ", 1)]),
         Row(None, "pmos", "VDD", ["dummy", ("XMTAIL1", 2), ("XMTAIL2", 2), ("XMPBIAS", 2),
                                   ("XMTAIL3", 2), ("XMTAIL4", 2), "dummy"]),
+        Row(None, "nmos_lvt", "VSS", ["dummy", ("XMLOADD", 2), ("XMLOADO", 4), ("XMLOADD", 2),
+                                      "dummy", ("XMINJ", 1)]),
         Row(None, "pmos", "TAIL", ["dummy", ("XMINP", 2), ("XMINN", 4), ("XMINP", 4),
                                    ("XMINN", 4), ("XMINP", 2), "dummy"]),
     ]
