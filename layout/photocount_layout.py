@@ -189,8 +189,8 @@ class Row:
                     current[:0] = [order[0], ("dummy", order[0], length)]
                     dummy = False
             first, second = order
-            for index in range(fingers):
-                current += [(name, gate, length), second if index % 2 == 0 else first]
+            for finger_index in range(fingers):
+                current += [(name, gate, length), second if finger_index % 2 == 0 else first]
         return segments
 
     def draw(self, drawing, x0, y0):
@@ -310,7 +310,7 @@ class Capacitors:
         """Bottom plates rest at y0 + 2400, and both plates drop met3 below."""
         x = x0
         self.down = []
-        for name in self.names:
+        for number, name in enumerate(self.names):
             device = self.devices[name]
             top_net, bottom_net = device["nets"][:2]
             width, length = um(device["w"]), um(device["l"])
@@ -327,14 +327,17 @@ class Capacitors:
                 via += 400
 
             # top plate down to its own met3 stub, clear of the bottom plate
-            stub = x + width - 800
+            # Every second capacitor is mirrored, so that a pair's stubs sit
+            # side by side and their tracks are of equal length.
+            stub = x + width - 800 if number % 2 == 0 else x + 200
             drawing.box(MET4, stub, base - 2000, stub + 600, base + 600)
             drawing.box(VIA3, stub + 200, base - 1900, stub + 400, base - 1700)
             drawing.box(MET3, stub, base - 2000, stub + 600, base - 1600)
             self.down.append((top_net, stub + 300, base - 1600, "met3"))
 
             # bottom plate
-            self.down.append((bottom_net, x + 165, base - 200, "met3"))
+            plate = x + 165 if number % 2 == 0 else x + width - 165
+            self.down.append((bottom_net, plate, base - 200, "met3"))
             x += width + 2000
         self.right = x
         self.bottom = y0
@@ -346,25 +349,29 @@ class Capacitors:
 # ------------------------------------------------------------------------------
 def draw_track(drawing, low, level, places, high=None):
     high = max(places + [high if high is not None else low])
+    low = min(places + [low])
     for x in places:
         drawing.box(VIA2, x - 100, level - 100, x + 100, level + 100)
     drawing.box(MET2, low - 250, level - TRACK // 2, high + 250, level + TRACK // 2)
 
 
-def lay_tracks(nets, base):
-    """Tracks from base upwards, with VSS between every two signals as a shield."""
+def lay_tracks(nets, base, near, upward, swap=False):
+    """Tracks from base upwards. The near nets lie next to the row, each
+    between two VSS shields, and the others follow without shields."""
+    if swap:
+        near = [net for pair in zip(near[1::2], near[::2]) for net in pair]
     sequence = []
-    for net in sorted(nets):
-        if net != "VSS":
-            sequence += [None, net] if sequence else [net]
-    if "VSS" in nets or sequence:
-        sequence.insert(0, "VSS" if "VSS" in nets else None)
+    for net in [net for net in near if net in nets]:
+        sequence += [net, None] if sequence else [None, net, None]
+    sequence += sorted(net for net in nets if net not in near)
+    if not upward:
+        sequence.reverse()
     levels = {net: base + index * TRACK_PITCH for index, net in enumerate(sequence) if net}
     shields = [base + index * TRACK_PITCH for index, net in enumerate(sequence) if not net]
     return levels, shields, base + len(sequence) * TRACK_PITCH
 
 
-def build(cell, rows, capacitors=None):
+def build(cell, rows, capacitors=None, near=(), pairs=False):
     ports, devices = read_subcircuit(cell)
     for row in rows:
         row.devices = devices
@@ -373,10 +380,10 @@ def build(cell, rows, capacitors=None):
     drawing = Drawing(cell)
     scratch = Drawing(cell)
 
-    # stack rows between their channels
-    taps = []           # (net, x, y of met1 end, layer)
-    tracks = {}         # channel index -> {net: y}
-    shields = {}        # channel index -> [y of VSS shields]
+    taps = []           # (channel, net, x, end of the drop, direction)
+    tracks = {}         # channel -> {net: y}
+    shields = {}        # channel -> [y of VSS shields]
+
     # Rows end flush on the right, next to the jumpers, to keep tracks short.
     for row in rows:
         row.draw(scratch, 0, 0)
@@ -384,11 +391,12 @@ def build(cell, rows, capacitors=None):
         capacitors.draw(scratch, 0, 0)
     edge = max([row.right for row in rows] + ([capacitors.right] if capacitors else []))
 
+    # stack rows between their channels
     y = 0
     channel = 0
     for row in rows:
         gate_nets = sorted({net for net, *_ in row.down})
-        tracks[channel], shields[channel], below = lay_tracks(gate_nets, y + 300)
+        tracks[channel], shields[channel], below = lay_tracks(gate_nets, y + 300, near, False)
         below += 200
         row_y = below - row.bottom
         row.draw(drawing, edge - row.right, row_y)
@@ -396,7 +404,8 @@ def build(cell, rows, capacitors=None):
             taps.append((channel, net, x, high, "down"))
         channel += 1
         up_nets = sorted({net for net, *_ in row.up})
-        tracks[channel], shields[channel], end = lay_tracks(up_nets, row.top + 500)
+        # Pairs swap sides from channel to channel, so that their drops even out.
+        tracks[channel], shields[channel], end = lay_tracks(up_nets, row.top + 500, near, True, pairs)
         for net, x, high, low in row.up:
             taps.append((channel, net, x, low, "up"))
         channel += 1
@@ -404,7 +413,7 @@ def build(cell, rows, capacitors=None):
 
     if capacitors:
         cap_nets = sorted({n for name in capacitors.names for n in devices[name]["nets"][:2]})
-        tracks[channel], shields[channel], end = lay_tracks(cap_nets, y + 300)
+        tracks[channel], shields[channel], end = lay_tracks(cap_nets, y + 300, near, False)
         capacitors.draw(drawing, edge - capacitors.right, end)
         for net, x, top, _ in capacitors.down:
             taps.append((channel, net, x, top, "met3"))
@@ -432,20 +441,45 @@ def build(cell, rows, capacitors=None):
     for (index, net) in reach:
         spread.setdefault(net, []).append(index)
     jumped = sorted(net for net, where in spread.items() if (len(where) > 1 or net in ports) and net != "VSS")
+    jumped = [net for net in near if net in jumped] + [net for net in jumped if net not in near]
+    # The near nets take the right-hand field, each beside a VSS jumper. The
+    # others take the free place nearest the middle of their own drops.
     order = []
-    for net in jumped:
-        order += [net, "VSS"] if "VSS" in spread else [net]
+    for net in [net for net in jumped if net in near]:
+        order += [net, "VSS"]
+    if "VSS" in spread and not order:
+        order = ["VSS"]
     jumpers = {}
     for index, net in enumerate(order):
         jumpers.setdefault(net, []).append(right + index * JUMPER_PITCH)
+    taken = set()
+    for net in [net for net in jumped if net not in near]:
+        places = sorted(x for (_, name), span in reach.items() if name == net for x in span)
+        slot = round(places[len(places) // 2] / JUMPER_PITCH)
+        for step in range(1000):
+            found = [place for place in (slot - step, slot + step)
+                     if place not in taken and 0 <= place * JUMPER_PITCH <= edge]
+            if found:
+                taken.add(found[0])
+                jumpers[net] = [found[0] * JUMPER_PITCH]
+                break
     for index, levels in shields.items():
         left = min(low for (where, _), (low, _) in reach.items() if where == index)
         for level in levels:
             reach[(index, None)] = (left, left)
             tracks[index][None] = level
             draw_track(drawing, left, level, jumpers.get("VSS", []))
+    # The two nets of a differential pair get tracks of equal span.
+    partner = {}
+    if pairs:
+        for first, second in zip(near[::2], near[1::2]):
+            partner[first], partner[second] = second, first
     for (index, net), (low, high) in reach.items():
         if net:
+            other = partner.get(net)
+            if (index, other) in reach:
+                low = min(low, reach[(index, other)][0])
+                high = max([high] + jumpers.get(other, []))
             draw_track(drawing, low, tracks[index][net], jumpers.get(net, []), high)
     for net, places in jumpers.items():
         levels = [tracks[index][net] for index in spread[net]]
@@ -485,34 +519,34 @@ def frontend():
         Row(None, "pmos", "TAIL", ["dummy", ("XMINP", 2), ("XMINN", 4), ("XMINP", 4),
                                    ("XMINN", 4), ("XMINP", 2), "dummy"]),
     ]
-    return build("frontend", rows)
+    return build("frontend", rows, near=["GATE", "MIRROR"])
 
 
-def comparator(cell, pair, capacitors, logic_n, logic_p):
+def comparator(cell, capacitors, logic_n, logic_p):
     rows = [
         Row(None, "nmos", "VSS", logic_n),
         Row(None, "pmos", "VDD", logic_p),
         Row(None, "pmos_lvt", "TAIL", ["dummy", ("XINP", 2), ("XINN", 4), ("XINP", 2), "dummy"]),
     ]
-    return build(cell, rows, Capacitors(None, capacitors))
+    return build(cell, rows, Capacitors(None, capacitors), ["ON", "OP", "XN", "XP", "INN", "INP"], True)
 
 
 def decision_comparator():
     logic_n = ["XDN1", "XDN2", "XDN4", "XDN3", "XQN1", "XQN2", "XBN2", "XBN1",
-               "XTN1", "XTN2", "XISN", "XIRN", "XLVN", "XRON", "XROP",
+               "XTN1", "XTN2", "XLVN", "XISN", "XIRN", "XRON", "XROP",
                "XLNN", "XLNP", "XRXN", "XRXP"]
     logic_p = ["XDP1", "XDP2", "XDP4", "XDP3", "XQP1", "XQP2", "XBP1", "XBP2",
-               "XISP", "XIRP", "XTP1", "XTP2", "XLVP", "XTAIL", "XLPN", "XLPP"]
-    return comparator("decision_comparator", None, ["XLOADN", "XLOADP"], logic_n, logic_p)
+               "XTP1", "XTP2", "XLVP", "XTAIL", "XISP", "XIRP", "XLPN", "XLPP"]
+    return comparator("decision_comparator", ["XLOADN", "XLOADP"], logic_n, logic_p)
 
 
 def residue_comparator():
-    logic_n = ["XDN1", "XDN2", "XDN4", "XDN3", "XQN1", "XQN2", "XBN2", "XBN1",
-               "XTN1", "XTN2", "XISN", "XIRN", "XLVN", "XRON", "XROP", "XNN1", "XNN2", "XENN",
+    logic_n = ["XENN", "XNN1", "XNN2", "XDN1", "XDN2", "XDN4", "XDN3", "XQN1", "XQN2", "XBN2", "XBN1",
+               "XTN1", "XTN2", "XLVN", "XISN", "XIRN", "XRON", "XROP",
                "XLNN", "XLNP", "XRXN", "XRXP"]
-    logic_p = ["XDP1", "XDP2", "XDP4", "XDP3", "XQP1", "XQP2", "XBP1", "XBP2",
-               "XISP", "XIRP", "XENP", "XLVP", "XTP1", "XTP2", "XNP1", "XNP2", "XTAIL", "XLPN", "XLPP"]
-    return comparator("residue_comparator", None, ["XLOADN", "XLOADP"], logic_n, logic_p)
+    logic_p = ["XENP", "XNP1", "XNP2", "XDP1", "XDP2", "XDP4", "XDP3", "XQP1", "XQP2", "XBP1", "XBP2",
+               "XLVP", "XTP1", "XTP2", "XTAIL", "XISP", "XIRP", "XLPN", "XLPP"]
+    return comparator("residue_comparator", ["XLOADN", "XLOADP"], logic_n, logic_p)
 
 
 if __name__ == "__main__":
