@@ -2,7 +2,7 @@ cell_decision_comparator: delay of the drawn decision comparator at 1 mV
 * ------------------------------------------------------------------------------
 * cell_decision_comparator.sp: clock-to-output delay at 1 mV overdrive
 * ------------------------------------------------------------------------------
-.param phase=0 shift=0
+.param coarse=1 fine=0 step=0 shift=0
 
 * ------------------------------------------------------------------------------
 * Supply and clock
@@ -14,13 +14,15 @@ RCLK  CLKS  CLK 1k
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-* The first run ramps INP - INN slowly through zero to find the offset. The
-* second run steps it by 1 mV about the offset, after a decision edge.
+* The first run ramps INP - INN slowly through zero to find the offset, and
+* the second ramps it ten times slower about that estimate. The third run
+* steps it by 1 mV about the offset, after a decision edge.
 VRMP  RMP   0 PWL(0 -20m 1u -20m 17u 20m)
+VFIN  FIN   0 PWL(0 -1m 1u -1m 9u 1m)
 VSTP  STP   0 PWL(0 -1m 0.905u -1m 0.906u 1m 1.305u 1m 1.306u -1m)
 
 * threshold tap on INP, about 5 pF of MIM
-EVTH  VTHS  0 VOL='0.4 + (1 - phase)*v(RMP) + phase*(shift + v(STP))'
+EVTH  VTHS  0 VOL='0.4 + coarse*v(RMP) + fine*(shift + v(FIN)) + step*(shift + v(STP))'
 RVTH  VTHS  VTH 10k
 XCV1  VTH   0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XCV2  VTH   0 sky130_fd_pr__cap_mim_m3_1 w=21 l=21
@@ -47,30 +49,44 @@ CDEC  DEC   0 5f
 
 * Gear with a 0.25 ns step: trapezoidal steps of 1 ns misjudge the latch race
 .option method=gear
-.save v(RMP) v(VDD) v(CLK) v(VTH) v(INT) v(DEC)
+.save v(RMP) v(FIN) v(VDD) v(CLK) v(VTH) v(INT) v(DEC)
 
 .control
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* Offset: slow ramp
+* Offset: slow ramp, then a ten times slower one
 * ------------------------------------------------------------------------------
 tran 0.25n 17.1u
 let half = v(vdd)[0]/2
 * midpoint between the last 0 and the first 1 decision
 meas tran flip WHEN v(dec)=$&half RISE=1 FROM=1.05u
 let middle = flip - 100n
-meas tran source FIND v(rmp) AT=$&middle
+meas tran coarse_at FIND v(rmp) AT=$&middle
+
+alterparam coarse=0
+alterparam fine=1
+* A set variable outlives the plot, which the next run replaces.
+set coarse_value = $&coarse_at
+alterparam shift=$coarse_value
+reset
+tran 0.25n 9.1u
+let half = v(vdd)[0]/2
+meas tran flip_fine WHEN v(dec)=$&half RISE=1 FROM=1.05u
+let middle = flip_fine - 100n
+meas tran fine_at FIND v(fin) AT=$&middle
 let offset = v(vth) - v(int)
 meas tran offset_v FIND offset AT=$&middle
 let offset_mv = 1000*offset_v
 echo "offset_mv = $&offset_mv"
+let centre = $coarse_value + fine_at
 
 * ------------------------------------------------------------------------------
 * Delay: 1 mV steps about the offset
 * ------------------------------------------------------------------------------
-alterparam phase=1
-alterparam shift=$&source
+alterparam fine=0
+alterparam step=1
+alterparam shift=$&centre
 reset
 tran 0.25n 1.8u
 let half = v(vdd)[0]/2

@@ -355,23 +355,50 @@ def draw_track(drawing, low, level, places, high=None):
     drawing.box(MET2, low - 250, level - TRACK // 2, high + 250, level + TRACK // 2)
 
 
-def lay_tracks(nets, base, near, upward, swap=False):
+def lay_tracks(nets, base, near, upward, swap=False, packed=None):
     """Tracks from base upwards. The near nets lie next to the row, each
-    between two VSS shields, and the others follow without shields."""
+    between two empty levels, and the others share levels where they can."""
     if swap:
         near = [net for pair in zip(near[1::2], near[::2]) for net in pair]
     sequence = []
     for net in [net for net in near if net in nets]:
-        sequence += [net, None] if sequence else [None, net, None]
-    sequence += sorted(net for net in nets if net not in near)
+        sequence += [[net], None] if sequence else [None, [net], None]
+    rest = sorted(net for net in nets if net not in near)
+    if packed and rest:
+        sequence += [[net for net in rest if packed[net] == level]
+                     for level in range(max(packed[net] for net in rest) + 1)]
+    else:
+        sequence += [[net] for net in rest]
     if not upward:
         sequence.reverse()
-    levels = {net: base + index * TRACK_PITCH for index, net in enumerate(sequence) if net}
-    shields = [base + index * TRACK_PITCH for index, net in enumerate(sequence) if not net]
-    return levels, shields, base + len(sequence) * TRACK_PITCH
+    levels = {net: base + index * TRACK_PITCH for index, group in enumerate(sequence) if group for net in group}
+    return levels, base + len(sequence) * TRACK_PITCH
+
+
+def pack(spans, near):
+    """Left-edge packing of each channel's tracks into shared levels."""
+    packed, ends = {}, {}
+    for (index, net), (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        if net in near:
+            continue
+        taken = ends.setdefault(index, [])
+        for level, end in enumerate(taken):
+            if end + 700 <= low:
+                taken[level] = high
+                break
+        else:
+            level = len(taken)
+            taken.append(high)
+        packed.setdefault(index, {})[net] = level
+    return packed
 
 
 def build(cell, rows, capacitors=None, near=(), pairs=False):
+    spans = place(cell, rows, capacitors, near, pairs)[1]
+    return place(cell, rows, capacitors, near, pairs, pack(spans, near))[0]
+
+
+def place(cell, rows, capacitors, near, pairs, packed=None):
     ports, devices = read_subcircuit(cell)
     for row in rows:
         row.devices = devices
@@ -382,7 +409,6 @@ def build(cell, rows, capacitors=None, near=(), pairs=False):
 
     taps = []           # (channel, net, x, end of the drop, direction)
     tracks = {}         # channel -> {net: y}
-    shields = {}        # channel -> [y of VSS shields]
 
     # Rows end flush on the right, next to the jumpers, to keep tracks short.
     for row in rows:
@@ -396,7 +422,8 @@ def build(cell, rows, capacitors=None, near=(), pairs=False):
     channel = 0
     for row in rows:
         gate_nets = sorted({net for net, *_ in row.down})
-        tracks[channel], shields[channel], below = lay_tracks(gate_nets, y + 300, near, False)
+        tracks[channel], below = lay_tracks(gate_nets, y + 300, near, False,
+                                                                  packed=(packed or {}).get(channel))
         below += 200
         row_y = below - row.bottom
         row.draw(drawing, edge - row.right, row_y)
@@ -405,7 +432,8 @@ def build(cell, rows, capacitors=None, near=(), pairs=False):
         channel += 1
         up_nets = sorted({net for net, *_ in row.up})
         # Pairs swap sides from channel to channel, so that their drops even out.
-        tracks[channel], shields[channel], end = lay_tracks(up_nets, row.top + 500, near, True, pairs)
+        tracks[channel], end = lay_tracks(up_nets, row.top + 500, near, True, pairs,
+                                                               (packed or {}).get(channel))
         for net, x, high, low in row.up:
             taps.append((channel, net, x, low, "up"))
         channel += 1
@@ -413,7 +441,8 @@ def build(cell, rows, capacitors=None, near=(), pairs=False):
 
     if capacitors:
         cap_nets = sorted({n for name in capacitors.names for n in devices[name]["nets"][:2]})
-        tracks[channel], shields[channel], end = lay_tracks(cap_nets, y + 300, near, False)
+        tracks[channel], end = lay_tracks(cap_nets, y + 300, near, False,
+                                                               packed=(packed or {}).get(channel))
         capacitors.draw(drawing, edge - capacitors.right, end)
         for net, x, top, _ in capacitors.down:
             taps.append((channel, net, x, top, "met3"))
@@ -442,16 +471,16 @@ def build(cell, rows, capacitors=None, near=(), pairs=False):
         spread.setdefault(net, []).append(index)
     jumped = sorted(net for net, where in spread.items() if (len(where) > 1 or net in ports) and net != "VSS")
     jumped = [net for net in near if net in jumped] + [net for net in jumped if net not in near]
-    # The near nets take the right-hand field, each beside a VSS jumper. The
-    # others take the free place nearest the middle of their own drops.
+    # The near nets take the right-hand field, one place apart, and VSS ends
+    # it. The others take the free place nearest the middle of their drops.
     order = []
     for net in [net for net in jumped if net in near]:
-        order += [net, "VSS"]
-    if "VSS" in spread and not order:
-        order = ["VSS"]
+        order += [net, None]
+    order.append("VSS")
     jumpers = {}
     for index, net in enumerate(order):
-        jumpers.setdefault(net, []).append(right + index * JUMPER_PITCH)
+        if net:
+            jumpers.setdefault(net, []).append(right + index * JUMPER_PITCH)
     taken = set()
     for net in [net for net in jumped if net not in near]:
         places = sorted(x for (_, name), span in reach.items() if name == net for x in span)
@@ -463,28 +492,22 @@ def build(cell, rows, capacitors=None, near=(), pairs=False):
                 taken.add(found[0])
                 jumpers[net] = [found[0] * JUMPER_PITCH]
                 break
-    for index, levels in shields.items():
-        left = min(low for (where, _), (low, _) in reach.items() if where == index)
-        for level in levels:
-            reach[(index, None)] = (left, left)
-            tracks[index][None] = level
-            draw_track(drawing, left, level, jumpers.get("VSS", []))
     # The two nets of a differential pair get tracks of equal span.
+    spans = {}
     partner = {}
     if pairs:
         for first, second in zip(near[::2], near[1::2]):
             partner[first], partner[second] = second, first
     for (index, net), (low, high) in reach.items():
-        if net:
-            other = partner.get(net)
-            if (index, other) in reach:
-                low = min(low, reach[(index, other)][0])
-                high = max([high] + jumpers.get(other, []))
-            draw_track(drawing, low, tracks[index][net], jumpers.get(net, []), high)
+        other = partner.get(net)
+        if (index, other) in reach:
+            low = min(low, reach[(index, other)][0])
+            high = max([high] + jumpers.get(other, []))
+        places = jumpers.get(net, [])
+        spans[(index, net)] = (min(places + [low]), max(places + [high]))
+        draw_track(drawing, low, tracks[index][net], places, high)
     for net, places in jumpers.items():
         levels = [tracks[index][net] for index in spread[net]]
-        if net == "VSS":
-            levels += [level for found in shields.values() for level in found]
         low, high = min(levels) - 165, max(levels) + 165
         if high - low < 800:
             low, high = low - 250, low + 800
@@ -498,7 +521,7 @@ def build(cell, rows, capacitors=None, near=(), pairs=False):
             raise ValueError(f"{cell}: port {net} is not drawn")
         index = spread[net][0]
         drawing.label(net, jumper_x[net], tracks[index][net])
-    return drawing
+    return drawing, spans
 
 
 # ------------------------------------------------------------------------------
