@@ -12,47 +12,46 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # ------------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------------
-NWELL  = (64, 20)
-DIFF   = (65, 20)
-TAP    = (65, 44)
-POLY   = (66, 20)
-LICON  = (66, 44)
-POLYRES = (66, 13)
-LI     = (67, 20)
-MCON   = (67, 44)
-MET1   = (68, 20)
-VIA1   = (68, 44)
-MET2   = (69, 20)
+NWELL      = (64, 20)
+DIFF       = (65, 20)
+TAP        = (65, 44)
+POLY       = (66, 20)
+LICON      = (66, 44)
+POLYRES    = (66, 13)
+LI         = (67, 20)
+MCON       = (67, 44)
+MET1       = (68, 20)
+VIA1       = (68, 44)
+MET2       = (69, 20)
 MET2_LABEL = (69, 5)
-MET2_PIN = (69, 16)
-VIA2   = (69, 44)
-MET3   = (70, 20)
-VIA3   = (70, 44)
-MET4   = (71, 20)
-CAPM   = (89, 44)
-RPM    = (86, 20)
-NSDM   = (93, 44)
-PSDM   = (94, 20)
-NPC    = (95, 20)
-LVTN   = (125, 44)
+MET2_PIN   = (69, 16)
+VIA2       = (69, 44)
+MET3       = (70, 20)
+VIA3       = (70, 44)
+MET4       = (71, 20)
+CAPM       = (89, 44)
+RPM        = (86, 20)
+NSDM       = (93, 44)
+PSDM       = (94, 20)
+NPC        = (95, 20)
+LVTN       = (125, 44)
 
 # ------------------------------------------------------------------------------
 # Drawing rules, in nm
 # ------------------------------------------------------------------------------
-COLUMN      = 340    # source or drain between gates
-LICON_SIZE  = 170
-LICON_PITCH = 340
-MCON_SIZE   = 170
-MCON_PITCH  = 360
-WIRE1       = 260    # met1 column, wide enough to enclose via1
-TRACK       = 280    # met2 track, wide enough to enclose via2
-TRACK_PITCH = 500
-JUMPER      = 330    # met3
+COLUMN       = 340    # source or drain between gates
+LICON_SIZE   = 170
+LICON_PITCH  = 340
+MCON_SIZE    = 170
+MCON_PITCH   = 360
+WIRE1        = 260    # met1 drop, wide enough to enclose via1
+TRACK        = 280    # met2 track, wide enough to enclose via2
+TRACK_PITCH  = 500
+JUMPER       = 330    # met3
 JUMPER_PITCH = 700
-SEGMENT_GAP = 800
-ROW_GAP     = 1400
-GATE_DROP   = 320
-TAP_REACH   = 12000  # latch-up rules ask for a tap within 15 um    # poly contact top below the diffusion
+SEGMENT_GAP  = 800
+ROW_GAP      = 1400
+GATE_DROP    = 320    # poly contact top below the diffusion
 
 
 def um(value):
@@ -146,7 +145,7 @@ class Row:
     def __init__(self, devices, kind, bulk, units, tap=True):
         self.devices, self.kind, self.bulk = devices, kind, bulk
         self.units, self.tap = units, tap
-        self.up, self.down = [], []      # (net, x, y of the met1 end)
+        self.up, self.down = [], []      # (net, x, ends of the contacts)
         self.resistor = None
 
     def columns(self):
@@ -345,7 +344,7 @@ class Capacitors:
 
 
 # ------------------------------------------------------------------------------
-# Channels: one met2 track per net, met3 jumpers between channels
+# Channels: met2 tracks along the rows, met3 jumpers across them
 # ------------------------------------------------------------------------------
 def draw_track(drawing, low, level, places, high=None):
     high = max(places + [high if high is not None else low])
@@ -423,7 +422,7 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
     for row in rows:
         gate_nets = sorted({net for net, *_ in row.down})
         tracks[channel], below = lay_tracks(gate_nets, y + 300, near, False,
-                                                                  packed=(packed or {}).get(channel))
+                                            packed=(packed or {}).get(channel))
         below += 200
         row_y = below - row.bottom
         row.draw(drawing, edge - row.right, row_y)
@@ -433,7 +432,7 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
         up_nets = sorted({net for net, *_ in row.up})
         # Pairs swap sides from channel to channel, so that their drops even out.
         tracks[channel], end = lay_tracks(up_nets, row.top + 500, near, True, pairs,
-                                                               (packed or {}).get(channel))
+                                          (packed or {}).get(channel))
         for net, x, high, low in row.up:
             taps.append((channel, net, x, low, "up"))
         channel += 1
@@ -442,7 +441,7 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
     if capacitors:
         cap_nets = sorted({n for name in capacitors.names for n in devices[name]["nets"][:2]})
         tracks[channel], end = lay_tracks(cap_nets, y + 300, near, False,
-                                                               packed=(packed or {}).get(channel))
+                                          packed=(packed or {}).get(channel))
         capacitors.draw(drawing, edge - capacitors.right, end)
         for net, x, top, _ in capacitors.down:
             taps.append((channel, net, x, top, "met3"))
@@ -465,16 +464,16 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
         reach[(index, net)] = (min(low, x), max(high, x))
 
     # tracks, and jumpers for nets in more than one channel
-    right = max([row.right for row in rows] + ([capacitors.right] if capacitors else [])) + 1000
+    right = edge + 1000
     spread = {}
     for (index, net) in reach:
         spread.setdefault(net, []).append(index)
     jumped = sorted(net for net, where in spread.items() if (len(where) > 1 or net in ports) and net != "VSS")
-    jumped = [net for net in near if net in jumped] + [net for net in jumped if net not in near]
+
     # The near nets take the right-hand field, one place apart, and VSS ends
     # it. The others take the free place nearest the middle of their drops.
     order = []
-    for net in [net for net in jumped if net in near]:
+    for net in [net for net in near if net in jumped]:
         order += [net, None]
     order.append("VSS")
     jumpers = {}
@@ -492,6 +491,7 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
                 taken.add(found[0])
                 jumpers[net] = [found[0] * JUMPER_PITCH]
                 break
+
     # The two nets of a differential pair get tracks of equal span.
     spans = {}
     partner = {}
