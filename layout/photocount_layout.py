@@ -210,7 +210,11 @@ class Row:
             outline.append((x, y0 - height, x + 410, y0))
             x += 410 + SEGMENT_GAP
 
+        quiet = [x0 + 205]     # tap contacts away from the drops
+        wide = []
         for columns, width in segments:
+            if x > x0 + 410 + SEGMENT_GAP:
+                quiet.append(x - SEGMENT_GAP // 2)
             start = x
             pads = []
             for item in columns:
@@ -224,6 +228,8 @@ class Row:
                     licon_top = y0 - width - GATE_DROP
                     licon_bottom = licon_top - LICON_SIZE
                     half = max(length // 2, 135)
+                    if length >= 600:
+                        wide.append(centre)
                     drawing.box(POLY, x, y0 + 130, x + length, licon_bottom - 80)
                     drawing.box(POLY, centre - half, licon_bottom - 80, centre + half, licon_top + 80)
                     drawing.box(LICON, centre - 85, licon_bottom, centre + 85, licon_top)
@@ -250,9 +256,21 @@ class Row:
             drawing.box(NSDM if pmos else PSDM, x0 - 125, y0 + 275, x - SEGMENT_GAP + 125, y0 + 935)
             drawing.box(NSDM if pmos else PSDM, x0 - 125, y0 - 125, x0 + 535, y0 + 935)
             outline.append((x0, y0, x - SEGMENT_GAP, y0 + 810))
-            for centre in range(x0 + 205, x - SEGMENT_GAP - 200, 4000):
+
+            # Contacts sit in the gaps between segments and at the ends, so
+            # that no drop passes over one and a pair's two sides stay alike.
+            # Over long segments they also sit above wide gates.
+            drawing.box(TAP, x - SEGMENT_GAP, y0 + 400, x - SEGMENT_GAP + 600, y0 + 810)
+            drawing.box(NSDM if pmos else PSDM, x - SEGMENT_GAP, y0 + 275, x - SEGMENT_GAP + 725, y0 + 935)
+            outline.append((x - SEGMENT_GAP, y0 + 400, x - SEGMENT_GAP + 600, y0 + 810))
+            quiet.append(x - SEGMENT_GAP + 300)
+            for centre in wide:
+                if min(abs(centre - other) for other in quiet) > 14000:
+                    quiet.append(centre)
+            for centre in quiet:
                 drawing.box(LICON, centre - 85, y0 + 520, centre + 85, y0 + 690)
                 drawing.box(LI, centre - 185, y0 + 520, centre + 185, y0 + 690)
+            x += 600
 
         if self.resistor:
             x = self.draw_resistor(drawing, x, y0)
@@ -447,18 +465,26 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
             taps.append((channel, net, x, top, "met3"))
         channel += 1
 
+    partner = {}
+    if pairs:
+        for first, second in zip(near[::2], near[1::2]):
+            partner[first], partner[second] = second, first
+
     # met1 and met3 drops onto the tracks
+    # A pair's drops run on to the farther of its two tracks, so that both
+    # nets see the same neighbours and crossings.
     reach = {}
     for index, net, x, end, how in taps:
         track = tracks[index][net]
+        levels = [track, tracks[index].get(partner.get(net), track)]
         if how == "up":
-            drawing.box(MET1, x - WIRE1 // 2, end, x + WIRE1 // 2, track + 160)
+            drawing.box(MET1, x - WIRE1 // 2, end, x + WIRE1 // 2, max(levels) + 160)
             drawing.box(VIA1, x - 75, track - 75, x + 75, track + 75)
         elif how == "down":
-            drawing.box(MET1, x - WIRE1 // 2, track - 160, x + WIRE1 // 2, end)
+            drawing.box(MET1, x - WIRE1 // 2, min(levels) - 160, x + WIRE1 // 2, end)
             drawing.box(VIA1, x - 75, track - 75, x + 75, track + 75)
         else:
-            drawing.box(MET3, x - 165, track - 165, x + 165, end)
+            drawing.box(MET3, x - 165, min(levels) - 165, x + 165, end)
             drawing.box(VIA2, x - 100, track - 100, x + 100, track + 100)
         low, high = reach.get((index, net), (x, x))
         reach[(index, net)] = (min(low, x), max(high, x))
@@ -494,10 +520,6 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
 
     # The two nets of a differential pair get tracks of equal span.
     spans = {}
-    partner = {}
-    if pairs:
-        for first, second in zip(near[::2], near[1::2]):
-            partner[first], partner[second] = second, first
     for (index, net), (low, high) in reach.items():
         other = partner.get(net)
         if (index, other) in reach:
