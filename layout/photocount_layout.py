@@ -372,14 +372,21 @@ def draw_track(drawing, low, level, places, high=None):
     drawing.box(MET2, low - 250, level - TRACK // 2, high + 250, level + TRACK // 2)
 
 
-def lay_tracks(nets, base, near, upward, swap=False, packed=None):
-    """Tracks from base upwards. The near nets lie next to the row, each
-    between two empty levels, and the others share levels where they can."""
+def lay_tracks(nets, base, near, upward, pairs=False, swap=False, packed=None):
+    """Tracks from base upwards. The near nets lie next to the row between
+    empty levels, a pair's two nets with a VSS shield between them, and the
+    others share levels where they can."""
     if swap:
         near = [net for pair in zip(near[1::2], near[::2]) for net in pair]
-    sequence = []
-    for net in [net for net in near if net in nets]:
-        sequence += [[net], None] if sequence else [None, [net], None]
+    sequence = [None]
+    for first, second in zip(near[::2], near[1::2]):
+        if first in nets and second in nets and pairs:
+            sequence += [[first], "shield", [second], None]
+        else:
+            for net in (first, second):
+                sequence += [[net], None] if net in nets else []
+    if len(sequence) == 1:
+        sequence = []
     rest = sorted(net for net in nets if net not in near)
     if packed and rest:
         sequence += [[net for net in rest if packed[net] == level]
@@ -388,8 +395,10 @@ def lay_tracks(nets, base, near, upward, swap=False, packed=None):
         sequence += [[net] for net in rest]
     if not upward:
         sequence.reverse()
-    levels = {net: base + index * TRACK_PITCH for index, group in enumerate(sequence) if group for net in group}
-    return levels, base + len(sequence) * TRACK_PITCH
+    levels = {net: base + index * TRACK_PITCH for index, group in enumerate(sequence)
+              if group and group != "shield" for net in group}
+    shields = [base + index * TRACK_PITCH for index, group in enumerate(sequence) if group == "shield"]
+    return levels, shields, base + len(sequence) * TRACK_PITCH
 
 
 def pack(spans, near):
@@ -426,6 +435,7 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
 
     taps = []           # (channel, net, x, end of the drop, direction)
     tracks = {}         # channel -> {net: y}
+    shields = {}        # channel -> [y of VSS shields]
 
     # Rows end flush on the right, next to the jumpers, to keep tracks short.
     for row in rows:
@@ -439,8 +449,8 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
     channel = 0
     for row in rows:
         gate_nets = sorted({net for net, *_ in row.down})
-        tracks[channel], below = lay_tracks(gate_nets, y + 300, near, False,
-                                            packed=(packed or {}).get(channel))
+        tracks[channel], shields[channel], below = lay_tracks(
+            gate_nets, y + 300, near, False, pairs, packed=(packed or {}).get(channel))
         below += 200
         row_y = below - row.bottom
         row.draw(drawing, edge - row.right, row_y)
@@ -449,8 +459,8 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
         channel += 1
         up_nets = sorted({net for net, *_ in row.up})
         # Pairs swap sides from channel to channel, so that their drops even out.
-        tracks[channel], end = lay_tracks(up_nets, row.top + 500, near, True, pairs,
-                                          (packed or {}).get(channel))
+        tracks[channel], shields[channel], end = lay_tracks(
+            up_nets, row.top + 500, near, True, pairs, pairs, (packed or {}).get(channel))
         for net, x, high, low in row.up:
             taps.append((channel, net, x, low, "up"))
         channel += 1
@@ -458,8 +468,8 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
 
     if capacitors:
         cap_nets = sorted({n for name in capacitors.names for n in devices[name]["nets"][:2]})
-        tracks[channel], end = lay_tracks(cap_nets, y + 300, near, False,
-                                          packed=(packed or {}).get(channel))
+        tracks[channel], shields[channel], end = lay_tracks(
+            cap_nets, y + 300, near, False, pairs, packed=(packed or {}).get(channel))
         capacitors.draw(drawing, edge - capacitors.right, end)
         for net, x, top, _ in capacitors.down:
             taps.append((channel, net, x, top, "met3"))
@@ -471,20 +481,17 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
             partner[first], partner[second] = second, first
 
     # met1 and met3 drops onto the tracks
-    # A pair's drops run on to the farther of its two tracks, so that both
-    # nets see the same neighbours and crossings.
     reach = {}
     for index, net, x, end, how in taps:
         track = tracks[index][net]
-        levels = [track, tracks[index].get(partner.get(net), track)]
         if how == "up":
-            drawing.box(MET1, x - WIRE1 // 2, end, x + WIRE1 // 2, max(levels) + 160)
+            drawing.box(MET1, x - WIRE1 // 2, end, x + WIRE1 // 2, track + 160)
             drawing.box(VIA1, x - 75, track - 75, x + 75, track + 75)
         elif how == "down":
-            drawing.box(MET1, x - WIRE1 // 2, min(levels) - 160, x + WIRE1 // 2, end)
+            drawing.box(MET1, x - WIRE1 // 2, track - 160, x + WIRE1 // 2, end)
             drawing.box(VIA1, x - 75, track - 75, x + 75, track + 75)
         else:
-            drawing.box(MET3, x - 165, min(levels) - 165, x + 165, end)
+            drawing.box(MET3, x - 165, track - 165, x + 165, end)
             drawing.box(VIA2, x - 100, track - 100, x + 100, track + 100)
         low, high = reach.get((index, net), (x, x))
         reach[(index, net)] = (min(low, x), max(high, x))
@@ -499,8 +506,12 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
     # The near nets take the right-hand field, one place apart, and VSS ends
     # it. The others take the free place nearest the middle of their drops.
     order = []
-    for net in [net for net in near if net in jumped]:
-        order += [net, None]
+    for first, second in zip(near[::2], near[1::2]):
+        if pairs and first in jumped and second in jumped:
+            order += [first, "VSS", second, None]
+        else:
+            for net in (first, second):
+                order += [net, None] if net in jumped else []
     order.append("VSS")
     jumpers = {}
     for index, net in enumerate(order):
@@ -528,8 +539,14 @@ def place(cell, rows, capacitors, near, pairs, packed=None):
         places = jumpers.get(net, [])
         spans[(index, net)] = (min(places + [low]), max(places + [high]))
         draw_track(drawing, low, tracks[index][net], places, high)
+    for index, found in shields.items():
+        left = min(low for (where, _), (low, _) in reach.items() if where == index)
+        for level in found:
+            draw_track(drawing, left, level, jumpers["VSS"])
     for net, places in jumpers.items():
         levels = [tracks[index][net] for index in spread[net]]
+        if net == "VSS":
+            levels += [level for found in shields.values() for level in found]
         low, high = min(levels) - 165, max(levels) + 165
         if high - low < 800:
             low, high = low - 250, low + 800
