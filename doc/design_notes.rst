@@ -72,6 +72,14 @@ and its fix, newest last within each block.
    share's worth) is missed and open. The whole linearity row is still met
    in the model, at 0.09 to 0.18 % of full scale.
 
+   A third attempt took the cascode and its replica to 1/2 (same W/L, ratio
+   6). The packet bench at tt on the schematic gave -1.89 % from INT 0.25 V
+   to 0.60 V, still beyond 1.2 %, while the larger gate charge spoiled the
+   rest: back-to-back packets -18.1 %, the plate 70 mV below VS and 0.08 of
+   a packet moved uncounted. The 0.5/1 cascode stays, and the row stays open
+   with its best figure of -2.3 % on the schematic (-3.0 to -3.1 % on the
+   drawn packet, note 4.2).
+
 3 Controller and benches
 ========================
 

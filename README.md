@@ -23,14 +23,15 @@ The analog core and the controller exchange PKT and RES one way, and SAMPLE, REN
 | Block | File | Contents |
 |---|---|---|
 | frontend | analog/frontend.spice | PMOS-input amplifier (gain 13 to 19) driving an nfet_01v8_lvt injection transistor, bias mirror from IBIAS |
-| integrator | analog/integrator.spice | 4.5 pF MIM on INT |
-| packet | analog/packet.spice | 1.8 pF MIM precharged from VREF and discharged through a pfet_01v8_lvt cascode whose replica sits at VS; PKT register and non-overlapping phases |
-| hold | analog/hold.spice | 2 pF MIM and its delayed sampling switch |
+| integrator | analog/integrator.spice | six 21 um MIM units on INT, 5.4 pF |
+| packet | analog/packet.spice | two 21 um MIM units (1.8 pF) precharged from VREF and discharged through a pfet_01v8_lvt cascode whose replica sits at VS; PKT register and non-overlapping phases |
+| hold | analog/hold.spice | two 21 um MIM units (1.8 pF) and a delayed sampling switch |
 | decision_comparator | analog/decision_comparator.spice | PMOS StrongARM with set-reset latch, INT against VTH at the rising edge |
 | residue_comparator | analog/residue_comparator.spice | low-noise PMOS StrongARM with set-reset latch, HOLD against RAMP at the falling edge |
-| ramp | analog/ramp.spice | 5 uA res_high_po string with VS, VTH and 208 taps of 1.2 mV, two-level NMOS multiplexer |
+| ramp | analog/ramp.spice | 5 uA res_high_po string with VS, VTH and 208 taps of 1.2 mV, the section from VS to VREF in 233 tap units, two-level NMOS multiplexer |
 | photocount_core | analog/photocount_core.spice | the analog top level with estimated wire loads |
-| controller | rtl/controller.sv | packet count, conversion timing, residue read and code arithmetic |
+| controller | rtl/controller.sv | packet count, conversion timing, residue read and code arithmetic, RES and reset synchronizers |
+| layout | layout/photocount_layout.py | klayout.db drawing of the six cells of the core |
 
 ## 2 Ports and timing
 
@@ -49,7 +50,7 @@ The IP has the ports below. The bench drives every input through a source impeda
 | VALID | output | high for one clock when a new code is on CODE, once per conversion |
 | OVR | output | a packet in every clock, or a residue on the first or last tap |
 
-A conversion is 250 clocks. A decision is taken at each rising edge of CLK, registered as PKT at the falling edge, and a packet is delivered while CLK is low. SAMPLE is high in the last clock of a conversion, and the residue is read one tap a clock in the first 208 clocks of the next, so a code appears 208 clocks after the end of its conversion. The first code after reset has no start residue and is not flagged valid. RST_N must stay low for at least 6 us after power-up, so that packets bring INT into its window while SAMPLE keeps HOLD on it.
+A conversion is 250 clocks. A decision is taken at each rising edge of CLK, registered as PKT at the falling edge, and a packet is delivered while CLK is low. SAMPLE is high in the last clock of a conversion, and the residue is read one tap a clock in the first 208 clocks of the next. RES passes one flip-flop before the residue sum, so a code appears 209 clocks after the end of its conversion. Every read evaluates all 208 taps, so the kick that the reads leave on HOLD is the same in every conversion and cancels. RST_N is asserted asynchronously and released through a two-flop synchronizer. The first code after reset has no start residue and is not flagged valid. RST_N must stay low for at least 6 us after power-up, so that packets bring INT into its window while SAMPLE keeps HOLD on it.
 
 ## 3 Results
 
