@@ -39,7 +39,6 @@ $(CELLS): build/rtl/controller_cells.json scripts/cells_to_spice.py
 # Drawn cells of the core
 layout:
 	$(PYTHON_EXE) layout/photocount_layout.py build/gds
-	$(PYTHON_EXE) layout/capacitor_cells.py build/gds
 
 # Self-checking controller bench with its reset test
 controller-bench: build/rtl/controller_tb.vvp
