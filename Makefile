@@ -40,6 +40,11 @@ $(CELLS): build/rtl/controller_cells.json scripts/cells_to_spice.py
 layout:
 	$(PYTHON_EXE) layout/photocount_layout.py build/gds
 
+# Picture of the drawn cells
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds doc/layout.png
+
 # Self-checking controller bench with its reset test
 controller-bench: build/rtl/controller_tb.vvp
 	vvp -n $<
