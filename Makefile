@@ -39,7 +39,11 @@ $(CELLS): build/rtl/controller_cells.json scripts/cells_to_spice.py
 # Drawn cells of the core
 layout:
 	$(PYTHON_EXE) layout/photocount_layout.py build/gds
-	$(PYTHON_EXE) layout/capacitor_cells.py build/gds
+
+# Picture of the drawn cells
+.PHONY: layout-png
+layout-png: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds doc/layout.png
 
 # Self-checking controller bench with its reset test
 controller-bench: build/rtl/controller_tb.vvp
