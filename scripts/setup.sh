@@ -5,7 +5,7 @@
 set -euo pipefail
 
 # Python packages of the benches, the model and the tests
-python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest
+python3 -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy pytest matplotlib
 
 # Tools that come with the machine; a missing one fails here, not later
 missing=()

@@ -108,7 +108,7 @@ The plot below shows one run of the converter bench at tt and 500 nA on the sche
 
 ## 4 Use
 
-The project needs the machine's tools: ngspice 45 with d_cosim for Icarus, Icarus Verilog, Yosys, the stock OpenROAD flow, the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges the project; its last line decides, and only `SIGNOFF PASS` is signed off. Python packages (numpy, scipy, pytest) are installed by `make setup`.
+The project needs the machine's tools: ngspice 45 with d_cosim for Icarus, Icarus Verilog, Yosys, the stock OpenROAD flow, Magic, Netgen, KLayout with its Python module (`PYTHON_EXE`, by default /opt/eda/bin/python3), the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges the project; its last line decides, and only `SIGNOFF PASS` is signed off. Python packages (numpy, scipy, pytest, matplotlib) are installed by `make setup`.
 
 Run the whole converter at the typical corner on its default 500 nA input, printing the code and the other figures of the run:
 
@@ -118,9 +118,26 @@ Run the tests: the unit tests of the measurement code, then `signoff run` on eac
 
     make setup test
 
-`.ci/run` does the second on a fresh machine. Items not met or not built yet are listed, with their reasons, in `signoff/pending`, which the tests print.
+`.ci/run` does the second on a fresh machine. Items not met or not built yet are listed, with their reasons, in `signoff/pending`, which the tests print. `make layout` draws the six cells into build/gds, `make layout-png` redraws doc/layout.png, and `make crossings` runs the block benches at the corner crossings outside CI.
 
-## 5 Repository
+## 5 Layout
+
+The frontend, integrator, packet, hold and both comparators are drawn by one klayout.db script, layout/photocount_layout.py, which CI runs from source before sign-off. Each drawn cell has a configuration of its own in signoff/ that runs KLayout's and Magic's DRC, Magic's extraction with Netgen's LVS, and one row on that block alone at the three corners, and photocount.toml simulates the extracted cells in every bench. The ramp stays a schematic. Input pairs are interleaved along one row with dummies at the row ends, the mirror, tail and bias units are interleaved, and the replica's two fingers sit between groups of the cascode's. C_P, C_INT and C_HOLD are arrays of one 21 um MIM unit, each with a ring of dummy units.
+
+The cells have the areas below (bounding boxes, from the LVS check of each cell's configuration).
+
+| Cell | Area (um2) | Row of its own configuration |
+|---|---|---|
+| frontend | 2,974 | loop phase margin at 2 nA, 50 nA and 2 uA |
+| decision_comparator | 1,753 | clock to output at 1 mV |
+| residue_comparator | 2,445 | clock to output at 1 mV |
+| integrator | 11,564 | capacitance on INT |
+| hold | 9,831 | HOLD settled to INT in a sampling clock |
+| packet | 22,225 | packet charge |
+
+![the six drawn cells](doc/layout.png)
+
+## 6 Repository
 
 | Folder | Contents |
 |---|---|
@@ -129,6 +146,8 @@ Run the tests: the unit tests of the measurement code, then `signoff run` on eac
 | benches/ | ngspice decks, the measurement code of the command benches, the controller's d_cosim wrapper and its self-checking bench |
 | flow/ | the controller's settings and timing script for the stock OpenROAD flow |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| scripts/ | set-up, the flow run and the netlist conversion for the supply bench |
+| scripts/ | set-up, the flow run, the netlist conversion for the supply bench and the plots |
 | tests/ | unit tests, and planted faults under tests/faults/ |
-| doc/ | design review and design notes |
+| layout/ | the klayout.db script that draws the six cells |
+| crossings/ | the configuration of the corner crossings, run outside CI |
+| doc/ | design review, design notes, crossing record and plots |
