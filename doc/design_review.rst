@@ -166,7 +166,7 @@ The table lists every finding with its cover.
        2 uA).
      - ``converter.wrong_decisions``, every decision of both comparators
        after reset against its simulated inputs beyond 10 mV, at every
-       corner and at 10 nA, 500 nA and 2 uA (wrong_decisions,
+       corner at 500 nA and 2 uA and at tt at 10 nA (wrong_decisions,
        wrong_decisions_fullscale, wrong_decisions_dark); the CPU time of
        every run (converter_cpu).
    * - DR-18
@@ -214,7 +214,7 @@ The table lists every finding with its cover.
        its count, arithmetic, reads and decisions.
      - converter_count_dark, converter_arithmetic_dark,
        residue_range_low_dark, residue_range_high_dark and
-       wrong_decisions_dark at 10 nA.
+       wrong_decisions_dark at 10 nA, at tt.
    * - DR-21
      - RES comes from a latch that can resolve at the edge that takes it,
        and it entered the eight-bit residue sum directly. A late RES taken
