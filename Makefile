@@ -70,11 +70,23 @@ crossings:
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, since the converter's runs in
+# photocount.toml set the length of the whole and the drawn cells' are short.
 signoff: rtl layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status) & \
+	done; \
+	wait; \
+	failed=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
+	  cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || failed=1; \
+	done; \
+	exit $$failed
 
 test: unit signoff
 	@echo "== signoff/pending"; cat signoff/pending

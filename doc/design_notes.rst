@@ -237,3 +237,13 @@ and its fix, newest last within each block.
    1e-4 with bypass every evaluation was right, with a single crossing
    between +1.0 and -0.2 mV, in 795 s. The comparator is sound, and the
    converter deck runs at 1e-4.
+
+4.7 RAMP settling with the drawn residue comparator
+   With the schematic comparator RAMP settles to 0.22 steps at ss_cold at
+   its decision. With the drawn comparator on it the same bench reads 0.32
+   steps at tt and 0.46 at ss_cold against the row's 0.25 (ramp bench of
+   the sign-off run, extracted comparator). Its input wiring and the
+   shields beside the pair add capacitance on RAMP, which the multiplexer's
+   switches and the string charge more slowly, and the drawn comparator's
+   kickback is larger (203 uV against 145 uV at ff_hot). A shorter input route or wider fine switches are the fixes
+   to try. The row is open.
