@@ -247,3 +247,12 @@ and its fix, newest last within each block.
    switches and the string charge more slowly, and the drawn comparator's
    kickback is larger (203 uV against 145 uV at ff_hot). A shorter input route or wider fine switches are the fixes
    to try. The row is open.
+
+4.8 Whole-converter runs on the extracted cells
+   At reltol 1e-4 with the six cells extracted, one run at 500 nA to the
+   first valid code took 5,243 to 5,389 s of CPU and one at 2 uA over
+   58 us 3,492 to 3,854 s, against 2,230 to 2,380 s at 1e-3 on the
+   schematic. The extracted capacitances add to every node that the
+   comparators and the packet switch, and the tighter tolerance adds about
+   20 %. The converter and supply benches were given 100 minutes a run, and
+   `.ci/run` is set by these runs. The row converter_cpu is open.

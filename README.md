@@ -54,55 +54,59 @@ A conversion is 250 clocks. A decision is taken at each rising edge of CLK, regi
 
 ## 3 Results
 
-The figures below come from `signoff sim` runs of the benches on the schematic (every analog block as transistors, no layout yet) at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance). Each gives the worst corner, or the spread over corners. Rows held by the specification come first, then the project's own rows from the plan and its design review. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis, and the model rows come from the Python error model with parameters from block simulations at the same corner.
+The figures below come from one `signoff run` of signoff/photocount.toml, made by `.ci/run` on a clean clone on 2026-12-21, at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The frontend, integrator, packet, hold and both comparators are simulated as extracted from their layout (capacitance only), the ramp and the core's top level as schematics, and the controller in d_cosim (the supply bench adds it as kit cells). Each result gives the worst corner, or the spread over corners. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis, and the model rows come from the Python error model with parameters from block simulations at the same corner.
+
+The rows of the specification are met as follows.
 
 | Row | Limit | Result | Bench, corner, view |
 |---|---|---|---|
-| Photodiode bias, highest, mean + 3 sigma | +/-40 mV | 24.8 mV | bias, ff_hot, 30 mismatch samples, schematic |
-| Photodiode bias, lowest, mean - 3 sigma | +/-40 mV | -24.0 mV | bias, ff_hot, 30 mismatch samples, schematic |
-| Injection efficiency at 5 nA | at least 96 % | 100.27 % | bias, ss_cold, schematic |
-| Loop phase margin at 2 nA, 50 nA, 2 uA | at least 55 deg | 69.8 deg | loop, ss_cold at 2 uA, schematic |
-| Input-referred noise at 10 nA (estimate) | at most 12,000 e- | 6,646 to 9,112 e- | noise, ff_hot worst, schematic |
-| Deviation from a best-fit line, 10 nA to 2 uA | at most 0.5 % FS | 0.09 to 0.22 % FS | model, ss_cold worst, model |
-| Supply current at 2 uA, logic included | at most 40 uA | 16.8 uA (core 11.0, controller cells 5.8); VREF 7.2 uA apart | supply, tt, schematic and kit cells |
-| Code of a 500 nA conversion, typical | +/-1 % | -0.01 % (code 2896, 46 packets of 552 fC) | converter, tt, schematic with the controller in d_cosim |
-| Code of a 500 nA conversion | +/-1 % | +0.00 % (ss_cold, 598 fC packets), +0.12 % (ff_hot, 510 fC) | converter, schematic |
+| Photodiode bias, highest, mean + 3 sigma | +/-40 mV | 21.0 mV | bias, 30 mismatch samples a corner, extracted |
+| Photodiode bias, lowest, mean - 3 sigma | +/-40 mV | -21.5 mV | bias, 30 mismatch samples a corner, extracted |
+| Injection efficiency at 5 nA | at least 96 % | 100.3 % or more | bias, extracted |
+| Loop phase margin at 2 nA, 50 nA, 2 uA | at least 55 deg | 62.5 deg | loop, ss_cold at 2 uA, extracted |
+| Input-referred noise at 10 nA (estimate) | at most 12,000 e- | 7,954 to 8,756 e- | noise, ff_hot worst, extracted |
+| Deviation from a best-fit line, 10 nA to 2 uA | at most 0.5 % FS | 0.09 to 0.12 % FS | model, ff_hot worst, model |
+| Supply current at 2 uA, logic included | at most 40 uA | 19.2 uA (core 13.4, controller cells 5.7); VREF 7.2 uA apart | supply, tt, extracted and kit cells |
+| Code of a 500 nA conversion, typical | +/-1 % | +0.06 % (code 2859, 45 packets of 560 fC), no wrong decision | converter, tt, extracted, controller in d_cosim |
+| Code of a 500 nA conversion | +/-1 % | +0.03 % (ss_cold, 610 fC packets), +0.07 % (ff_hot, 512 fC), no wrong decision | converter, extracted |
 | Model against the extracted converter | at most 1 % | not built | open |
-| Controller bench failures, reset unknowns | 0, 0 | 0, 0 (17 codes checked) | controller, Icarus |
-| Controller setup and hold slack, 5 % derate | at least 0 ns | 92.6 ns, 0.12 ns | flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty |
+| Controller bench failures, reset unknowns | 0, 0 | 0, 0 (7,805 checks, 26 codes) | controller, Icarus |
+| Controller setup and hold slack, 5 % derate | at least 0 ns | 49.8 ns, 0.11 ns | flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty |
 | Controller routing violations | 0 | 0 | flow |
-| Dynamic range (stretch) | at least 80 dB | 89.2 dB | model, ff_hot worst, model |
-| Fine-step DNL with mismatch (stretch) | +/-0.5 LSB | 0.24 LSB | model, tt, 10 mismatch samples, model |
+| Dynamic range (stretch) | at least 80 dB | 87.4 dB | model, ss_cold worst, model |
+| Fine-step DNL with mismatch (stretch) | +/-0.5 LSB | 2.3 to 4.2 LSB, missed | model, tt, 10 mismatch samples, model |
 
-The project's own rows, from the plan's budgets and the design review:
+The project's own rows, from the plan's budgets and the design review, are met as follows.
 
-| Row | Limit | Result | Bench, corner |
+| Row | Limit | Result | Bench, corner, view |
 |---|---|---|---|
-| Packet charge (DR-2) | at least 440 fC | 525 to 620 fC | packet, ff_hot to ss_cold |
-| Back-to-back packet (DR-1) | +/-0.5 % | -0.16 % | packet, ff_hot |
-| Cascode gate (DR-2, DR-13) | at least 0.1 V | 0.28 V | packet, ss_cold |
-| Plate stop against VS (DR-14) | +/-15 mV | -13.3 to +9.8 mV | packet |
-| Packet at INT 0.60 V against 0.25 V | +/-1.2 % | -2.3 to -2.4 %, missed and open | packet |
-| Runt charge (DR-15) | at most 1 fC | 0.0003 fC | packet, ff_hot |
-| Packets transferred less counted (DR-5) | +/-0.05 | -0.0007 | packet, ss_cold |
-| Amplifier gain (DR-8) | 12 to 20 | 12.6 to 18.9 | bias |
-| Front end supply | at most 7 uA | 6.05 uA | bias, tt |
-| Front end noise | at most 3,000 e- | 2,781 e- | noise, ss_cold |
-| Decision and residue delay | at most 50 ns | 17.7 ns, 37.7 ns | comparator, ss_cold |
-| Kickback left on INT and HOLD | at most 300 uV | 72 uV, 145 uV | comparator, ff_hot |
-| Residue comparator noise (estimate) | at most 100 uV | 122 uV, missed and open | noise, ff_hot |
-| VS, VTH, ramp step | 0.88-0.92 V, 0.38-0.42 V, 1.15-1.25 mV | 0.900 V, 0.400 V, 1.191-1.211 mV | ramp |
-| RAMP settling at a decision (DR-12) | at most 0.25 steps | 0.22 steps | ramp, ss_cold |
-| INT over a 2 uA run (DR-3) | 0.25 to 0.60 V | 0.252 to 0.450 V | converter at 2 uA, ff_hot to ss_cold |
-| Residue reads at 500 nA and 2 uA (DR-4) | taps 1 to 207 | 52 to 164 | converter |
-| Residue reads against HOLD | at most 2 steps | 1.9 to 3.1 steps at 500 nA, missed and open | converter |
-| Packets transferred less counted (DR-5) | +/-0.5 | 0 | converter, every corner |
-| Code against 64 x count + reads | +/-0.5 | 0 at tt and ss_cold, -1 at ff_hot, missed and open | converter |
-| CPU time of a whole-converter run (DR-6) | at most 900 s | 2,340 to 2,950 s, missed and open | converter |
+| Packet charge (DR-2) | at least 440 fC | 550 to 643 fC; 558 to 627 fC over 10 samples at tt | packet, extracted |
+| Back-to-back packet (DR-1) | +/-0.5 % | -0.52 %, missed and open | packet, ff_hot, extracted |
+| Cascode gate (DR-2, DR-13) | at least 0.1 V | 0.28 V | packet, ss_cold, extracted |
+| Plate stop against VS (DR-14) | +/-15 mV | -14.8 to +9.1 mV; -17.1 to +16.8 mV over 10 samples at tt, missed and open | packet, extracted |
+| Packet at INT 0.60 V against 0.25 V | +/-1.2 % | -3.0 to -3.1 %, missed and open | packet, extracted |
+| Runt charge (DR-15) | at most 1 fC | 0.0025 fC | packet, ss_cold, extracted |
+| Packets transferred less counted (DR-5) | +/-0.05 | 0.0009 | packet, ff_hot, extracted |
+| Amplifier gain (DR-8) | 12 to 20 | 14.8 to 19.8 | bias, extracted |
+| Front end supply | at most 7 uA | 6.1 uA | bias, tt, extracted |
+| Front end noise | at most 3,000 e- | 2,862 e- | noise, ff_hot, extracted |
+| Decision and residue delay | at most 50 ns | 29.3 ns, 47.2 ns | comparator, ss_cold, extracted |
+| Kickback left on INT and HOLD | at most 300 uV | 70 uV, 203 uV | comparator, extracted |
+| Residue comparator noise (estimate) | at most 100 uV | 111 uV, missed and open | noise, ff_hot, extracted |
+| VS, VTH, ramp step | 0.88-0.92 V, 0.38-0.42 V, 1.15-1.25 mV | 0.904-0.910 V, 0.402-0.405 V, 1.203-1.216 mV | ramp |
+| RAMP settling at a decision (DR-12) | at most 0.25 steps | 0.46 steps, missed and open | ramp, ss_cold, extracted residue comparator |
+| Seam, 64 x the ratio error (DR-18) | +/-0.64 LSB at tt | 0.10 LSB at tt; -2.35 at ss_cold, +2.82 at ff_hot, -4.1 to +3.2 over 10 samples at tt (printed) | model, model |
+| Lowest and highest INT over a 2 uA run (DR-3) | 0.25 V, 0.60 V | 0.279 V, 0.450 V | converter at 2 uA, extracted |
+| Comparator decisions against their inputs beyond 10 mV (DR-17) | 0 | 0 in every run | converter at 500 nA and 2 uA, and 10 nA at tt, extracted |
+| Residue reads against HOLD | at most 2 steps | 0.05 (tt) to 0.35 (ff_hot) steps | converter at 500 nA, extracted |
+| Packets transferred less counted, code arithmetic | +/-0.5 | 0 and 0 | converter, extracted |
+| CPU time of a whole-converter run (DR-6) | at most 900 s | 5,243 to 5,389 s at 500 nA, 3,492 to 3,854 s at 2 uA, missed and open | converter, extracted |
 
-The converter and supply figures come from the converter and supply benches of a whole `signoff run` made before the last change of the converter's measurement script; the script as committed was rerun on the waveforms of those runs and of earlier runs of the same deck, which gave the same codes. The converter's packet is taken from INT's own steps, with C_INT from the droop between packets.
+The seam is met at tt, where the ratio of the packet to 64 residue steps is set. It moves to -2.35 and +2.82 LSB at the other corners because the plate's stop level against VS does not cancel in the ratio (0.1 LSB for every 0.5 mV), and the fine transfer of the model shows 2.3 to 4.2 LSB of DNL where the count changes, from the packet's dependence on INT. Both are recorded in the design notes. C_INT and C_HOLD with the core's parasitics are 5.48 pF and 1.83 pF at tt, from a transient of the core.
 
-The plot below shows one run of the converter bench at tt and 500 nA on the schematic, with the controller in d_cosim: INT between packets, HOLD after each sample, and RAMP stepping one tap a clock through each residue read. The bumps on HOLD and RAMP where RAMP crosses HOLD are the residue comparator's kickback near its threshold, which the residue tracking row measures.
+`.ci/run` on a clean clone took 102 minutes of wall time on this 8-core machine, against the 30 minutes that the specification aims at. The whole-converter runs on the extracted cells at reltol 1e-4 (81 to 95 minutes of CPU each) set that time. At 10 nA (tt) the code is 59 from one packet, with no wrong decision and the count and arithmetic exact.
+
+The plot below shows the converter run at tt and 500 nA on the extracted cells, with the controller in d_cosim: INT between packets, HOLD after each sample, and RAMP stepping one tap a clock through each residue read.
 
 ![converter run at tt](doc/converter_tt.png)
 
