@@ -16,8 +16,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from simulation import (SimulationError, command_paths, mim_capacitance,  # noqa: E402
-                        node_capacitances, printed, run_deck)
+from simulation import (SimulationError, command_paths, kit_cells,  # noqa: E402
+                        mim_capacitance, node_capacitances, printed, run_deck)
 
 BOLTZMANN = 1.380649e-23
 ELECTRON = 1.602176634e-19
@@ -25,7 +25,6 @@ CONVERSION = 50e-6
 PHOTOCURRENT = 10e-9
 STOP_SWING = 0.3
 BENCHES = os.path.dirname(os.path.abspath(__file__))
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def window_variance(frequency, density, period):
@@ -76,8 +75,7 @@ def estimate(folder, header, netlist, temperature):
     comparator = printed(simulate("noise_comparator.cir", folder, header, netlist), "comparator_noise_uv") * 1e-6
     if not math.isfinite(comparator):
         raise SimulationError("the comparator deck printed no finite comparator_noise_uv")
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
-    integrator, hold = node_capacitances(folder, header, netlist, kit)
+    integrator, hold = node_capacitances(folder, header, netlist, kit_cells())
     parts = budget(temperature, front, comparator,
                    packet=mim_capacitance(cells, "packet", "TOP"),
                    hold=hold, integrator=integrator,

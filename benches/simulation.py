@@ -9,6 +9,7 @@ import subprocess
 
 MIM_DENSITY = 2e-15
 INJECTED = 0.5e-12
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 class SimulationError(Exception):
@@ -45,6 +46,11 @@ def command_paths():
     return paths
 
 
+def kit_cells():
+    """The kit's SPICE netlist of its hd logic cells."""
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+
+
 def mim_capacitance(netlist, subcircuit, node):
     """Sum of the MIM units whose top plate is node inside one subcircuit, at the kit's nominal density.
 
@@ -73,18 +79,18 @@ def mim_capacitance(netlist, subcircuit, node):
 # Node capacitances
 # ==============================================================================
 
-def capacitance_deck(header, netlist, kit_cells):
+def capacitance_deck(header, netlist, kit):
     """The core with its clock stopped, and 0.5 pC put onto INT twice.
 
     The first charge lands with SAMPLE high, on INT and HOLD together, the
     second with the hold open, on INT alone. Each is read from INT's step,
-    less the drift of the 400 ns before it.
+    less the drift of the 350 ns before it.
     """
     selects = " ".join(["vdd"] + ["0"] * 12 + ["vdd"] + ["0"] * 15)
     return f"""capacitance of INT and HOLD
 .include {header}
 .include {netlist}
-.include {kit_cells}
+.include {kit}
 .include {os.path.dirname(os.path.abspath(__file__))}/../analog/photocount_core.spice
 Vdd    vdd    0 {{vdd}}
 Vref   vref   0 {{vref}}
@@ -124,9 +130,9 @@ print c_sum_pf c_int_pf pkt_peak
 """
 
 
-def node_capacitances(folder, header, netlist, kit_cells):
+def node_capacitances(folder, header, netlist, kit):
     """C_INT and C_HOLD with the parasitics of the core, in F, from a transient at this corner."""
-    log = run_deck(folder, "capacitance", capacitance_deck(header, netlist, kit_cells))
+    log = run_deck(folder, "capacitance", capacitance_deck(header, netlist, kit))
     if printed(log, "pkt_peak") > 0.2:
         raise SimulationError("PKT rose while the capacitances were measured")
     both = printed(log, "c_sum_pf") * 1e-12

@@ -15,10 +15,9 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from simulation import SimulationError, command_paths, printed, run_deck  # noqa: E402
+from simulation import SimulationError, command_paths, kit_cells, printed, run_deck  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 CONTROLLER_CELLS = os.path.join(ROOT, "build", "rtl", "controller_cells.spice")
 COSIM = os.path.join(ROOT, "build", "rtl", "controller_cosim.vvp")
 FULL_SCALE = "2u"
@@ -100,7 +99,7 @@ def main():
         os.symlink(COSIM, link)
         with open(os.path.join(ROOT, "benches", "converter.sp")) as stream:
             converter = stream.read()
-        kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+        kit = kit_cells()
         core = run_deck(folder, "core", core_deck(converter, header, netlist, kit))
         logic = run_deck(folder, "logic", logic_deck(header, kit))
         core_ua, ref_ua, logic_ua = printed(core, "idd_core_ua"), printed(core, "iref_ua"), printed(logic, "idd_logic_ua")

@@ -23,7 +23,6 @@ import noise  # noqa: E402
 import simulation  # noqa: E402
 import photocount_model as model  # noqa: E402
 
-KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 INT_SPAN = 0.35
 TAPS = 208
 
@@ -53,7 +52,7 @@ print v(vth) v(vs) {probes}
 
 
 def parameters(folder, header, netlist, temperature):
-    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+    kit = simulation.kit_cells()
     with open(os.path.join(ROOT, "benches", "packet.sp")) as stream:
         packet_log = simulation.run_deck(folder, "packet", packet_deck(stream.read(), header, netlist, kit))
     ramp_log = simulation.run_deck(folder, "ramp", ramp_deck(header, netlist))
