@@ -128,6 +128,13 @@ meas tran res_hold0h MAX v(hold) FROM=1.601u TO=1.696u
 meas tran res_hold0l MIN v(hold) FROM=1.601u TO=1.696u
 let dec_kick_uv = 1e6*max(abs(dec_int0b - dec_int0a), abs(dec_int1b - dec_int1a))
 let res_kick_uv = 1e6*max(abs(res_hold0b - res_hold0a), abs(res_hold1b - res_hold1a))
+* Net kick of a whole clock on HOLD, signed, for the model
+* HOLD is taken at the same phase a clock apart, so the charge that the
+* reset gives back is counted as well.
+meas tran res_cycle1 FIND v(hold) AT=1.399u
+meas tran res_cycle0 FIND v(hold) AT=1.799u
+let res_kick_high_uv = 1e6*(res_cycle1 - res_hold1a)
+let res_kick_low_uv = 1e6*(res_cycle0 - res_hold0a)
 let dec_peak0 = max(abs(dec_int0h - dec_int0a), abs(dec_int0l - dec_int0a))
 let dec_peak1 = max(abs(dec_int1h - dec_int1a), abs(dec_int1l - dec_int1a))
 let res_peak0 = max(abs(res_hold0h - res_hold0a), abs(res_hold0l - res_hold0a))
@@ -146,6 +153,8 @@ echo "dec_delay_ns = $&dec_delay_ns"
 echo "dec_kick_uv = $&dec_kick_uv"
 echo "res_delay_ns = $&res_delay_ns"
 echo "res_kick_uv = $&res_kick_uv"
+echo "res_kick_high_uv = $&res_kick_high_uv"
+echo "res_kick_low_uv = $&res_kick_low_uv"
 echo "dec_kick_peak_uv = $&dec_kick_peak_uv"
 echo "res_kick_peak_uv = $&res_kick_peak_uv"
 echo "dec_idd_ua = $&dec_idd_ua"

@@ -8,8 +8,9 @@ photocount converter, 500 nA from power-up and reset to the first valid code
 * Run length
 * The first valid code is read out 208 clocks after the end of the first
 * conversion, near 99 us. The rows at 2 uA need INT over one conversion and
-* the residue read after reset, so that run stops at 58 us.
-.csparam tstop={iph > 1u ? 58u : 100u}
+* the residue read after reset, so that run stops at 58 us. A run above full
+* scale goes on to its first code, which must carry OVR.
+.csparam tstop={iph > 2u ? 100u : (iph > 1u ? 58u : 100u)}
 
 * Simulation accuracy
 * At reltol 1e-3 the residue comparator still decided wrongly with up to
@@ -109,18 +110,18 @@ xcore in pdcom ibias vref clk sample ren
 
 .control
 set num_threads=1
-save v(clk) v(pkt) v(res) v(sample) v(ren) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp)
+save v(clk) v(pkt) v(res) v(sample) v(ren) v(valid) v(ovr) v(xcore.int) v(xcore.hold) v(xcore.ramp)
 + v(xcore.vth) v(xcore.dec) @iph[current]
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 2n $&tstop 0 10n
 rusage all
 let qin = integ(@iph[current])
-linearize v(clk) v(pkt) v(res) v(sample) v(ren) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp)
+linearize v(clk) v(pkt) v(res) v(sample) v(ren) v(valid) v(ovr) v(xcore.int) v(xcore.hold) v(xcore.ramp)
 + v(xcore.vth) v(xcore.dec) qin
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set wr_singlescale
 set wr_vecnames
-wrdata converter.dat v(clk) v(pkt) v(res) v(sample) v(ren) v(valid) v(xcore.int) v(xcore.hold) v(xcore.ramp)
+wrdata converter.dat v(clk) v(pkt) v(res) v(sample) v(ren) v(valid) v(ovr) v(xcore.int) v(xcore.hold) v(xcore.ramp)
 + v(xcore.vth) v(xcore.dec) qin
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc

@@ -138,3 +138,14 @@ def error_pct(code, charge, packet):
         raise MeasureError("the packet and the input charge must be positive")
     ideal = 64 * charge / packet
     return 100 * (code - ideal) / ideal
+
+
+def agreement_pct(model_code, converter_code):
+    """Difference of the model's code from the converter's, in percent of the converter's, as a magnitude."""
+    try:
+        model_code, converter_code = float(model_code), float(converter_code)
+    except (TypeError, ValueError):
+        raise MeasureError(f"codes {model_code!r} and {converter_code!r} are not numbers") from None
+    if not (np.isfinite(model_code) and np.isfinite(converter_code)) or converter_code <= 0:
+        raise MeasureError(f"codes {model_code} and {converter_code} cannot be compared")
+    return abs(model_code - converter_code) / converter_code * 100

@@ -38,6 +38,17 @@ def printed(log, name):
     return float(found[0])
 
 
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def si_value(text):
+    """A SPICE number with its scale letter, as in 500n or 2u."""
+    match = re.fullmatch(r"\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?\s*", text.lower())
+    if not match:
+        raise SimulationError(f"not a number: {text!r}")
+    return float(match[1]) * SCALES.get(match[2], 1.0)
+
+
 def command_paths():
     """The run folder, the corner's header and the cells that signoff gives a command bench."""
     paths = [os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")]

@@ -3,15 +3,36 @@
 # ------------------------------------------------------------------------------
 """Clock-by-clock charge balance of the modulator, and its figures.
 
-INT moves by -I T / C in a clock and by Q(v) / C when a packet lands, where
-C is C_INT, or C_INT + C_HOLD in the clock that samples. The packet follows
-INT to first order, Q(v) = Q_P (1 + slope (v - VTH)). A residue is the
-number of taps below HOLD, and a code is 64 N + r(start) - r(end).
+INT moves by -e(I) I T / C in a clock and by Q(v) / C when a packet lands,
+where C is C_INT, or C_INT + C_HOLD in the clock that samples, and e(I) is
+the front end's injection efficiency. The packet follows INT to first order,
+Q(v) = Q_P (1 + slope (v - VTH)), with v in the middle of the packet's own
+step, since INT rises while the packet lands. A packet is requested when INT is below
+VTH less the decision comparator's offset. A residue is the number of taps
+that the residue comparator finds below HOLD, one tap a clock, each decision
+leaving its kick on HOLD, and HOLD carries the kicks of its read into INT at
+the next sample. A code is 64 N + r(start) - r(end).
 
 A residue step holds the tap step times C_INT + C_HOLD in charge, so a
 packet that differs from 64 of them by a ratio error e makes the code jump
 by 64 e at every count step. That seam is printed, and the fine-step DNL is
 taken from the transfer over a fine sweep with unquantized residues.
+
+Left out, each with the figure that bounds it:
+
+- Comparator noise and kT/C. They enter the noise of a code (noise_e), not
+  its mean. The estimate at 10 nA is about 8,000 e- against 39,000 e- in one
+  LSB at full scale.
+- Packet spread from clock to clock. Packets taken from INT's steps in a
+  whole-converter run spread by 0.24 % sd, which averages over the 180
+  packets of a full-scale conversion.
+- RAMP settling and the back-to-back packet. Both are rows of their own
+  benches (ramp_settling, packet_back_to_back), at most 0.46 steps and 0.52 %
+  in the last sign-off run, and both repeat in every conversion.
+- Leakage of INT and HOLD. The photodiode's 350 MOhm shunt at the 15 mV
+  held across it is 43 pA, 0.4 % of the 10 nA low end.
+- The decision comparator's kick on INT, below 300 uV (decision_kickback),
+  lands before the packet and moves no charge through the loop.
 """
 
 import dataclasses
@@ -34,27 +55,54 @@ class Parameters:
     c_hold: float                  # F
     vth: float                     # V
     taps: np.ndarray               # V, as compared
-    decision_offset: float = 0.0   # V, input-referred
-    residue_offset: float = 0.0    # V, input-referred
-    efficiency: float = 1.0        # injected over photocurrent
+    decision_offset: float = 0.0   # V, INT below VTH at which a packet is requested
+    residue_offset: float = 0.0    # V, HOLD above a tap at which it reads high
+    kick_high: float = 0.0         # V on HOLD after a decision that reads high
+    kick_low: float = 0.0          # V on HOLD after a decision that reads low
+    efficiency: tuple = ((0.0,), (1.0,))  # injected over photocurrent, against current
     noise_e: float = 0.0           # readout and front-end noise of a code, e- rms
+
+    def injected(self, current):
+        currents, values = self.efficiency
+        return float(np.interp(current, currents, values)) * current
 
 
 def residue(params, hold):
-    return int(np.count_nonzero(params.taps < hold - params.residue_offset))
+    """Taps read below HOLD one a clock, and HOLD after the kicks of the read."""
+    count = 0
+    for tap in params.taps:
+        high = tap < hold - params.residue_offset
+        count += int(high)
+        hold += params.kick_high if high else params.kick_low
+    return count, hold
 
 
 def residue_place(params, hold):
-    """HOLD's place on the tap ladder in steps, unquantized, for the fine transfer."""
-    return float(np.interp(hold - params.residue_offset, params.taps, np.arange(len(params.taps))))
+    """HOLD's place on the tap ladder in steps, unquantized, for the fine transfer.
+
+    Every decision before the crossing reads high, so tap t is compared with
+    HOLD plus t kicks.
+    """
+    ladder = params.taps - params.kick_high * np.arange(len(params.taps))
+    place = float(np.interp(hold - params.residue_offset, ladder, np.arange(len(ladder))))
+    return place, hold + place * params.kick_high + (len(ladder) - place) * params.kick_low
+
+
+def packet_charge(params, v, node):
+    """Packet landing on a node that starts at v and rises while it lands.
+
+    The packet follows INT, and INT rises by the packet's own step during the
+    transfer, so it is taken at the middle of that step.
+    """
+    first = params.packet * (1 + params.packet_slope * (v - params.vth))
+    return params.packet * (1 + params.packet_slope * (v + first / node / 2 - params.vth))
 
 
 def convert(params, current, conversions=3, read=residue):
     """Codes of successive conversions from a start with INT and HOLD at VTH."""
     v = params.vth
-    hold = v
-    start = read(params, hold)
-    pkt = False
+    start, hold = read(params, v)
+    injected = params.injected(current)
     codes = []
     for _ in range(conversions):
         count = 0
@@ -63,15 +111,13 @@ def convert(params, current, conversions=3, read=residue):
             if sampling:
                 v = (params.c_int * v + params.c_hold * hold) / (params.c_int + params.c_hold)
             node = params.c_int + (params.c_hold if sampling else 0.0)
-            decision = v < params.vth + params.decision_offset
-            v -= params.efficiency * current * PERIOD / 2 / node
-            pkt = decision
+            pkt = v < params.vth - params.decision_offset
+            v -= injected * PERIOD / 2 / node
             if pkt:
-                v += params.packet * (1 + params.packet_slope * (v - params.vth)) / node
+                v += packet_charge(params, v, node) / node
                 count += 1
-            v -= params.efficiency * current * PERIOD / 2 / node
-        hold = v
-        end = read(params, hold)
+            v -= injected * PERIOD / 2 / node
+        end, hold = read(params, v)
         codes.append(64 * count + start - end)
         start = end
     return codes

@@ -4,13 +4,19 @@
 # ------------------------------------------------------------------------------
 """Takes the model's parameters from block simulations at this corner.
 
-The packet and its dependence on INT come from the packet bench's deck, the
-taps and VTH from an operating point of the ramp with the replica's load,
-C_INT and C_HOLD with the core's parasitics from a transient of the core,
-and the noise of a code from the noise estimate. Every run is made here, in $SIGNOFF_DIR.
+The packet and its dependence on INT come from the packet bench's deck, both
+comparators' offsets and the residue comparator's kicks from the comparator
+bench's deck, the taps and VTH from an operating point of the ramp with the
+replica's load, the injection efficiency against current from a sweep of the
+front end with INT at VTH, C_INT and C_HOLD with the core's parasitics from a
+transient of the core, and the noise of a code from the noise estimate. Every
+run is made here, in $SIGNOFF_DIR, which also receives model.json with the
+parameters and the curves of the datasheet.
 """
 
+import json
 import os
+import re
 import sys
 
 import numpy as np
@@ -25,11 +31,58 @@ import photocount_model as model  # noqa: E402
 
 INT_SPAN = 0.35
 TAPS = 208
+# The comparator bench holds HOLD on 2 pF, so its kicks are scaled to C_HOLD.
+BENCH_HOLD = 2e-12
+EFFICIENCY_CURRENTS = ["5n", "10n", "20n", "50n", "100n", "200n", "500n", "1u", "2u"]
+AGREEMENT_CURRENT = 500e-9
 
 
-def packet_deck(text, header, netlist, kit):
-    body = "\n".join(text.split("\n")[1:])
-    return f"model: packet\n.include {header}\n.include {netlist}\n.include {kit}\n{body}"
+def bench_deck(name, header, netlist, kit):
+    """A bench's own deck on this corner's header and cells."""
+    with open(os.path.join(ROOT, "benches", f"{name}.sp")) as stream:
+        body = "\n".join(stream.read().split("\n")[1:])
+    return f"model: {name}\n.include {header}\n.include {netlist}\n.include {kit}\n{body}"
+
+
+def packet_on_string(text):
+    """The packet bench's deck with the ramp string itself in place of its stand-in divider.
+
+    The packet then stops at the string's own VS under the replica's load.
+    """
+    selects = " ".join(["vddb"] + ["0"] * 12 + ["vddb"] + ["0"] * 15)
+    stand_in = re.findall(r"(?m)^XR[TB] .*\n", text)
+    if len(stand_in) != 2:
+        raise simulation.SimulationError("the packet bench has no two-resistor stand-in for VS")
+    text = text.replace(stand_in[0], f"xramp vrefs vst vth_string ramp_string {selects} vddb 0 ramp\n")
+    return text.replace(stand_in[1], "")
+
+
+def efficiency_deck(header, netlist, vth):
+    points = "\n".join(f"meas dc eff_{index} find efficiency at={current}"
+                       for index, current in enumerate(EFFICIENCY_CURRENTS))
+    return f"""model: injection efficiency with INT at VTH
+.include {header}
+.include {netlist}
+Vdd     vdd     0       {{vdd}}
+Ibias   vdd     ibias   1u
+Iph     in      pdcom   10n
+Rpd     in      pdcom   350meg
+Cpd     in      pdcom   20p
+Vpdcom  pdcom   0       0
+Vint    window  0       {vth}
+Rint    window  int     10k
+xfe     in pdcom int ibias nbias vdd 0 frontend
+xint    int 0 integrator
+CwIN    in      0       50f
+CwINT   int     0       100f
+.control
+set num_threads=1
+dc iph 5n 2.01u 5n
+let efficiency = -i(vint)/"i-sweep"
+{points}
+.endc
+.end
+"""
 
 
 def ramp_deck(header, netlist):
@@ -53,28 +106,57 @@ print v(vth) v(vs) {probes}
 
 def parameters(folder, header, netlist, temperature):
     kit = simulation.kit_cells()
-    with open(os.path.join(ROOT, "benches", "packet.sp")) as stream:
-        packet_log = simulation.run_deck(folder, "packet", packet_deck(stream.read(), header, netlist, kit))
+    packet_log = simulation.run_deck(folder, "packet", packet_on_string(bench_deck("packet", header, netlist, kit)))
+    comparator_log = simulation.run_deck(folder, "comparator", bench_deck("comparator", header, netlist, kit))
     ramp_log = simulation.run_deck(folder, "ramp", ramp_deck(header, netlist))
     taps = np.array([simulation.printed(ramp_log, f"v(xramp.t{tap})") for tap in range(TAPS)])
     if np.any(np.diff(taps) <= 0):
         raise simulation.SimulationError("the ramp taps do not rise")
+    vth = simulation.printed(ramp_log, "v(vth)")
+    efficiency_log = simulation.run_deck(folder, "efficiency", efficiency_deck(header, netlist, vth))
+    efficiency = [simulation.printed(efficiency_log, f"eff_{index}") for index in range(len(EFFICIENCY_CURRENTS))]
+    if not all(0.5 < value < 1.05 for value in efficiency):
+        raise simulation.SimulationError(f"injection efficiency out of reason: {efficiency}")
     parts = noise.estimate(folder, header, netlist, temperature)
-    # The packet bench stands in its own divider for the string, so its
-    # packet is scaled to the plate's swing from VREF to this string's VS.
-    vref = float(os.environ["SIGNOFF_VREF"])
-    plate_end = simulation.printed(packet_log, "plate_end_mv") * 1e-3
-    swing = (vref - simulation.printed(ramp_log, "v(vs)") - plate_end) / (
-        vref - simulation.printed(packet_log, "vs_v") - plate_end)
+    c_hold = parts["c_hold_pf"] * 1e-12
     return model.Parameters(
-        packet=simulation.printed(packet_log, "q_single_fc") * 1e-15 * swing,
+        packet=simulation.printed(packet_log, "q_single_fc") * 1e-15,
         packet_slope=simulation.printed(packet_log, "q_int_pct") / 100 / INT_SPAN,
         c_int=parts["c_int_pf"] * 1e-12,
-        c_hold=parts["c_hold_pf"] * 1e-12,
-        vth=simulation.printed(ramp_log, "v(vth)"),
+        c_hold=c_hold,
+        vth=vth,
         taps=taps,
+        decision_offset=simulation.printed(comparator_log, "dec_offset_mv") * 1e-3,
+        residue_offset=simulation.printed(comparator_log, "res_offset_mv") * 1e-3,
+        kick_high=simulation.printed(comparator_log, "res_kick_high_uv") * 1e-6 * BENCH_HOLD / c_hold,
+        kick_low=simulation.printed(comparator_log, "res_kick_low_uv") * 1e-6 * BENCH_HOLD / c_hold,
+        efficiency=(tuple(simulation.si_value(current) for current in EFFICIENCY_CURRENTS), tuple(efficiency)),
         noise_e=parts["total_e"],
     )
+
+
+def curves(params, points=41):
+    """Transfer and INL over the range, for the datasheet."""
+    currents = np.linspace(model.LOW_END, model.FULL_SCALE, points)
+    codes = model.transfer(params, currents)
+    slope, offset = np.polyfit(currents, codes, 1)
+    span = slope * currents.max() + offset
+    return {
+        "current_a": currents.tolist(),
+        "code": codes.tolist(),
+        "inl_pct_fs": (100 * (codes - (slope * currents + offset)) / span).tolist(),
+    }
+
+
+def record(folder, params, found):
+    fields = {name: getattr(params, name) for name in (
+        "packet", "packet_slope", "c_int", "c_hold", "vth", "decision_offset", "residue_offset",
+        "kick_high", "kick_low", "noise_e")}
+    fields["taps"] = params.taps.tolist()
+    fields["efficiency"] = [list(part) for part in params.efficiency]
+    with open(os.path.join(folder, "model.json"), "w") as stream:
+        json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": fields,
+                   "figures": found, "curves": curves(params)}, stream, indent=1)
 
 
 def main():
@@ -82,6 +164,8 @@ def main():
         folder, header, netlist = simulation.command_paths()
         params = parameters(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]))
         found = model.figures(params)
+        found["code_500na"] = float(model.convert(params, AGREEMENT_CURRENT)[1])
+        record(folder, params, found)
     except (simulation.SimulationError, OSError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -91,6 +175,12 @@ def main():
     print(f"noise_e = {params.noise_e:.5g}")
     print(f"c_int_pf = {params.c_int * 1e12:.5g}")
     print(f"c_hold_pf = {params.c_hold * 1e12:.5g}")
+    print(f"decision_offset_mv = {params.decision_offset * 1e3:.4g}")
+    print(f"residue_offset_mv = {params.residue_offset * 1e3:.4g}")
+    print(f"kick_high_uv = {params.kick_high * 1e6:.4g}")
+    print(f"kick_low_uv = {params.kick_low * 1e6:.4g}")
+    print(f"efficiency_10na_pct = {100 * params.injected(10e-9) / 10e-9:.5g}")
+    print(f"efficiency_2ua_pct = {100 * params.injected(2e-6) / 2e-6:.5g}")
     for name, value in found.items():
         print(f"{name} = {value:.5g}")
     return 0

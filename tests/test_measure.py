@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from measure import (MeasureError, bits_to_code, crossings, error_pct, group_reads,  # noqa: E402
+from measure import (MeasureError, agreement_pct, bits_to_code, crossings, error_pct, group_reads,  # noqa: E402
                      int_packets, read_table, residue_error, wrong_decisions)
 
 
@@ -120,3 +120,17 @@ def test_reads_are_whole_runs_of_evaluations():
     assert group_reads([], period, 208) == []
     with pytest.raises(MeasureError):
         group_reads(np.concatenate([first[:207], second]), period, 208)
+
+
+def test_agreement_is_a_magnitude_of_either_sign():
+    assert agreement_pct(2880, 2859) == pytest.approx(100 * 21 / 2859)
+    assert agreement_pct(2838, 2859) == pytest.approx(100 * 21 / 2859)
+    assert agreement_pct(2859, 2859) == 0
+    assert agreement_pct(2900, 2000) > agreement_pct(2900, 2859)
+
+
+def test_agreement_needs_both_codes():
+    for model_code, converter_code in [(None, 2859), (2859, None), ("2,859", 2859), (float("nan"), 2859),
+                                       (2859, 0), (2859, -12)]:
+        with pytest.raises(MeasureError):
+            agreement_pct(model_code, converter_code)

@@ -75,3 +75,36 @@ def test_dynamic_range_of_the_quantization_floor():
     expected = 20 * math.log10(100e-12 / model.ELECTRON / (step_e / math.sqrt(6)))
     assert model.dynamic_range_db(ideal()) == pytest.approx(expected, rel=1e-9)
     assert model.dynamic_range_db(ideal(noise_e=8000)) < expected
+
+
+def test_kicks_of_a_read_land_on_int_as_a_code_offset():
+    plain = model.convert(ideal(), 500e-9)[1]
+    kick = 20e-6
+    lsb_charge = PACKET / 64
+    expected = C_HOLD * 208 * kick / lsb_charge
+    raised = model.convert(ideal(kick_high=kick, kick_low=kick), 500e-9)[1]
+    lowered = model.convert(ideal(kick_high=-kick, kick_low=-kick), 500e-9)[1]
+    assert raised - plain == pytest.approx(-expected, abs=1.5)
+    assert lowered - plain == pytest.approx(expected, abs=1.5)
+
+
+def test_read_counts_taps_below_hold_with_its_kicks():
+    params = ideal()
+    hold = params.taps[100] + STEP / 2
+    assert model.residue(params, hold) == (101, pytest.approx(hold))
+    pushed = ideal(kick_high=STEP / 4, kick_low=-STEP / 8)
+    count, after = model.residue(pushed, hold)
+    assert count > 101
+    assert after == pytest.approx(hold + count * STEP / 4 - (208 - count) * STEP / 8)
+
+
+def test_injection_efficiency_scales_the_code():
+    lossy = ideal(efficiency=((10e-9, 2e-6), (0.98, 0.98)))
+    assert model.convert(lossy, 1e-6)[1] == pytest.approx(0.98 * model.convert(ideal(), 1e-6)[1], abs=2)
+    bent = ideal(efficiency=((10e-9, 2e-6), (0.96, 1.0)))
+    assert model.figures(bent, points=11)["inl_pct"] > 3 * model.figures(ideal(), points=11)["inl_pct"]
+
+
+def test_decision_offset_moves_int_not_the_code():
+    shifted = ideal(decision_offset=20e-3)
+    assert model.convert(shifted, 500e-9)[1] == pytest.approx(model.convert(ideal(), 500e-9)[1], abs=1)

@@ -1,23 +1,36 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# converter_post.py: figures of the whole-converter run
+# converter.py: whole-converter run and its model agreement
 # ------------------------------------------------------------------------------
-"""Reads converter.dat and run.log from $SIGNOFF_DIR and prints the figures."""
+"""Runs the converter deck on this corner's cells, and at 500 nA the model beside it.
+
+The model's block simulations run in their own folder while the converter
+runs, each on one thread, so that one bench makes both codes of the agreement
+without a second whole-converter run.
+"""
 
 import os
 import re
+import subprocess
 import sys
+import threading
 
 import numpy as np
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, at, bits_to_code, crossings, error_pct,  # noqa: E402
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+from measure import (MeasureError, agreement_pct, at, bits_to_code, crossings, error_pct,  # noqa: E402
                      group_reads, int_packets, read_table, residue_error, wrong_decisions)
+from simulation import SimulationError, command_paths, kit_cells, printed, run_deck, si_value  # noqa: E402
+
+DEFAULT_CURRENT = "500n"
+AGREEMENT_CURRENT = 500e-9
 
 PERIOD = 200e-9
 TAPS = 208
 CODE_BITS = [f"v(code{bit})" for bit in range(15, -1, -1)]
-COLUMNS = ["v(clk)", "v(pkt)", "v(res)", "v(sample)", "v(ren)", "v(valid)", "v(xcore.int)",
+COLUMNS = ["v(clk)", "v(pkt)", "v(res)", "v(sample)", "v(ren)", "v(valid)", "v(ovr)", "v(xcore.int)",
            "v(xcore.hold)", "v(xcore.ramp)", "v(xcore.vth)", "v(xcore.dec)", "qin"] + CODE_BITS
 # The controller's input bridge takes PKT and RES 0.1 ns after the clock
 # crosses mid-supply; a residue decision near its threshold can resolve as
@@ -42,7 +55,7 @@ HOLD_SHARE = 2 / 6
 def cpu_seconds(log):
     match = re.search(r"Total analysis time \(seconds\) = (\S+)", log)
     if not match:
-        raise MeasureError("run.log has no analysis time")
+        raise MeasureError("the converter log has no analysis time")
     return float(match[1])
 
 
@@ -101,9 +114,6 @@ def conversion(wave, half, edges, samples, reads, target):
     hold_edges = np.concatenate([samples, crossings(time, wave["v(sample)"], half)])
     keep = np.array([not np.any((hold_edges > begin) & (hold_edges <= end))
                      for begin, end in zip(instants[:-1], instants[1:])])
-    moved = shared - np.median(shared[keep & ~flags]) > JUMP
-    inside = (clocks[1:] > start) & (clocks[1:] <= stop)
-    transferred = int(np.count_nonzero(moved & inside))
 
     valid = crossings(time, wave["v(valid)"], half)
     owner = np.searchsorted(samples, valid) - 2
@@ -115,16 +125,25 @@ def conversion(wave, half, edges, samples, reads, target):
         raise MeasureError(f"only {len(reads)} residue reads in the run")
     figures = {
         "code": code,
+        "ovr": int(at(time, wave["v(ovr)"], when) > half),
         "packets_counted": counted,
-        "packets_transferred": transferred,
-        "count_error": transferred - counted,
         "arith_error": code - (64 * counted + reads[target] - reads[target + 1]),
     }
+
+    # Transfers are told from INT's droop in clocks without a packet, so a
+    # run above full scale, with a packet in every clock, has no count check.
+    quiet = keep & ~flags
+    if np.any(quiet):
+        moved = shared - np.median(shared[quiet]) > JUMP
+        inside = (clocks[1:] > start) & (clocks[1:] <= stop)
+        transferred = int(np.count_nonzero(moved & inside))
+        figures["packets_transferred"] = transferred
+        figures["count_error"] = transferred - counted
 
     # The packet is sized where two packets or more landed after reset, so
     # a run with one packet a conversion is judged on its code arithmetic,
     # count and reads alone.
-    if np.count_nonzero(flags[keep]) >= 2:
+    if np.any(quiet) and np.count_nonzero(flags[keep]) >= 2:
         volts = np.concatenate([[0.0], np.cumsum(steps[keep])])
         charge = np.concatenate([[0.0], np.cumsum(photo[keep])])
         packet, _ = int_packets(volts, charge, flags[keep])
@@ -163,16 +182,77 @@ def analyse(wave, vdd, target=0):
     return figures
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+def deck(header, netlist, current):
+    """The converter deck on this corner's header and cells, at one input current."""
+    with open(os.path.join(HERE, "converter.sp")) as stream:
+        lines = stream.read().split("\n")
+    body = "\n".join(lines[1:])
+    replaced = {
+        ".param iph=500n": f".param iph={current}",
+        ".include ../analog/photocount_core.spice": f".include {ROOT}/analog/photocount_core.spice",
+        ".include controller_driver.spice": f".include {HERE}/controller_driver.spice",
+        "$ROOT/build/rtl/controller_cosim.vvp": "./cosim.vvp",
+    }
+    for old, new in replaced.items():
+        if old not in body:
+            raise SimulationError(f"the converter deck has no {old}")
+        body = body.replace(old, new)
+    return f"{lines[0]}\n.include {header}\n.include {netlist}\n.include {kit_cells()}\n{body}"
+
+
+def model_code(folder):
+    """The model's code of one 500 nA conversion, from its own block simulations at this corner."""
+    own = os.path.join(folder, "model")
+    os.makedirs(own, exist_ok=True)
+    done = subprocess.run([sys.executable, os.path.join(ROOT, "model", "run_model.py")], cwd=ROOT,
+                          env=os.environ | {"SIGNOFF_DIR": own}, capture_output=True, text=True)
+    with open(os.path.join(own, "model.log"), "w") as stream:
+        stream.write(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SimulationError(f"the model failed; see {own}/model.log")
+    return printed(done.stdout, "code_500na")
+
+
+def simulate(folder, header, netlist, current):
+    """Converter run and, at the agreement current, the model in a thread beside it."""
+    cosim = os.path.join(folder, "cosim.vvp")
+    if not os.path.exists(cosim):
+        os.symlink(os.path.join(ROOT, "build", "rtl", "controller_cosim.vvp"), cosim)
+    found = {}
+
+    def model_thread():
+        try:
+            found["model"] = model_code(folder)
+        except (SimulationError, OSError) as error:
+            found["model_error"] = error
+
+    thread = None
+    if abs(si_value(current) - AGREEMENT_CURRENT) < 1e-12:
+        thread = threading.Thread(target=model_thread)
+        thread.start()
     try:
-        wave = read_table(os.path.join(folder, "converter.dat"), ["time"] + COLUMNS)
-        figures = analyse(wave, vdd)
-        with open(os.path.join(folder, "run.log")) as stream:
-            figures["cpu_s"] = cpu_seconds(stream.read())
-    except (MeasureError, OSError) as error:
-        print(f"converter_post: {error}", file=sys.stderr)
+        log = run_deck(folder, "converter", deck(header, netlist, current))
+    finally:
+        if thread:
+            thread.join()
+    if "model_error" in found:
+        raise found["model_error"]
+    return log, found.get("model")
+
+
+def main():
+    current = os.environ.get("SIGNOFF_IPH", DEFAULT_CURRENT)
+    try:
+        folder, header, netlist = command_paths()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        log, model = simulate(folder, header, netlist, current)
+        figures = analyse(read_table(os.path.join(folder, "converter.dat"), ["time"] + COLUMNS), vdd)
+        figures["cpu_s"] = cpu_seconds(log)
+        if model is not None:
+            figures["model_code"] = model
+            figures["agreement_pct"] = agreement_pct(model, figures.get("code"))
+    except (MeasureError, SimulationError, OSError, KeyError, ValueError) as error:
+        print(f"converter: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
