@@ -12,7 +12,7 @@ LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 IPH     ?= 500n
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup rtl layout controller-bench converter crossings test unit signoff clean
+.PHONY: all setup rtl layout controller-bench converter overrange crossings test unit signoff clean
 
 all: rtl layout
 
@@ -56,6 +56,11 @@ build/rtl/controller_tb.vvp: rtl/controller.sv benches/controller_tb.sv
 # Whole converter at the typical corner
 converter: rtl layout
 	signoff sim $(CONFIG) converter --corner tt
+
+# Above full scale, outside CI: the first valid code must carry OVR
+OVERRANGE ?= 3.5u
+overrange: rtl layout
+	signoff sim $(CONFIG) converter --corner tt --at iph=$(OVERRANGE) --out build/overrange
 
 # Block benches at the corner crossings, run once outside CI
 CROSSING_CONFIG  := crossings/photocount_crossings.toml

@@ -6,8 +6,8 @@
 INT moves by -e(I) I T / C in a clock and by Q(v) / C when a packet lands,
 where C is C_INT, or C_INT + C_HOLD in the clock that samples, and e(I) is
 the front end's injection efficiency. The packet follows INT to first order,
-Q(v) = Q_P (1 + slope (v - VTH)), with v in the middle of the packet's own
-step, since INT rises while the packet lands. A packet is requested when INT is below
+Q(v) = Q_P (1 + slope (v - VTH)), with v at the end of the packet's own
+step, where the transfer stops. A packet is requested when INT is below
 VTH less the decision comparator's offset. A residue is the number of taps
 that the residue comparator finds below HOLD, one tap a clock, each decision
 leaving its kick on HOLD, and HOLD carries the kicks of its read into INT at
@@ -91,11 +91,11 @@ def residue_place(params, hold):
 def packet_charge(params, v, node):
     """Packet landing on a node that starts at v and rises while it lands.
 
-    The packet follows INT, and INT rises by the packet's own step during the
-    transfer, so it is taken at the middle of that step.
+    The transfer stops where the cascode's stop level, which follows INT,
+    meets the plate, so the packet is taken at INT after its own step.
     """
     first = params.packet * (1 + params.packet_slope * (v - params.vth))
-    return params.packet * (1 + params.packet_slope * (v + first / node / 2 - params.vth))
+    return params.packet * (1 + params.packet_slope * (v + first / node - params.vth))
 
 
 def convert(params, current, conversions=3, read=residue):
