@@ -256,3 +256,33 @@ and its fix, newest last within each block.
    comparators and the packet switch, and the tighter tolerance adds about
    20 %. The converter and supply benches were given 100 minutes a run, and
    `.ci/run` is set by these runs. The row converter_cpu is open.
+
+5 Model
+=======
+
+5.1 Residue kick read inside the decision's own clock
+   The comparator bench reads the kick on HOLD between the residue
+   decision and the next reset, and prints 186 to 190 uV at tt. Taken as the
+   charge a read leaves, 208 of those would move HOLD by 39 mV in every
+   read, which the converter's residue tracking (0.05 to 0.35 steps) rules
+   out. Most of that step is given back when the latch resets. The bench
+   now also prints the net kick of a whole clock, HOLD taken at the same
+   phase a clock apart (res_kick_high_uv, res_kick_low_uv), and the model
+   takes that: -1.6 and +1.3 uV at tt, scaled from the bench's 2 pF to
+   C_HOLD (model bench, tt, extracted cells).
+
+5.2 Model packet above the converter's
+   The model's code of one 500 nA conversion at tt was 2,818 against the
+   converter's 2,859 (1.4 %, model bench of this change against the last
+   sign-off run's converter). The model took the packet bench's packet,
+   measured with INT held still and VS from a two-resistor stand-in, scaled
+   to the string's VS, and applied it at INT before the packet landed. In
+   the converter INT rises by the packet's own step, about 100 mV, while
+   the packet lands, and the cascode's stop level follows INT, so every
+   packet is smaller by the packet's INT dependence over that step
+   (-8.9 %/V, about 0.9 %). The model now runs the packet bench's deck with
+   the ramp string itself in place of the stand-in and takes the packet at
+   INT after its step. The string moved the packet by 0.15 % (566.8 to
+   565.9 fC). The code became 2,835 with the packet taken halfway up its
+   step and 2,848 at its end (model bench, tt, extracted cells). The
+   agreement rows are judged in the converter bench's own runs.
