@@ -12,7 +12,7 @@ LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 IPH     ?= 500n
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup rtl layout controller-bench converter crossings test unit signoff clean
+.PHONY: all setup rtl layout controller-bench converter crossings plots test unit signoff clean
 
 all: rtl layout
 
@@ -65,6 +65,26 @@ CROSSING_BENCHES := bias loop packet comparator ramp
 crossings:
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 --schematic -j 1 --out build/crossings
+
+# Datasheet plots at the typical corner
+PLOTS     := build/plots
+MODEL_RUN := $(PLOTS)/model/spec/model/tt
+NOISE_RUN := $(PLOTS)/noise/spec/noise/tt
+
+# signoff sim exits 1 on a missed row as well as on a failed run, so each run
+# counts as made when it has left the output that its plot reads.
+plots: layout
+	rm -rf $(PLOTS)
+	signoff sim $(CONFIG) model --corner tt --samples 0 -j 1 --out $(PLOTS)/model \
+	  || test -s $(MODEL_RUN)/model.json
+	$(PYTHON) scripts/plot_transfer.py $(MODEL_RUN)/model.json doc/transfer_tt.png \
+	  "model bench, tt, parameters from the extracted cells (signoff sim model)"
+	$(PYTHON) scripts/plot_packet.py $(MODEL_RUN) $(PLOTS)/packet doc/packet_int_tt.png \
+	  "packet against INT, tt, extracted packet, integrator and hold"
+	signoff sim $(CONFIG) noise --corner tt --samples 0 -j 1 --out $(PLOTS)/noise \
+	  || grep -q '^total_e' $(NOISE_RUN)/command.log
+	$(PYTHON) scripts/plot_noise.py $(NOISE_RUN) $(PLOTS)/noise_sweep doc/noise_tt.png \
+	  "noise estimate, tt, extracted cells (signoff sim noise, front end stepped)"
 
 # Tests and sign-off
 unit:

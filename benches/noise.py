@@ -40,11 +40,12 @@ def window_variance(frequency, density, period):
     return float(np.trapezoid(density ** 2 * weight, frequency))
 
 
-def budget(temperature, front_variance, comparator_volts, packet, hold, integrator, ramp):
+def budget(temperature, front_variance, comparator_volts, packet, hold, integrator, ramp,
+           photocurrent=PHOTOCURRENT):
     """The parts of the estimate in electrons rms, and their root sum of squares."""
     kt = BOLTZMANN * (temperature + 273.15)
     readout = hold + integrator
-    packets = PHOTOCURRENT * CONVERSION / (packet * STOP_SWING)
+    packets = photocurrent * CONVERSION / (packet * STOP_SWING)
     parts = {
         "frontend_e": math.sqrt(front_variance),
         "packet_e": math.sqrt(2 * kt * packet * packets),
@@ -57,19 +58,20 @@ def budget(temperature, front_variance, comparator_volts, packet, hold, integrat
     return parts
 
 
-def simulate(name, folder, header, netlist):
+def simulate(name, folder, header, netlist, photocurrent=PHOTOCURRENT):
     """Run one body deck of this folder with the corner's header and the cells."""
     with open(os.path.join(BENCHES, name)) as stream:
         body = stream.read()
-    text = f"noise estimate: {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n"
+    text = (f"noise estimate: {name}\n.include {header}\n.include {netlist}\n"
+            f".param photocurrent={photocurrent:.6g}\n{body}\n.end\n")
     return run_deck(folder, name.replace(".cir", ""), text)
 
 
-def estimate(folder, header, netlist, temperature):
+def estimate(folder, header, netlist, temperature, photocurrent=PHOTOCURRENT):
     """Every part of the estimate, from this corner's simulations and the netlist."""
     with open(netlist) as stream:
         cells = stream.read()
-    simulate("noise_frontend.cir", folder, header, netlist)
+    simulate("noise_frontend.cir", folder, header, netlist, photocurrent)
     spectrum = np.loadtxt(os.path.join(folder, "frontend_noise.txt"), ndmin=2)
     front = window_variance(spectrum[:, 0], spectrum[:, 1], CONVERSION)
     comparator = printed(simulate("noise_comparator.cir", folder, header, netlist), "comparator_noise_uv") * 1e-6
@@ -79,7 +81,7 @@ def estimate(folder, header, netlist, temperature):
     parts = budget(temperature, front, comparator,
                    packet=mim_capacitance(cells, "packet", "TOP"),
                    hold=hold, integrator=integrator,
-                   ramp=mim_capacitance(cells, "ramp", "RAMP"))
+                   ramp=mim_capacitance(cells, "ramp", "RAMP"), photocurrent=photocurrent)
     return {"comparator_noise_uv": comparator * 1e6, "c_int_pf": integrator * 1e12, "c_hold_pf": hold * 1e12} | parts
 
 

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* noise_frontend.cir: front-end noise current into INT at 10 nA
+* noise_frontend.cir: front-end noise current into INT
 * ------------------------------------------------------------------------------
 
 * supply and bias
@@ -7,7 +7,7 @@ vdd     VDD     0       {vdd}
 ibias   VDD     IBIAS   1u
 
 * photodiode, anode on VSS
-iph     IN      PDCOM   dc 10n ac 1
+iph     IN      PDCOM   dc {photocurrent} ac 1
 rpd     IN      PDCOM   350meg
 cpd     IN      PDCOM   20p
 vpdcom  PDCOM   0       0

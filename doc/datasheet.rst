@@ -1,0 +1,483 @@
+========================================
+photocount datasheet
+========================================
+
+1 Description
+=============
+
+photocount converts the current of a photodiode into a signed 16-bit code
+every 50 us, with 2 uA full scale and about 14 bits of resolution. It is built
+for the optical heart-rate front end of a wrist-worn SoC on the SKY130 kit and
+runs from one 1.8 V supply and a 5 MHz clock.
+
+A buffered direct-injection front end holds the photodiode at zero bias and
+integrates its current on a MIM capacitor (INT) that is never reset. A
+first-order charge-balancing modulator removes a charge packet in every clock
+in which INT is below its threshold, and counts the packets. At the end of a
+conversion the residue on INT is sampled onto HOLD and read against a 208-tap
+res_high_po ramp while the next conversion integrates. The code is
+
+::
+
+    code = 64 x count + residue(start) - residue(end)
+
+so no photocurrent is lost between conversions, and one packet is worth 64
+residue steps.
+
+The analog core and the controller are connected as shown below.
+
+::
+
+    PDCOM --+---------------------------------------------+
+            |    +----------+                             |
+    IN  ----+----| frontend |---> INT (integrator) -------+--- decision comparator ---> DEC
+   (diode)       +----------+      ^     |                     (VTH from the ramp)       |
+                                   |     +--- hold ---> HOLD --- residue comparator ---> RES
+                          packet --+  PKT         ^                 ^                    |
+                     (VREF, VS)   ^               | SAMPLE          | RAMP, C0-C12, F0-F15
+                                  |               +------ controller (CLK, RST_N) <------+
+                                 DEC                      CODE[15:0], VALID, OVR
+
+2 Ports
+=======
+
+The IP has the ports listed below.
+
+=============  =========  ===========================================================
+Port           Direction  Description
+=============  =========  ===========================================================
+VDD, VSS       supply     1.62 to 1.98 V, one supply for the analog core and the logic
+VREF           input      1.2 V reference for the packets and the ramp string
+IBIAS          input      1 uA bias current into the IP
+IN             analog     photodiode cathode, held at PDCOM
+PDCOM          input      photodiode anode and zero-bias reference, tied to VSS on the board
+CLK            input      5 MHz clock, 50 % duty cycle
+RST_N          input      asynchronous reset, active low
+CODE[15:0]     output     signed code of the last complete conversion
+VALID          output     high for one clock when a new code is on CODE
+OVR            output     a packet in every clock of the conversion, or a residue on the first or last tap
+=============  =========  ===========================================================
+
+3 Timing
+========
+
+Every event of a conversion is tied to an edge of CLK. A decision taken at a
+rising edge is registered as PKT at the following falling edge, and its packet
+is delivered while CLK is low. SAMPLE is high in the last clock of a
+conversion. The residue is then read one tap a clock in the first 208 clocks of
+the next conversion. Every read evaluates all 208 taps, so the kick that the
+reads leave on HOLD is the same in every conversion and cancels in the code.
+
+The timing of a conversion is given below.
+
+====================  ==========================================================
+Event                 Timing
+====================  ==========================================================
+Conversion            250 clocks (50 us at 5 MHz)
+Decision              rising edge of CLK, INT against VTH
+PKT                   registered at the falling edge of the same clock
+Packet                delivered while CLK is low
+SAMPLE                high in clock 250 of each conversion
+Residue read          one tap a clock in clocks 1 to 208 of the next conversion
+RES                   taken through one flip-flop before the residue sum
+Code latency          209 clocks after the end of its conversion
+VALID                 high for one clock with each new code
+Reset assertion       asynchronous on RST_N low
+Reset release         through a two-flop synchronizer
+First code            has no start residue and is not flagged valid
+Reset at power-up     RST_N low for at least 6 us
+====================  ==========================================================
+
+The controller meets its timing as shown below. The figures come from the
+clean-clone sign-off run (run S in section 4).
+
+==================================  =========  ============  ================================================
+Row                                 Limit      Result        Bench and conditions
+==================================  =========  ============  ================================================
+Setup slack, 5 % derate             >= 0 ns    49.8 ns       flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty
+Hold slack, 5 % derate              >= 0 ns    0.11 ns       flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty
+Routing violations                  0          0             flow
+Testbench failures                  0          0             controller, Icarus, 7,805 checks over 26 codes
+Outputs unknown after reset         0          0             controller, Icarus
+==================================  =========  ============  ================================================
+
+4 Electrical characteristics
+============================
+
+The specification holds every row at three corners: tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98 V,
+70 C, low resistance and capacitance). The conditions are VREF at 1.2 V,
+IBIAS at 1 uA, CLK at 5 MHz and the photodiode of section 6.2.
+
+The figures come from the runs listed below. The frontend, integrator, packet,
+hold and both comparators are simulated as extracted from their layout
+(capacitance only), and the ramp and the core's top level as schematics.
+
+===  ===========================================================  ========  ===========  ==========================================
+Run  Command                                                      Commit    Corners      View
+===  ===========================================================  ========  ===========  ==========================================
+S    ``signoff run signoff/photocount.toml`` on a clean clone,    15695b9   all three    extracted cells, controller in d_cosim
+     2026-12-21, reported in *photocount*, section 3 (Results)
+M    ``signoff sim signoff/photocount.toml model --corner tt       d760759   tt           model, parameters from the extracted cells
+     --samples 0 -j 1`` (``make plots``)
+N    ``signoff sim signoff/photocount.toml noise --corner tt       d760759   tt           extracted cells
+     --samples 0 -j 1`` (``make plots``)
+P    ``signoff sim signoff/photocount.toml packet --corner tt      d760759   tt           extracted cells
+     --samples 0 -j 1``, run once outside ``make plots``
+===  ===========================================================  ========  ===========  ==========================================
+
+Runs M, N and P were made for this datasheet on a tree whose cells, benches
+and model are those of d760759. The noise bench has since gained an optional
+input current, and prints the same figures as before at its default of 10 nA.
+The drawn cells and the noise and packet benches are the same at 15695b9 and
+d760759. The model was changed in d760759, which takes its offsets, kicks and
+injection efficiency from block simulations, so the model's figures of run M
+at tt are not the tt member of the spread of run S. Only tt was run for this
+datasheet, and the converter and supply benches were not run again.
+
+The rows of the specification are given below. Each figure names its run in
+parentheses, and its corner where the run names one. An empty column means that
+no run gives that figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 11 8 30
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Unit
+     - Bench and view
+   * - Photodiode bias, highest over 2 nA to 2 uA, mean + 3 sigma
+     -
+     -
+     - 21.0 (S)
+     - -40 to 40
+     - mV
+     - bias, 30 mismatch samples a corner, worst of three corners, extracted
+   * - Photodiode bias, lowest over 2 nA to 2 uA, mean - 3 sigma
+     - -21.5 (S)
+     -
+     -
+     - -40 to 40
+     - mV
+     - bias, 30 mismatch samples a corner, worst of three corners, extracted
+   * - Injection efficiency at 5 nA
+     - 100.3 (S)
+     -
+     -
+     - >= 96
+     - %
+     - bias, lowest of three corners, extracted
+   * - Loop phase margin at 2 nA, 50 nA and 2 uA
+     - 62.5 (S, ss_cold)
+     -
+     -
+     - >= 55
+     - deg
+     - loop, lowest at 2 uA, extracted
+   * - Input-referred noise at 10 nA, estimate without shot noise and ramp quantization
+     - 7,954 (S)
+     - 8,133 (N, tt)
+     - 8,756 (S, ff_hot)
+     - <= 12,000
+     - e- rms
+     - noise, extracted
+   * - Deviation from a best-fit line, 10 nA to 2 uA
+     - 0.09 (S)
+     - 0.103 (M, tt)
+     - 0.12 (S, ff_hot)
+     - <= 0.5
+     - % FS
+     - model
+   * - Code at 2 uA
+     -
+     - 11,288 (M, tt)
+     -
+     -
+     - LSB
+     - model
+   * - Supply current at 1.8 V with 2 uA input, logic included
+     -
+     - 19.2 (S, tt)
+     -
+     - <= 40
+     - uA
+     - supply, tt only, extracted cells and the controller as kit cells (core 13.4 uA, controller 5.7 uA)
+   * - VREF current with 2 uA input
+     -
+     - 7.2 (S, tt)
+     -
+     -
+     - uA
+     - supply, tt only, extracted
+   * - Code of a 500 nA conversion against its input charge
+     - +0.03 (S, ss_cold)
+     - +0.06 (S, tt)
+     - +0.07 (S, ff_hot)
+     - -1 to 1
+     - %
+     - converter, extracted, controller in d_cosim
+   * - Model against the whole converter at 500 nA
+     -
+     -
+     -
+     - <= 1
+     - %
+     - not measured, as the agreement bench is not built
+   * - Dynamic range (stretch)
+     - 87.4 (S, ss_cold)
+     - 88.3 (M, tt)
+     -
+     - >= 80
+     - dB
+     - model
+   * - Fine-step DNL with mismatch (stretch)
+     - 2.3 (S, tt)
+     -
+     - 4.2 (S, tt)
+     - -0.5 to 0.5
+     - LSB
+     - model, 10 mismatch samples at tt, missed
+
+Two rows are stretch goals of the specification and gate nothing. The fine-step
+DNL is missed because the packet shrinks as INT rises (section 5.3), which
+moves the code where the count changes. This is recorded in *photocount design
+notes*, section 4.5.
+
+The blocks have the characteristics below. Their targets come from the plan's
+budgets and *photocount design review*, not from the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 11 11 11 8 30
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Target
+     - Unit
+     - Bench and view
+   * - Packet charge
+     - 550 (S)
+     - 596.7 (P, tt)
+     - 643 (S)
+     - >= 440
+     - fC
+     - packet, extracted
+   * - Packet at INT 0.60 V against 0.25 V
+     - -3.1 (S)
+     - -3.03 (P, tt)
+     - -3.0 (S)
+     - -1.2 to 1.2
+     - %
+     - packet, extracted, missed
+   * - Back-to-back packet against a single packet
+     - -0.52 (S, ff_hot)
+     - -0.49 (P, tt)
+     -
+     - -0.5 to 0.5
+     - %
+     - packet, extracted, missed at ff_hot
+   * - Plate stop against VS
+     - -14.8 (S)
+     - -2.5 (P, tt)
+     - +9.1 (S)
+     - -15 to 15
+     - mV
+     - packet, extracted
+   * - Stop level VS
+     - 0.904 (S)
+     -
+     - 0.910 (S)
+     - 0.88 to 0.92
+     - V
+     - ramp, schematic
+   * - Decision threshold VTH
+     - 0.402 (S)
+     -
+     - 0.405 (S)
+     - 0.38 to 0.42
+     - V
+     - ramp, schematic
+   * - Ramp step
+     - 1.203 (S)
+     -
+     - 1.216 (S)
+     - 1.15 to 1.25
+     - mV
+     - ramp, schematic
+   * - C_INT with the core's parasitics
+     -
+     - 5.48 (S and N, tt)
+     -
+     -
+     - pF
+     - transient of the core in the noise bench, extracted
+   * - C_HOLD with the core's parasitics
+     -
+     - 1.83 (S and N, tt)
+     -
+     -
+     - pF
+     - transient of the core in the noise bench, extracted
+   * - Front-end supply with its bias, 2 uA input
+     -
+     - 6.1 (S, tt)
+     -
+     - <= 7
+     - uA
+     - bias, tt only, extracted
+   * - Front-end share of the noise at 10 nA
+     -
+     - 2,851 (N, tt)
+     - 2,862 (S, ff_hot)
+     - <= 3,000
+     - e- rms
+     - noise, extracted
+   * - Residue comparator noise, estimate
+     -
+     - 81.7 (N, tt)
+     - 111 (S, ff_hot)
+     - <= 100
+     - uV rms
+     - noise, extracted, missed at ff_hot
+   * - Decision comparator delay at 1 mV
+     -
+     -
+     - 29.3 (S, ss_cold)
+     - <= 50
+     - ns
+     - comparator, extracted
+   * - Residue comparator delay at 1 mV
+     -
+     -
+     - 47.2 (S, ss_cold)
+     - <= 50
+     - ns
+     - comparator, extracted
+   * - Lowest INT over a 2 uA run
+     - 0.279 (S)
+     -
+     -
+     - >= 0.25
+     - V
+     - converter at 2 uA, lowest of three corners, extracted
+   * - Highest INT over a 2 uA run
+     -
+     -
+     - 0.450 (S)
+     - <= 0.60
+     - V
+     - converter at 2 uA, highest of three corners, extracted
+   * - RAMP settling at a residue decision
+     -
+     -
+     - 0.46 (S, ss_cold)
+     - <= 0.25
+     - steps
+     - ramp with the extracted residue comparator, missed
+
+5 Typical performance curves
+============================
+
+5.1 Transfer curve and linearity
+--------------------------------
+
+.. figure:: transfer_tt.png
+   :width: 90 %
+
+   Code and deviation from a best-fit line against the input current, from
+   the model bench at tt with its parameters taken from block simulations of
+   the extracted cells (run M). The dashed lines are the 0.5 % FS limit.
+
+5.2 Noise against input current
+-------------------------------
+
+.. figure:: noise_tt.png
+   :width: 90 %
+
+   Noise estimate of one code against the input current at tt on the extracted
+   cells. The front end's .noise deck of the noise bench was run at each
+   current with the header and cells of run N, and the readout parts (hold,
+   residue comparator and ramp), C_INT and C_HOLD were taken from run N. At
+   10 nA this gives the total of run N (8,133 e-), which the generator checks.
+   The dashed line is the shot noise of the input itself, which the estimate
+   leaves out.
+
+5.3 Packet against INT
+----------------------
+
+.. figure:: packet_int_tt.png
+   :width: 90 %
+
+   Charge of single packets with INT held at 0.25 to 0.60 V, at tt on the
+   extracted packet, integrator and hold. The deck is written by its
+   generator from the circuit of the packet bench and run with the header and
+   cells of run M. The dashed lines are the 1.2 % target for the packet at
+   0.60 V against 0.25 V. The packet bench of run P gives -3.03 % at tt, and
+   this deck -2.99 %.
+
+5.4 Converter run
+-----------------
+
+.. figure:: converter_tt.png
+   :width: 90 %
+
+   INT, HOLD, RAMP and SAMPLE over two conversions at 500 nA, from the
+   converter bench at tt on the extracted cells with the controller in
+   d_cosim (run S). It was not made again for this datasheet, because one run
+   takes about 90 minutes of CPU. It is made again with ``make converter``,
+   followed by ``python3 scripts/plot_converter.py`` with the converter.dat
+   that the run leaves in its run folder, the output file and a title.
+
+5.5 Layout
+----------
+
+.. figure:: layout.png
+   :width: 100 %
+
+   The six drawn cells of the core (frontend, decision comparator, residue
+   comparator, integrator, hold and packet), as drawn by ``make layout`` and
+   pictured by ``make layout-png``. The ramp stays a schematic.
+
+6 Application notes
+===================
+
+6.1 Reset after power-up
+------------------------
+
+RST_N must be held low for at least 6 us after power-up. While it is low the
+controller parks in the last clock of a conversion, so SAMPLE keeps HOLD on
+INT while the packets bring INT into its window. The first code after reset is
+not flagged valid, because it has no start residue.
+
+6.2 Photodiode
+--------------
+
+The photodiode is connected with its cathode on IN and its anode on PDCOM, and
+PDCOM is tied to VSS on the board. The front end holds IN at PDCOM, so the
+diode works at zero bias. The benches that drive IN model the diode as a
+current source in parallel with 350 MOhm and 20 pF.
+
+6.3 VREF
+--------
+
+VREF must be 1.2 V. It feeds the ramp string (about 5 uA) and recharges the
+packet capacitor, so its current rises with the input current. It drew 7.2 uA
+at 2 uA input and tt (supply bench, run S).
+
+6.4 IBIAS
+---------
+
+A current of 1 uA must be fed into IBIAS. It flows into an NMOS diode in the
+front end, whose gate (NBIAS) biases the front end and the packet.
+
+6.5 Out-of-range input and mode changes
+---------------------------------------
+
+The behaviour with an input beyond full scale and across reset and other mode
+changes is given by the cases of the controller's testbench.
