@@ -479,5 +479,47 @@ front end, whose gate (NBIAS) biases the front end and the packet.
 6.5 Out-of-range input and mode changes
 ---------------------------------------
 
-The behaviour with an input beyond full scale and across reset and other mode
-changes is given by the cases of the controller's testbench.
+A code is never given without a flag when the controller can tell that it is
+not a measurement. The cases below are cases of the controller's testbench
+(over_range_and_recovery, reversed_current, hold_drift_to_last_tap and four
+reset_pulse cases), which check CODE, VALID and OVR at every clock.
+
+The behaviour for each kind of bad input is listed below.
+
+==========================  =====================================================================
+Input                       Behaviour
+==========================  =====================================================================
+Above full scale            A packet is requested in every clock. VALID pulses once per
+                            conversion as usual, and OVR is high with each code whose count
+                            saturated or whose start or end read sits on the first or last
+                            tap. CODE is not forced to a fixed value and reads about 16,000.
+Return into range           Codes keep OVR while INT recovers. The first code with both reads
+                            on the ramp and a count below 250 is right, and OVR is low from
+                            then on.
+Exactly one packet a clock  OVR is set, because the controller cannot tell full scale from
+                            over range.
+Reversed current            The injection transistor cuts off and no charge reaches INT, so
+                            the controller sees the same PKT and RES as in the dark. CODE
+                            reads 0 within the residue quantization of +/-1 and VALID pulses.
+                            OVR is raised only if HOLD drifts past the last tap.
+RST_N pulsed low            CODE, VALID and OVR are cleared at once, also for a pulse shorter
+                            than a clock. The conversion that was running gives no code. After
+                            release the first read only takes the start residue and gives no
+                            VALID, and the next code is valid.
+==========================  =====================================================================
+
+Codes that carry OVR are not measurements and should be discarded. The codes of
+an over-range episode still add up to its input charge from the last good code
+to the first good code after it, as long as INT stayed in its window, because
+each clipped read ends one code and starts the next. An excursion within one
+conversion that neither requests a packet in every clock nor clips a read
+cannot be seen by the controller, and such a code is right only if INT stayed
+in its window. A reversed photodiode current is not detected. While it flows
+the photodiode is no longer held at zero bias (IN rises by the reversed current
+over 20 pF), and the charge it stores on the photodiode is taken back from the
+first codes after the current turns again. A DC sweep of the front end at tt
+(schematic, -400 nA to 0) showed no current into INT, and the return was worked
+out by hand, not simulated.
+
+One whole-converter run beyond full scale is recorded as ``make overrange``
+(3.5 uA at tt on the extracted cells, outside CI, section 4).
