@@ -57,14 +57,16 @@ build/rtl/controller_tb.vvp: rtl/controller.sv benches/controller_tb.sv
 converter: rtl layout
 	signoff sim $(CONFIG) converter --corner tt
 
-# Block benches at the corner crossings, run once outside CI
+# Block benches at the corner crossings on the drawn cells, run once outside CI
 CROSSING_CONFIG  := crossings/photocount_crossings.toml
 CROSSING_CORNERS := ss_hot_low,ff_hot_low,ss_cold_rc_low,ff_hot_rc_high
 CROSSING_BENCHES := bias loop packet comparator ramp
+CROSSING_JOBS    := 2
 
-crossings:
+# Every deck sets one thread of its own, so the jobs are whole ngspice runs.
+crossings: layout
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  --samples 0 --schematic -j 1 --out build/crossings
+	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings
 
 # Tests and sign-off
 unit:
