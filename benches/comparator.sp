@@ -20,10 +20,12 @@ CwEN  EN    0 10f
 * ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
-* The first run ramps INP - INN slowly through zero to find the offsets. The
-* second run toggles it by 1 mV about each offset, after a decision edge.
+* The first run ramps INP - INN slowly through zero to find the offsets, over
+* +/-30 mV so that the offsets of mismatch samples are inside it, in steps of
+* 0.5 mV a decision. The second run toggles it by 1 mV about each offset,
+* after a decision edge.
 * INT and HOLD are held through 1 GOhm, so they float over a run as in the core.
-VRMP  RMP   0 PWL(0 -5m 1u -5m 9u 5m)
+VRMP  RMP   0 PWL(0 -30m 1u -30m 25u 30m)
 VSTPD STPD  0 PWL(0 -1m 0.905u -1m 0.906u 1m 1.305u 1m 1.306u -1m)
 VSTPR STPR  0 PWL(0 -1m 1.005u -1m 1.006u 1m 1.405u 1m 1.406u -1m)
 
@@ -68,7 +70,7 @@ set num_threads=1
 * ------------------------------------------------------------------------------
 * Offset: slow ramp
 * ------------------------------------------------------------------------------
-tran 0.25n 9.1u
+tran 0.25n 25.1u
 let half = v(vddd)[0]/2
 * midpoint between the last 0 and the first 1 decision
 meas tran dec_flip WHEN v(dec)=$&half RISE=1 FROM=1.05u

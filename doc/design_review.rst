@@ -200,9 +200,9 @@ The table lists every finding with its cover.
        plate_stop_mismatch with 10 samples a corner.
    * - DR-25
      - At ss, 1.62 V and 70 C the plate ended 15.96 mV from VS against the
-       row's 15 mV.
+       row's 15 mV on the schematic, and 15.84 mV on the drawn packet.
      - minor
-     - Kept as a crossing and listed as open.
+     - Kept as a crossing and listed as open (corner_crossings).
      - ``make crossings`` (the crossing record).
    * - DR-26
      - At 10 nA the converter's measurement found too few packets to size
