@@ -97,7 +97,7 @@ Row                                 Limit      Result        Bench and condition
 Setup slack, 5 % derate             >= 0 ns    49.8 ns       flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty
 Hold slack, 5 % derate              >= 0 ns    0.11 ns       flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty
 Routing violations                  0          0             flow
-Testbench failures                  0          0             controller, Icarus, 7,805 checks over 26 codes
+Testbench failures                  0          0             controller, Icarus, 20,388 checks over 69 codes
 Outputs unknown after reset         0          0             controller, Icarus
 ==================================  =========  ============  ================================================
 
@@ -118,22 +118,24 @@ Run  Command                                                      Commit    Corn
 ===  ===========================================================  ========  ===========  ==========================================
 S    ``signoff run signoff/photocount.toml`` on a clean clone,    15695b9   all three    extracted cells, controller in d_cosim
      2026-12-21, reported in *photocount*, section 3 (Results)
-M    ``signoff sim signoff/photocount.toml model --corner tt       d760759   tt           model, parameters from the extracted cells
-     --samples 0 -j 1`` (``make plots``)
+M    ``signoff sim signoff/photocount.toml model --corner tt       d6b70ec   tt,          model, parameters from the extracted cells
+     --samples 0``, and the same at ss_cold                                   ss_cold
 N    ``signoff sim signoff/photocount.toml noise --corner tt       d760759   tt           extracted cells
      --samples 0 -j 1`` (``make plots``)
 P    ``signoff sim signoff/photocount.toml packet --corner tt      d760759   tt           extracted cells
      --samples 0 -j 1``, run once outside ``make plots``
 ===  ===========================================================  ========  ===========  ==========================================
 
-Runs M, N and P were made for this datasheet on a tree whose cells, benches
-and model are those of d760759. The noise bench has since gained an optional
-input current, and prints the same figures as before at its default of 10 nA.
-The drawn cells and the noise and packet benches are the same at 15695b9 and
-d760759. The model was changed in d760759, which takes its offsets, kicks and
-injection efficiency from block simulations, so the model's figures of run M
-at tt are not the tt member of the spread of run S. Only tt was run for this
-datasheet, and the converter and supply benches were not run again.
+Runs M, N and P were made for this datasheet. The drawn cells and the noise
+and packet benches are the same at 15695b9, d760759 and d6b70ec. The noise
+bench has since gained an optional input current, and prints the same figures
+as before at its default of 10 nA. The model changed after run S: it takes both
+comparators' offsets, the net kick of a residue decision, the injection
+efficiency against current and the packet on the ramp string itself from block
+simulations, and takes the packet at INT after its own step. The model's
+figures of run M are therefore not members of the spread of run S. The
+converter and supply benches were not run again for this datasheet, and the
+converter bench of CI judges the model against the converter at every corner.
 
 The rows of the specification are given below. Each figure names its run in
 parentheses, and its corner where the run names one. An empty column means that
@@ -187,17 +189,10 @@ no run gives that figure.
      - noise, extracted
    * - Deviation from a best-fit line, 10 nA to 2 uA
      - 0.09 (S)
-     - 0.103 (M, tt)
+     - 0.105 (M, tt)
      - 0.12 (S, ff_hot)
      - <= 0.5
      - % FS
-     - model
-   * - Code at 2 uA
-     -
-     - 11,288 (M, tt)
-     -
-     -
-     - LSB
      - model
    * - Supply current at 1.8 V with 2 uA input, logic included
      -
@@ -222,11 +217,11 @@ no run gives that figure.
      - converter, extracted, controller in d_cosim
    * - Model against the whole converter at 500 nA
      -
-     -
+     - 0.38 (M against S, tt)
      -
      - <= 1
      - %
-     - not measured, as the agreement bench is not built
+     - model code 2,848 against the converter's 2,859; the converter bench judges every corner
    * - Dynamic range (stretch)
      - 87.4 (S, ss_cold)
      - 88.3 (M, tt)
@@ -392,7 +387,9 @@ budgets and *photocount design review*, not from the specification.
 
    Code and deviation from a best-fit line against the input current, from
    the model bench at tt with its parameters taken from block simulations of
-   the extracted cells (run M). The dashed lines are the 0.5 % FS limit.
+   the extracted cells, drawn by ``make plots`` on commit 3eb3611, whose model
+   differs from run M only by the comparators' offsets (0.2 mV at tt). The
+   dashed lines are the 0.5 % FS limit.
 
 5.2 Noise against input current
 -------------------------------

@@ -255,7 +255,11 @@ and its fix, newest last within each block.
    schematic. The extracted capacitances add to every node that the
    comparators and the packet switch, and the tighter tolerance adds about
    20 %. The converter and supply benches were given 100 minutes a run, and
-   `.ci/run` is set by these runs. The row converter_cpu is open.
+   `.ci/run` is set by these runs. The row converter_cpu is open. The
+   time-out counts wall time, so a run shares its margin with whatever else
+   the machine runs. A release run made beside other long runs lost its tt
+   converter and supply runs to it, and the converter bench now also runs the
+   model beside its 500 nA run, so both benches have 105 minutes.
 
 5 Model
 =======

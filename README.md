@@ -52,9 +52,11 @@ The IP has the ports below. The bench drives every input through a source impeda
 
 A conversion is 250 clocks. A decision is taken at each rising edge of CLK, registered as PKT at the falling edge, and a packet is delivered while CLK is low. SAMPLE is high in the last clock of a conversion, and the residue is read one tap a clock in the first 208 clocks of the next. RES passes one flip-flop before the residue sum, so a code appears 209 clocks after the end of its conversion. Every read evaluates all 208 taps, so the kick that the reads leave on HOLD is the same in every conversion and cancels. RST_N is asserted asynchronously and released through a two-flop synchronizer. The first code after reset has no start residue and is not flagged valid. RST_N must stay low for at least 6 us after power-up, so that packets bring INT into its window while SAMPLE keeps HOLD on it.
 
+Above full scale a packet is requested in every clock, and every code whose count saturated or whose read sits on the first or last tap carries OVR, with VALID pulsing as usual. A reversed photodiode current cuts the injection transistor off, so the code reads 0 within +/-1, as in the dark, and is not flagged. RST_N pulsed low in a conversion or a read clears CODE, VALID and OVR at once, and the next code after the start read is valid. The controller's testbench checks each of these cases, and the datasheet, doc/datasheet.rst, gives the behaviour in full with the electrical characteristics, curves and application notes.
+
 ## 3 Results
 
-The figures below come from one `signoff run` of signoff/photocount.toml, made by `.ci/run` on a clean clone on 2026-12-21, at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The frontend, integrator, packet, hold and both comparators are simulated as extracted from their layout (capacitance only), the ramp and the core's top level as schematics, and the controller in d_cosim (the supply bench adds it as kit cells). Each result gives the worst corner, or the spread over corners. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis, and the model rows come from the Python error model with parameters from block simulations at the same corner.
+The figures below come from one `signoff run` of signoff/photocount.toml, made by `.ci/run` on a clean clone of commit 15695b9 on 2026-12-21 (run S), at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The frontend, integrator, packet, hold and both comparators are simulated as extracted from their layout (capacitance only), the ramp and the core's top level as schematics, and the controller in d_cosim (the supply bench adds it as kit cells). Each result gives the worst corner, or the spread over corners. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis, and the model rows come from the Python error model with parameters from block simulations at the same corner.
 
 The rows of the specification are met as follows.
 
@@ -65,12 +67,12 @@ The rows of the specification are met as follows.
 | Injection efficiency at 5 nA | at least 96 % | 100.3 % or more | bias, extracted |
 | Loop phase margin at 2 nA, 50 nA, 2 uA | at least 55 deg | 62.5 deg | loop, ss_cold at 2 uA, extracted |
 | Input-referred noise at 10 nA (estimate) | at most 12,000 e- | 7,954 to 8,756 e- | noise, ff_hot worst, extracted |
-| Deviation from a best-fit line, 10 nA to 2 uA | at most 0.5 % FS | 0.09 to 0.12 % FS | model, ff_hot worst, model |
+| Deviation from a best-fit line, 10 nA to 2 uA | at most 0.5 % FS | 0.09 to 0.12 % FS (run S); 0.089 to 0.105 % FS with the present model at ss_cold and tt | model, ff_hot worst, model |
 | Supply current at 2 uA, logic included | at most 40 uA | 19.2 uA (core 13.4, controller cells 5.7); VREF 7.2 uA apart | supply, tt, extracted and kit cells |
 | Code of a 500 nA conversion, typical | +/-1 % | +0.06 % (code 2859, 45 packets of 560 fC), no wrong decision | converter, tt, extracted, controller in d_cosim |
 | Code of a 500 nA conversion | +/-1 % | +0.03 % (ss_cold, 610 fC packets), +0.07 % (ff_hot, 512 fC), no wrong decision | converter, extracted |
-| Model against the extracted converter | at most 1 % | not built | open |
-| Controller bench failures, reset unknowns | 0, 0 | 0, 0 (7,805 checks, 26 codes) | controller, Icarus |
+| Model against the extracted converter | at most 1 % | 0.38 % at tt (model 2,848 against the converter's 2,859); judged at every corner by the converter bench, which runs the model beside its own 500 nA run (row model_agreement_converter); the locked row stays open for a tool limit | model bench of this commit at tt against run S, extracted cells |
+| Controller bench failures, reset unknowns | 0, 0 | 0, 0 (20,388 checks, 69 codes, with the over-range, reversed-current and reset cases) | controller, Icarus, this commit |
 | Controller setup and hold slack, 5 % derate | at least 0 ns | 49.8 ns, 0.11 ns | flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty |
 | Controller routing violations | 0 | 0 | flow |
 | Dynamic range (stretch) | at least 80 dB | 87.4 dB | model, ss_cold worst, model |
@@ -92,6 +94,7 @@ The project's own rows, from the plan's budgets and the design review, are met a
 | Front end noise | at most 3,000 e- | 2,862 e- | noise, ff_hot, extracted |
 | Decision and residue delay | at most 50 ns | 29.3 ns, 47.2 ns | comparator, ss_cold, extracted |
 | Kickback left on INT and HOLD | at most 300 uV | 70 uV, 203 uV | comparator, extracted |
+| Decision comparator offset with mismatch (DR-3) | +/-25 mV, every sample | -6.9 to +13.6 mV over 10 samples at tt | comparator, tt, extracted, this commit (`signoff sim ... comparator --samples 10`) |
 | Residue comparator noise (estimate) | at most 100 uV | 111 uV, missed and open | noise, ff_hot, extracted |
 | VS, VTH, ramp step | 0.88-0.92 V, 0.38-0.42 V, 1.15-1.25 mV | 0.904-0.910 V, 0.402-0.405 V, 1.203-1.216 mV | ramp |
 | RAMP settling at a decision (DR-12) | at most 0.25 steps | 0.46 steps, missed and open | ramp, ss_cold, extracted residue comparator |
@@ -102,9 +105,17 @@ The project's own rows, from the plan's budgets and the design review, are met a
 | Packets transferred less counted, code arithmetic | +/-0.5 | 0 and 0 | converter, extracted |
 | CPU time of a whole-converter run (DR-6) | at most 900 s | 5,243 to 5,389 s at 500 nA, 3,492 to 3,854 s at 2 uA, missed and open | converter, extracted |
 
+The model rows of run S come from the model as it was then. The present model takes both comparators' offsets, the net kick that a residue decision leaves on HOLD, the injection efficiency against current and the packet on the ramp string itself from block simulations, and takes the packet at INT after its own step (design notes 5.1 and 5.2). Its seam at tt is 0.003 LSB and its code of one 500 nA conversion 2,848 at tt and 2,627 at ss_cold (model bench of this commit, extracted cells). The row model_agreement reads agreement.error_pct, which the sign-off command takes only from a bench named agreement, while benches share no results. A bench of its own would run the extracted converter a second time at each corner, so the converter bench prints the same figure from its own run (converter.agreement_pct) and the row model_agreement_converter holds it to 1 %. The locked row stays on the pending list with a reason that starts with 'tool:'.
+
+The corner crossings (slow and fast at 1.62 V and 70 C, and passives against transistors) were run again on the drawn cells with `make crossings` and are recorded in doc/crossings.rst. Four rows are missed there: plate_stop (15.84 mV at ss, 1.62 V, 70 C), and packet_back_to_back, packet_int_dependence and ramp_settling, which are open at the signed-off corners too.
+
+`make overrange` runs the whole converter at 3.5 uA at tt, beyond the 2.76 uA that one packet a clock balances. The run made in this work had 77 minutes of CPU in 93 minutes of wall time on a machine shared with other long runs, short of its first code near 99 us of simulated time, and was stopped before its 100-minute time-out to free the machine for CI, so no over-range converter figure is recorded yet. The controller's testbench covers the case at the logic level.
+
+`signoff run signoff/photocount.toml --release` was started on commit 78fd1c0 (the same cells and controller as run S) and gave no verdict. Its converter and supply runs at tt reached their 100-minute time-out on the shared machine, and the run was stopped. A release run cannot pass while the items of signoff/pending are open.
+
 The seam is met at tt, where the ratio of the packet to 64 residue steps is set. It moves to -2.35 and +2.82 LSB at the other corners because the plate's stop level against VS does not cancel in the ratio (0.1 LSB for every 0.5 mV), and the fine transfer of the model shows 2.3 to 4.2 LSB of DNL where the count changes, from the packet's dependence on INT. Both are recorded in the design notes. C_INT and C_HOLD with the core's parasitics are 5.48 pF and 1.83 pF at tt, from a transient of the core.
 
-`.ci/run` on a clean clone took 102 minutes of wall time on this 8-core machine, against the 30 minutes that the specification aims at. The whole-converter runs on the extracted cells at reltol 1e-4 (81 to 95 minutes of CPU each) set that time. At 10 nA (tt) the code is 59 from one packet, with no wrong decision and the count and arithmetic exact.
+`.ci/run` on a clean clone took 102 minutes of wall time on this 8-core machine for run S, against the 30 minutes that the specification aims at and the 60 minutes asked of this work. The whole-converter runs on the extracted cells at reltol 1e-4 (81 to 95 minutes of CPU each, one thread a run) set that time, and the 500 nA runs now also run the model beside them. At 10 nA (tt) the code is 59 from one packet, with no wrong decision and the count and arithmetic exact.
 
 The plot below shows the converter run at tt and 500 nA on the extracted cells, with the controller in d_cosim: INT between packets, HOLD after each sample, and RAMP stepping one tap a clock through each residue read.
 
@@ -122,7 +133,7 @@ Run the tests: the unit tests of the measurement code, then `signoff run` on eac
 
     make setup test
 
-`.ci/run` does the second on a fresh machine. Items not met or not built yet are listed, with their reasons, in `signoff/pending`, which the tests print. `make layout` draws the six cells into build/gds, `make layout-png` redraws doc/layout.png, and `make crossings` runs the block benches at the corner crossings outside CI.
+`.ci/run` does the second on a fresh machine. Items not met or not built yet are listed, with their reasons, in `signoff/pending`, which the tests print. `make layout` draws the six cells into build/gds, `make layout-png` redraws doc/layout.png, `make plots` redraws the datasheet's model, noise and packet curves, `make crossings` runs the block benches at the corner crossings on the drawn cells, and `make overrange` runs the whole converter at 3.5 uA, beyond full scale, at tt. The last two take minutes to hours and are kept out of CI.
 
 ## 5 Layout
 
@@ -154,4 +165,4 @@ The cells have the areas below (bounding boxes, from the LVS check of each cell'
 | tests/ | unit tests, and planted faults under tests/faults/ |
 | layout/ | the klayout.db script that draws the six cells |
 | crossings/ | the configuration of the corner crossings, run outside CI |
-| doc/ | design review, design notes, crossing record and plots |
+| doc/ | datasheet, design review, design notes, crossing record and plots |
