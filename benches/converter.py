@@ -241,7 +241,7 @@ def simulate(folder, header, netlist, current):
 
 
 def main():
-    current = os.environ.get("SIGNOFF_IPH", DEFAULT_CURRENT)
+    current = os.environ.get("SIGNOFF_IPH") or DEFAULT_CURRENT
     try:
         folder, header, netlist = command_paths()
         vdd = float(os.environ["SIGNOFF_VDD"])
