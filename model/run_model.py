@@ -9,8 +9,9 @@ comparators' offsets and the residue comparator's kicks from the comparator
 bench's deck, the taps and VTH from an operating point of the ramp with the
 replica's load, the injection efficiency against current from a sweep of the
 front end with INT at VTH, C_INT and C_HOLD with the core's parasitics from a
-transient of the core, and the noise of a code from the noise estimate. Every
-run is made here, in $SIGNOFF_DIR, which also receives model.json with the
+transient of the core, and the noise of a code from the noise estimate.
+Mismatch samples, which judge the fine-step DNL alone, leave the comparator
+bench out. Every run is made here, in $SIGNOFF_DIR, which also receives model.json with the
 parameters and the curves of the datasheet.
 """
 
@@ -107,7 +108,6 @@ print v(vth) v(vs) {probes}
 def parameters(folder, header, netlist, temperature):
     kit = simulation.kit_cells()
     packet_log = simulation.run_deck(folder, "packet", packet_on_string(bench_deck("packet", header, netlist, kit)))
-    comparator_log = simulation.run_deck(folder, "comparator", bench_deck("comparator", header, netlist, kit))
     ramp_log = simulation.run_deck(folder, "ramp", ramp_deck(header, netlist))
     taps = np.array([simulation.printed(ramp_log, f"v(xramp.t{tap})") for tap in range(TAPS)])
     if np.any(np.diff(taps) <= 0):
@@ -119,6 +119,12 @@ def parameters(folder, header, netlist, temperature):
         raise simulation.SimulationError(f"injection efficiency out of reason: {efficiency}")
     parts = noise.estimate(folder, header, netlist, temperature)
     c_hold = parts["c_hold_pf"] * 1e-12
+    # A mismatch sample judges the fine-step DNL alone, which a common
+    # offset or kick does not move, so the comparator bench is left out there.
+    comparator = {"dec_offset_mv": 0.0, "res_offset_mv": 0.0, "res_kick_high_uv": 0.0, "res_kick_low_uv": 0.0}
+    if not os.environ.get("SIGNOFF_SEED"):
+        comparator_log = simulation.run_deck(folder, "comparator", bench_deck("comparator", header, netlist, kit))
+        comparator = {name: simulation.printed(comparator_log, name) for name in comparator}
     return model.Parameters(
         packet=simulation.printed(packet_log, "q_single_fc") * 1e-15,
         packet_slope=simulation.printed(packet_log, "q_int_pct") / 100 / INT_SPAN,
@@ -126,10 +132,10 @@ def parameters(folder, header, netlist, temperature):
         c_hold=c_hold,
         vth=vth,
         taps=taps,
-        decision_offset=simulation.printed(comparator_log, "dec_offset_mv") * 1e-3,
-        residue_offset=simulation.printed(comparator_log, "res_offset_mv") * 1e-3,
-        kick_high=simulation.printed(comparator_log, "res_kick_high_uv") * 1e-6 * BENCH_HOLD / c_hold,
-        kick_low=simulation.printed(comparator_log, "res_kick_low_uv") * 1e-6 * BENCH_HOLD / c_hold,
+        decision_offset=comparator["dec_offset_mv"] * 1e-3,
+        residue_offset=comparator["res_offset_mv"] * 1e-3,
+        kick_high=comparator["res_kick_high_uv"] * 1e-6 * BENCH_HOLD / c_hold,
+        kick_low=comparator["res_kick_low_uv"] * 1e-6 * BENCH_HOLD / c_hold,
         efficiency=(tuple(simulation.si_value(current) for current in EFFICIENCY_CURRENTS), tuple(efficiency)),
         noise_e=parts["total_e"],
     )
