@@ -290,3 +290,19 @@ and its fix, newest last within each block.
    565.9 fC). The code became 2,835 with the packet taken halfway up its
    step and 2,848 at its end (model bench, tt, extracted cells). The
    agreement rows are judged in the converter bench's own runs.
+
+5.3 Comparator offset sweep narrower than the mismatch offsets
+   The comparator bench swept its inputs over +/-5 mV. With mismatch the
+   decision comparator's offset reached 13.6 mV and the residue
+   comparator's 10.9 mV, so in 7 of 10 samples at tt one comparator never
+   flipped, a measure failed and the run gave no figure. The sweep now
+   covers +/-30 mV in 0.5 mV a decision (comparator bench, tt, 10 samples,
+   extracted cells: decision offset -6.9 to +13.6 mV).
+
+5.4 Long converter runs started last
+   Runs start in the order of the rows that need them, and the locked rows
+   come first. The 10 nA and 2 uA converter runs, needed only by project
+   rows at the end of the list, started 40 minutes into a clean-clone run,
+   which was heading for about 125 minutes against CI's 120. Their rows now
+   lead the project's rows, and the model's mismatch samples leave the
+   comparator bench out. The next clean-clone run took 103 minutes.

@@ -52,7 +52,9 @@ The table lists every finding with its cover.
      - serious
      - VTH near 0.40 V and an INT window of 0.25 to 0.60 V.
      - ``converter.int_min_v`` and ``converter.int_max_v`` over a 2 uA run
-       (int_window_low, int_window_high), every corner.
+       (int_window_low, int_window_high), every corner, and the decision
+       comparator's offset over 10 mismatch samples against the window's
+       margin (decision_offset_mismatch).
    * - DR-4
      - A 140-tap ramp clipped ordinary conversions, since a packet moves
        the residue 90 steps on INT alone.

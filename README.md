@@ -115,7 +115,7 @@ The corner crossings (slow and fast at 1.62 V and 70 C, and passives against tra
 
 The seam is met at tt, where the ratio of the packet to 64 residue steps is set. It moves to -2.35 and +2.82 LSB at the other corners because the plate's stop level against VS does not cancel in the ratio (0.1 LSB for every 0.5 mV), and the fine transfer of the model shows 2.3 to 4.2 LSB of DNL where the count changes, from the packet's dependence on INT. Both are recorded in the design notes. C_INT and C_HOLD with the core's parasitics are 5.48 pF and 1.83 pF at tt, from a transient of the core.
 
-`.ci/run` on a clean clone took 102 minutes of wall time on this 8-core machine for run S, against the 30 minutes that the specification aims at and the 60 minutes asked of this work. The whole-converter runs on the extracted cells at reltol 1e-4 (81 to 95 minutes of CPU each, one thread a run) set that time, and the 500 nA runs now also run the model beside them. At 10 nA (tt) the code is 59 from one packet, with no wrong decision and the count and arithmetic exact.
+`.ci/run` on a clean clone of commit a2af0cc (CI=true, empty HOME) took 103 minutes of wall time on this 8-core machine and ended in SIGNOFF OPEN for photocount and SIGNOFF PASS for the six drawn cells. In that run the model agreed with the extracted converter at 500 nA within 0.38 % (tt, codes 2,848 and 2,859), 0.08 % (ss_cold, 2,627 and 2,625) and 0.89 % (ff_hot, 3,102 and 3,130), with no wrong comparator decision in any of the seven converter runs. Run S had taken 102 minutes, against the 30 minutes that the specification aims at and the 60 minutes asked of this work. The whole-converter runs on the extracted cells at reltol 1e-4 (81 to 95 minutes of CPU each, one thread a run) set that time, and the 500 nA runs now also run the model beside them. At 10 nA (tt) the code is 59 from one packet, with no wrong decision and the count and arithmetic exact.
 
 The plot below shows the converter run at tt and 500 nA on the extracted cells, with the controller in d_cosim: INT between packets, HOLD after each sample, and RAMP stepping one tap a clock through each residue read.
 
