@@ -22,7 +22,8 @@ ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 from measure import (MeasureError, agreement_pct, at, bits_to_code, crossings, error_pct,  # noqa: E402
                      group_reads, int_packets, read_table, residue_error, wrong_decisions)
-from simulation import SimulationError, command_paths, kit_cells, printed, run_deck, si_value  # noqa: E402
+from simulation import (SimulationError, command_paths, kit_cells, mim_capacitance, printed, run_deck,  # noqa: E402
+                        si_value)
 
 DEFAULT_CURRENT = "500n"
 AGREEMENT_CURRENT = 500e-9
@@ -47,9 +48,6 @@ MARGIN = 10e-3
 # less than 75 mV a clock at full scale, so a rise of 30 mV above the
 # quiet droop is a transfer.
 JUMP = 30e-3
-# C_HOLD over C_INT, two MIM units against six. INT plus this share of HOLD
-# keeps its charge when the hold joins or leaves INT.
-HOLD_SHARE = 2 / 6
 
 
 def cpu_seconds(log):
@@ -93,7 +91,18 @@ def residue_reads(wave, half, falls, start):
     return reads, holds, taps
 
 
-def conversion(wave, half, edges, samples, reads, target):
+def hold_share(netlist):
+    """C_HOLD over C_INT from the MIM units of the cells.
+
+    INT plus this share of HOLD keeps its charge when the hold joins or
+    leaves INT.
+    """
+    with open(netlist) as stream:
+        cells = stream.read()
+    return mim_capacitance(cells, "hold", "HOLD") / mim_capacitance(cells, "integrator", "INT")
+
+
+def conversion(wave, half, edges, samples, reads, target, share):
     """Code of the target conversion against its input charge and its own packets."""
     time = wave["time"]
     pkt = at(time, wave["v(pkt)"], edges + TAKEN) > half
@@ -109,7 +118,7 @@ def conversion(wave, half, edges, samples, reads, target):
     flags = pkt[after][1:]
     instants = clocks + QUIET
     steps = np.diff(at(time, wave["v(xcore.int)"], instants))
-    shared = steps + HOLD_SHARE * np.diff(at(time, wave["v(xcore.hold)"], instants))
+    shared = steps + share * np.diff(at(time, wave["v(xcore.hold)"], instants))
     photo = np.diff(at(time, wave["qin"], instants))
     hold_edges = np.concatenate([samples, crossings(time, wave["v(sample)"], half)])
     keep = np.array([not np.any((hold_edges > begin) & (hold_edges <= end))
@@ -153,7 +162,7 @@ def conversion(wave, half, edges, samples, reads, target):
     return figures
 
 
-def analyse(wave, vdd, target=0):
+def analyse(wave, vdd, share, target=0):
     time = wave["time"]
     half = vdd / 2
     edges = crossings(time, wave["v(clk)"], half)
@@ -178,7 +187,7 @@ def analyse(wave, vdd, target=0):
 
     # The code is judged where the run reaches it
     if len(samples) >= target + 2 and len(reads) >= target + 2:
-        figures |= conversion(wave, half, edges, samples, reads, target)
+        figures |= conversion(wave, half, edges, samples, reads, target, share)
     return figures
 
 
@@ -246,7 +255,8 @@ def main():
         folder, header, netlist = command_paths()
         vdd = float(os.environ["SIGNOFF_VDD"])
         log, model = simulate(folder, header, netlist, current)
-        figures = analyse(read_table(os.path.join(folder, "converter.dat"), ["time"] + COLUMNS), vdd)
+        wave = read_table(os.path.join(folder, "converter.dat"), ["time"] + COLUMNS)
+        figures = analyse(wave, vdd, hold_share(netlist))
         figures["cpu_s"] = cpu_seconds(log)
         if model is not None:
             figures["model_code"] = model
