@@ -67,13 +67,18 @@ def simulate(name, folder, header, netlist, photocurrent=PHOTOCURRENT):
     return run_deck(folder, name.replace(".cir", ""), text)
 
 
+def frontend_variance(folder, header, netlist, photocurrent=PHOTOCURRENT):
+    """Variance of the charge that the front end's noise puts into one conversion, at one photocurrent."""
+    simulate("noise_frontend.cir", folder, header, netlist, photocurrent)
+    spectrum = np.loadtxt(os.path.join(folder, "frontend_noise.txt"), ndmin=2)
+    return window_variance(spectrum[:, 0], spectrum[:, 1], CONVERSION)
+
+
 def estimate(folder, header, netlist, temperature, photocurrent=PHOTOCURRENT):
     """Every part of the estimate, from this corner's simulations and the netlist."""
     with open(netlist) as stream:
         cells = stream.read()
-    simulate("noise_frontend.cir", folder, header, netlist, photocurrent)
-    spectrum = np.loadtxt(os.path.join(folder, "frontend_noise.txt"), ndmin=2)
-    front = window_variance(spectrum[:, 0], spectrum[:, 1], CONVERSION)
+    front = frontend_variance(folder, header, netlist, photocurrent)
     comparator = printed(simulate("noise_comparator.cir", folder, header, netlist), "comparator_noise_uv") * 1e-6
     if not math.isfinite(comparator):
         raise SimulationError("the comparator deck printed no finite comparator_noise_uv")

@@ -261,6 +261,19 @@ and its fix, newest last within each block.
    converter and supply runs to it, and the converter bench now also runs the
    model beside its 500 nA run, so both benches have 105 minutes.
 
+4.9 Integration method and shorted dummies, no faster
+   The tt converter deck of the clean-clone run of a2af0cc, cut to its
+   first 20 us (reset and 14 us of counting), took 758 s of CPU with
+   45,045 accepted and 17,524 rejected timepoints. Gear integration made
+   more timepoints of the same stretch: with the shorted dummies also left
+   out it took 898 s (61,506 accepted), and on its own it was stopped
+   after about 950 s, beyond the whole of the first run. Leaving out the 20
+   extracted dummies whose four terminals sit on one net, which carry no
+   current and no charge, gave 741 s, 2 % less. Neither was taken up, and
+   converter_cpu stays open. Device evaluation is about 70 % of the CPU
+   (matrix load 3,594 s of 5,200 s in the 500 nA run), so a shorter run
+   needs fewer timepoints at the clock edges, not a cheaper solver.
+
 5 Model
 =======
 

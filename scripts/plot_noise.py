@@ -55,9 +55,7 @@ def sweep(run_folder, work_folder):
     os.makedirs(work_folder, exist_ok=True)
     rows = []
     for current in CURRENTS:
-        noise.simulate("noise_frontend.cir", work_folder, header, netlist, current)
-        spectrum = np.loadtxt(os.path.join(work_folder, "frontend_noise.txt"), ndmin=2)
-        front = noise.window_variance(spectrum[:, 0], spectrum[:, 1], noise.CONVERSION)
+        front = noise.frontend_variance(work_folder, header, netlist, current)
         rows.append(noise.budget(temperature, front, comparator, packet=packet, hold=hold,
                                  integrator=integrator, ramp=ramp, photocurrent=current))
 
