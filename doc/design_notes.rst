@@ -202,6 +202,23 @@ and its fix, newest last within each block.
    corner). A shield or a longer path between VCG and the plate is the fix
    still to be drawn.
 
+   A redraw was tried on the branch packet-shield (commit f197799). Bench
+   runs on copies of the extracted packet showed that capacitance from VCG
+   to VSS costs the back-to-back packet almost as much as coupling from TOP
+   (about 0.037 % and 0.048 % a femtofarad at ff_hot), so a grounded shield
+   gains little. The redraw instead puts two cascode halves of six fingers
+   either side of one replica group, which shortens the VCG track and cuts
+   VCG's wiring from 11.8 to 8.6 fF. The back-to-back packet then reads
+   -0.34, -0.32 and -0.42 % at tt, ss_cold and ff_hot, the packet charge
+   falls by 0.9 %, and the cell passes its own sign-off (packet bench and
+   signoff run of the packet cell). The smaller packet moves the seam at tt
+   from 0.003 to -0.56 LSB (model bench, extracted cells), the cascode is no
+   longer interleaved finger by finger with its replica, and the plate stop
+   over 10 samples read -20.1 to +12.6 mV. The 0.89 % agreement at ff_hot
+   could not be judged again within the time of this work, so the redraw was
+   not taken into the design. It is to be taken with the string's packet
+   section retuned for the new seam.
+
 4.3 Copies made with m shared one mismatch draw
    The cascode (m = 12) and its replica (m = 2) each drew one mismatch
    sample, which the kit also does not scale by m, so the plate stop's

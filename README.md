@@ -111,7 +111,7 @@ The corner crossings (slow and fast at 1.62 V and 70 C, and passives against tra
 
 `make overrange` runs the whole converter at 3.5 uA at tt, beyond the 2.76 uA that one packet a clock balances. The run made in this work had 77 minutes of CPU in 93 minutes of wall time on a machine shared with other long runs, short of its first code near 99 us of simulated time, and was stopped before its 100-minute time-out to free the machine for CI, so no over-range converter figure is recorded yet. The controller's testbench covers the case at the logic level.
 
-`signoff run signoff/photocount.toml --release` was started on commit 78fd1c0 (the same cells and controller as run S) and gave no verdict. Its converter and supply runs at tt reached their 100-minute time-out on the shared machine, and the run was stopped. A release run cannot pass while the items of signoff/pending are open.
+`signoff run signoff/photocount.toml --release` was run on a clean clone of commit 43eb760 (the cells, controller and benches of a2af0cc, with the hold's share of INT in the converter bench taken from the cells' MIM units), with the over-range run and a packet layout trial at low priority beside it. It took 83 minutes and ended in SIGNOFF FAIL, as a release must while items are open. 49 of the 56 specification items passed, the three planted faults were caught, and the lock check passed. The seven items that failed are exactly the specification rows of signoff/pending, each with the figure of that run: model_agreement (no bench named agreement, a tool limit, while model_agreement_converter reads 0.38, 0.08 and 0.89 %), packet_back_to_back (-0.524 % at ff_hot), plate_stop_mismatch (-17.07 to +16.83 mV over 10 samples), packet_int_dependence (-3.03 to -3.11 %), comparator_noise (111.1 uV at ff_hot), ramp_settling (0.464 steps at ss_cold) and converter_cpu (3,896 to 4,234 s at 500 nA). Its converter codes were those of the clean-clone run of a2af0cc to the last digit (2,859, 2,625 and 3,130), with no wrong decision in any of the seven runs.
 
 The seam is met at tt, where the ratio of the packet to 64 residue steps is set. It moves to -2.35 and +2.82 LSB at the other corners because the plate's stop level against VS does not cancel in the ratio (0.1 LSB for every 0.5 mV), and the fine transfer of the model shows 2.3 to 4.2 LSB of DNL where the count changes, from the packet's dependence on INT. Both are recorded in the design notes. C_INT and C_HOLD with the core's parasitics are 5.48 pF and 1.83 pF at tt, from a transient of the core.
 
