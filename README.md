@@ -71,7 +71,7 @@ The rows of the specification are met as follows.
 | Supply current at 2 uA, logic included | at most 40 uA | 19.2 uA (core 13.4, controller cells 5.7); VREF 7.2 uA apart | supply, tt, extracted and kit cells |
 | Code of a 500 nA conversion, typical | +/-1 % | +0.06 % (code 2859, 45 packets of 560 fC), no wrong decision | converter, tt, extracted, controller in d_cosim |
 | Code of a 500 nA conversion | +/-1 % | +0.03 % (ss_cold, 610 fC packets), +0.07 % (ff_hot, 512 fC), no wrong decision | converter, extracted |
-| Model against the extracted converter | at most 1 % | 0.38 % at tt (model 2,848 against the converter's 2,859); judged at every corner by the converter bench, which runs the model beside its own 500 nA run (row model_agreement_converter); the locked row stays open for a tool limit | model bench of this commit at tt against run S, extracted cells |
+| Model against the extracted converter | at most 1 % | 0.38 % (tt, model 2,848 against the converter's 2,859), 0.08 % (ss_cold, 2,627 and 2,625), 0.89 % (ff_hot, 3,102 and 3,130); judged by the converter bench, which runs the model beside its own 500 nA run (row model_agreement_converter); the locked row stays open for a tool limit | converter, extracted cells, clean-clone CI run of 1d21548 |
 | Controller bench failures, reset unknowns | 0, 0 | 0, 0 (20,388 checks, 69 codes, with the over-range, reversed-current and reset cases) | controller, Icarus, this commit |
 | Controller setup and hold slack, 5 % derate | at least 0 ns | 49.8 ns, 0.11 ns | flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty |
 | Controller routing violations | 0 | 0 | flow |
@@ -103,7 +103,7 @@ The project's own rows, from the plan's budgets and the design review, are met a
 | Comparator decisions against their inputs beyond 10 mV (DR-17) | 0 | 0 in every run | converter at 500 nA and 2 uA, and 10 nA at tt, extracted |
 | Residue reads against HOLD | at most 2 steps | 0.05 (tt) to 0.35 (ff_hot) steps | converter at 500 nA, extracted |
 | Packets transferred less counted, code arithmetic | +/-0.5 | 0 and 0 | converter, extracted |
-| CPU time of a whole-converter run (DR-6) | at most 900 s | 5,243 to 5,389 s at 500 nA, 3,492 to 3,854 s at 2 uA, missed and open | converter, extracted |
+| CPU time of a whole-converter run (DR-6) | at most 900 s | 4,727 to 5,044 s at 500 nA, 2,971 to 3,312 s at 2 uA, missed and open | converter, extracted, clean-clone CI run of 1d21548 |
 
 The model rows of run S come from the model as it was then. The present model takes both comparators' offsets, the net kick that a residue decision leaves on HOLD, the injection efficiency against current and the packet on the ramp string itself from block simulations, and takes the packet at INT after its own step (design notes 5.1 and 5.2). Its seam at tt is 0.003 LSB and its code of one 500 nA conversion 2,848 at tt and 2,627 at ss_cold (model bench of this commit, extracted cells). The row model_agreement reads agreement.error_pct, which the sign-off command takes only from a bench named agreement, while benches share no results. A bench of its own would run the extracted converter a second time at each corner, so the converter bench prints the same figure from its own run (converter.agreement_pct) and the row model_agreement_converter holds it to 1 %. The locked row stays on the pending list with a reason that starts with 'tool:'.
 
@@ -115,7 +115,7 @@ The corner crossings (slow and fast at 1.62 V and 70 C, and passives against tra
 
 The seam is met at tt, where the ratio of the packet to 64 residue steps is set. It moves to -2.35 and +2.82 LSB at the other corners because the plate's stop level against VS does not cancel in the ratio (0.1 LSB for every 0.5 mV), and the fine transfer of the model shows 2.3 to 4.2 LSB of DNL where the count changes, from the packet's dependence on INT. Both are recorded in the design notes. C_INT and C_HOLD with the core's parasitics are 5.48 pF and 1.83 pF at tt, from a transient of the core.
 
-`.ci/run` on a clean clone of commit a2af0cc (CI=true, empty HOME) took 103 minutes of wall time on this 8-core machine and ended in SIGNOFF OPEN for photocount and SIGNOFF PASS for the six drawn cells. In that run the model agreed with the extracted converter at 500 nA within 0.38 % (tt, codes 2,848 and 2,859), 0.08 % (ss_cold, 2,627 and 2,625) and 0.89 % (ff_hot, 3,102 and 3,130), with no wrong comparator decision in any of the seven converter runs. Run S had taken 102 minutes, against the 30 minutes that the specification aims at and the 60 minutes asked of this work. The whole-converter runs on the extracted cells at reltol 1e-4 (81 to 95 minutes of CPU each, one thread a run) set that time, and the 500 nA runs now also run the model beside them. At 10 nA (tt) the code is 59 from one packet, with no wrong decision and the count and arithmetic exact.
+`.ci/run` on a clean clone of commit 1d21548 (CI=true, empty HOME) took 100 minutes of wall time on this 8-core machine, with only the over-range run at the lowest priority beside it, and ended in SIGNOFF OPEN for photocount (49 of 56 specification items, every failing item on signoff/pending, three planted faults caught) and SIGNOFF PASS for the six drawn cells. The model agreed with the extracted converter at 500 nA within 0.38 % (tt, codes 2,848 and 2,859), 0.08 % (ss_cold, 2,627 and 2,625) and 0.89 % (ff_hot, 3,102 and 3,130), with no wrong comparator decision in any of the seven converter runs. At 10 nA (tt) the code is 59 from one packet, with the count and arithmetic exact. The clean-clone run of a2af0cc before it had taken 103 minutes, against the 30 minutes that the specification aims at and the 60 minutes asked of this work. The whole-converter runs on the extracted cells at reltol 1e-4 set that time: 4,727 to 5,044 s of CPU each at 500 nA in this run, one thread a run, and 3,896 to 4,234 s for the same decks in the release run, which had fewer runs at once. The CPU seconds of the same deck moved by about 20 % with the load of the machine.
 
 The plot below shows the converter run at tt and 500 nA on the extracted cells, with the controller in d_cosim: INT between packets, HOLD after each sample, and RAMP stepping one tap a clock through each residue read.
 
