@@ -518,5 +518,9 @@ first codes after the current turns again. A DC sweep of the front end at tt
 (schematic, -400 nA to 0) showed no current into INT, and the return was worked
 out by hand, not simulated.
 
-One whole-converter run beyond full scale is recorded as ``make overrange``
-(3.5 uA at tt on the extracted cells, outside CI, section 4).
+One whole-converter run beyond full scale is made by ``make overrange``
+(3.5 uA at tt on the extracted cells, outside CI, section 4). In its one run
+the first code after reset was 16,000 from 250 packets, with VALID and OVR
+high and the code arithmetic exact. INT fell out of its window to between
+-0.46 V and -0.14 V, and both reads sat on the first tap. The return into
+range was not run on the whole converter.

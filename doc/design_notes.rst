@@ -291,6 +291,15 @@ and its fix, newest last within each block.
    (matrix load 3,594 s of 5,200 s in the 500 nA run), so a shorter run
    needs fewer timepoints at the clock edges, not a cheaper solver.
 
+4.10 Analysis time is elapsed time
+   The converter bench prints ngspice's total analysis time as cpu_s. The
+   over-range run, made at the lowest priority beside other runs, printed
+   13,567 s against about 5,000 s of CPU, so ngspice counts that time on
+   the wall clock. In the clean-clone CI runs each converter run had about
+   95 % of a core (ps), so their figures are within a few percent of CPU
+   time, and converter_cpu is missed either way. The bench should take the
+   CPU time of its ngspice run from the operating system.
+
 5 Model
 =======
 

@@ -109,13 +109,13 @@ The model rows of run S come from the model as it was then. The present model ta
 
 The corner crossings (slow and fast at 1.62 V and 70 C, and passives against transistors) were run again on the drawn cells with `make crossings` and are recorded in doc/crossings.rst. Four rows are missed there: plate_stop (15.84 mV at ss, 1.62 V, 70 C), and packet_back_to_back, packet_int_dependence and ramp_settling, which are open at the signed-off corners too.
 
-`make overrange` runs the whole converter at 3.5 uA at tt, beyond the 2.76 uA that one packet a clock balances. The run made in this work had 77 minutes of CPU in 93 minutes of wall time on a machine shared with other long runs, short of its first code near 99 us of simulated time, and was stopped before its 100-minute time-out to free the machine for CI, so no over-range converter figure is recorded yet. The controller's testbench covers the case at the logic level.
+`make overrange` runs the whole converter at 3.5 uA at tt, beyond the 2.76 uA that one packet a clock balances. It was run once in this work on the cells of a2af0cc. The make target set up its run folder, and the bench command was started by hand in that folder, so that the sim's 105-minute time-out could not stop it while it ran at the lowest priority beside the release and CI runs (3 hours 46 minutes of wall time, about 83 minutes of CPU). The first code after reset is 16,000 from 250 packets, a packet in every clock, with VALID and OVR high, the code arithmetic exact and no wrong decision among 881 checked. INT left its window and ran between -0.46 and -0.14 V, and both reads of the code sat on the first tap. The return into range was not run on the whole converter, and the controller's testbench covers it at the logic level.
 
 `signoff run signoff/photocount.toml --release` was run on a clean clone of commit 43eb760 (the cells, controller and benches of a2af0cc, with the hold's share of INT in the converter bench taken from the cells' MIM units), with the over-range run and a packet layout trial at low priority beside it. It took 83 minutes and ended in SIGNOFF FAIL, as a release must while items are open. 49 of the 56 specification items passed, the three planted faults were caught, and the lock check passed. The seven items that failed are exactly the specification rows of signoff/pending, each with the figure of that run: model_agreement (no bench named agreement, a tool limit, while model_agreement_converter reads 0.38, 0.08 and 0.89 %), packet_back_to_back (-0.524 % at ff_hot), plate_stop_mismatch (-17.07 to +16.83 mV over 10 samples), packet_int_dependence (-3.03 to -3.11 %), comparator_noise (111.1 uV at ff_hot), ramp_settling (0.464 steps at ss_cold) and converter_cpu (3,896 to 4,234 s at 500 nA). Its converter codes were those of the clean-clone run of a2af0cc to the last digit (2,859, 2,625 and 3,130), with no wrong decision in any of the seven runs.
 
 The seam is met at tt, where the ratio of the packet to 64 residue steps is set. It moves to -2.35 and +2.82 LSB at the other corners because the plate's stop level against VS does not cancel in the ratio (0.1 LSB for every 0.5 mV), and the fine transfer of the model shows 2.3 to 4.2 LSB of DNL where the count changes, from the packet's dependence on INT. Both are recorded in the design notes. C_INT and C_HOLD with the core's parasitics are 5.48 pF and 1.83 pF at tt, from a transient of the core.
 
-`.ci/run` on a clean clone of commit 1d21548 (CI=true, empty HOME) took 100 minutes of wall time on this 8-core machine, with only the over-range run at the lowest priority beside it, and ended in SIGNOFF OPEN for photocount (49 of 56 specification items, every failing item on signoff/pending, three planted faults caught) and SIGNOFF PASS for the six drawn cells. The model agreed with the extracted converter at 500 nA within 0.38 % (tt, codes 2,848 and 2,859), 0.08 % (ss_cold, 2,627 and 2,625) and 0.89 % (ff_hot, 3,102 and 3,130), with no wrong comparator decision in any of the seven converter runs. At 10 nA (tt) the code is 59 from one packet, with the count and arithmetic exact. The clean-clone run of a2af0cc before it had taken 103 minutes, against the 30 minutes that the specification aims at and the 60 minutes asked of this work. The whole-converter runs on the extracted cells at reltol 1e-4 set that time: 4,727 to 5,044 s of CPU each at 500 nA in this run, one thread a run, and 3,896 to 4,234 s for the same decks in the release run, which had fewer runs at once. The CPU seconds of the same deck moved by about 20 % with the load of the machine.
+`.ci/run` on a clean clone of commit 1d21548 (CI=true, empty HOME) took 100 minutes of wall time on this 8-core machine, with only the over-range run at the lowest priority beside it, and ended in SIGNOFF OPEN for photocount (49 of 56 specification items, every failing item on signoff/pending, three planted faults caught) and SIGNOFF PASS for the six drawn cells. The model agreed with the extracted converter at 500 nA within 0.38 % (tt, codes 2,848 and 2,859), 0.08 % (ss_cold, 2,627 and 2,625) and 0.89 % (ff_hot, 3,102 and 3,130), with no wrong comparator decision in any of the seven converter runs. At 10 nA (tt) the code is 59 from one packet, with the count and arithmetic exact. The clean-clone run of a2af0cc before it had taken 103 minutes, against the 30 minutes that the specification aims at and the 60 minutes asked of this work. The whole-converter runs on the extracted cells at reltol 1e-4 set that time: 4,727 to 5,044 s each at 500 nA in this run, one thread a run, and 3,896 to 4,234 s for the same decks in the release run, which had fewer runs at once. These are ngspice's analysis times, which it counts on the wall clock (design note 4.10), and they moved by about 20 % with the load of the machine.
 
 The plot below shows the converter run at tt and 500 nA on the extracted cells, with the controller in d_cosim: INT between packets, HOLD after each sample, and RAMP stepping one tap a clock through each residue read.
 
