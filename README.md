@@ -111,7 +111,17 @@ The corner crossings (slow and fast at 1.62 V and 70 C, and passives against tra
 
 `make overrange` runs the whole converter at 3.5 uA at tt, beyond the 2.76 uA that one packet a clock balances. It was run once in this work on the cells of a2af0cc. The make target set up its run folder, and the bench command was started by hand in that folder, so that the sim's 105-minute time-out could not stop it while it ran at the lowest priority beside the release and CI runs (3 hours 46 minutes of wall time, about 83 minutes of CPU). The first code after reset is 16,000 from 250 packets, a packet in every clock, with VALID and OVR high, the code arithmetic exact and no wrong decision among 881 checked. INT left its window and ran between -0.46 and -0.14 V, and both reads of the code sat on the first tap. The return into range was not run on the whole converter, and the controller's testbench covers it at the logic level.
 
-`signoff run signoff/photocount.toml --release` was run on a clean clone of commit 43eb760 (the cells, controller and benches of a2af0cc, with the hold's share of INT in the converter bench taken from the cells' MIM units), with the over-range run and a packet layout trial at low priority beside it. It took 83 minutes and ended in SIGNOFF FAIL, as a release must while items are open. 49 of the 56 specification items passed, the three planted faults were caught, and the lock check passed. The seven items that failed are exactly the specification rows of signoff/pending, each with the figure of that run: model_agreement (no bench named agreement, a tool limit, while model_agreement_converter reads 0.38, 0.08 and 0.89 %), packet_back_to_back (-0.524 % at ff_hot), plate_stop_mismatch (-17.07 to +16.83 mV over 10 samples), packet_int_dependence (-3.03 to -3.11 %), comparator_noise (111.1 uV at ff_hot), ramp_settling (0.464 steps at ss_cold) and converter_cpu (3,896 to 4,234 s at 500 nA). Its converter codes were those of the clean-clone run of a2af0cc to the last digit (2,859, 2,625 and 3,130), with no wrong decision in any of the seven runs.
+`signoff run signoff/photocount.toml --release` was run on a clean clone of commit 43eb760 (the cells, controller and benches of a2af0cc, with the hold's share of INT in the converter bench taken from the cells' MIM units), with the over-range run and a packet layout trial at low priority beside it. It took 83 minutes and ended in SIGNOFF FAIL, as a release must while items are open. 49 of the 56 specification items passed, the three planted faults were caught, and the lock check passed. Its converter codes were those of the clean-clone run of a2af0cc to the last digit (2,859, 2,625 and 3,130), with no wrong decision in any of the seven runs. The seven items that failed are exactly the specification rows of signoff/pending, listed below with the figure of that run and the reason they are open.
+
+| Row | Release figure | Limit | Why it is open |
+|---|---|---|---|
+| model_agreement | no figure | at most 1 % | tool limit: the row reads only a bench named agreement, which would run the extracted converter a second time; the converter bench's own figure reads 0.38, 0.08 and 0.89 % (row model_agreement_converter, met) |
+| packet_back_to_back | -0.524 % at ff_hot | +/-0.5 % | coupling from TOP and VSS onto the cascode gate in the drawn packet; a redraw that meets it is kept on a branch (design note 4.2) |
+| plate_stop_mismatch | -17.07 to +16.83 mV, 10 samples at tt | +/-15 mV | cascode and replica mismatch of about 10 mV sigma (design note 4.3) |
+| packet_int_dependence | -3.03 to -3.11 % | +/-1.2 % | the cascode's stop level follows its drain (design notes 2.7 and 4.2) |
+| comparator_noise | 111.1 uV at ff_hot | at most 100 uV | traded against the residue delay and RAMP settling in three attempts (design note 4.4) |
+| ramp_settling | 0.464 steps at ss_cold | at most 0.25 steps | the drawn residue comparator's input wiring loads the multiplexer (design note 4.7) |
+| converter_cpu | 3,896 to 4,234 s at 500 nA | at most 900 s | reltol 1e-4 on the extracted cells, which the decisions need (design notes 4.8 to 4.10) |
 
 The seam is met at tt, where the ratio of the packet to 64 residue steps is set. It moves to -2.35 and +2.82 LSB at the other corners because the plate's stop level against VS does not cancel in the ratio (0.1 LSB for every 0.5 mV), and the fine transfer of the model shows 2.3 to 4.2 LSB of DNL where the count changes, from the packet's dependence on INT. Both are recorded in the design notes. C_INT and C_HOLD with the core's parasitics are 5.48 pF and 1.83 pF at tt, from a transient of the core.
 
