@@ -280,14 +280,15 @@ and its fix, newest last within each block.
 
 4.9 Integration method and shorted dummies, no faster
    The tt converter deck of the clean-clone run of a2af0cc, cut to its
-   first 20 us (reset and 14 us of counting), took 758 s of CPU with
-   45,045 accepted and 17,524 rejected timepoints. Gear integration made
+   first 20 us (reset and 14 us of counting), took 758 s of analysis time
+   (note 4.10) with 45,045 accepted and 17,524 rejected timepoints, each of
+   the four trial runs on a core of its own. Gear integration made
    more timepoints of the same stretch: with the shorted dummies also left
    out it took 898 s (61,506 accepted), and on its own it was stopped
    after about 950 s, beyond the whole of the first run. Leaving out the 20
    extracted dummies whose four terminals sit on one net, which carry no
    current and no charge, gave 741 s, 2 % less. Neither was taken up, and
-   converter_cpu stays open. Device evaluation is about 70 % of the CPU
+   converter_cpu stays open. Device evaluation is about 70 % of the time
    (matrix load 3,594 s of 5,200 s in the 500 nA run), so a shorter run
    needs fewer timepoints at the clock edges, not a cheaper solver.
 

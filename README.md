@@ -103,13 +103,13 @@ The project's own rows, from the plan's budgets and the design review, are met a
 | Comparator decisions against their inputs beyond 10 mV (DR-17) | 0 | 0 in every run | converter at 500 nA and 2 uA, and 10 nA at tt, extracted |
 | Residue reads against HOLD | at most 2 steps | 0.05 (tt) to 0.35 (ff_hot) steps | converter at 500 nA, extracted |
 | Packets transferred less counted, code arithmetic | +/-0.5 | 0 and 0 | converter, extracted |
-| CPU time of a whole-converter run (DR-6) | at most 900 s | 4,727 to 5,044 s at 500 nA, 2,971 to 3,312 s at 2 uA, missed and open | converter, extracted, clean-clone CI run of 1d21548 |
+| CPU time of a whole-converter run (DR-6) | at most 900 s | 4,727 to 5,044 s at 500 nA, 2,971 to 3,312 s at 2 uA (ngspice's analysis time, design note 4.10), missed and open | converter, extracted, clean-clone CI run of 1d21548 |
 
 The model rows of run S come from the model as it was then. The present model takes both comparators' offsets, the net kick that a residue decision leaves on HOLD, the injection efficiency against current and the packet on the ramp string itself from block simulations, and takes the packet at INT after its own step (design notes 5.1 and 5.2). Its seam at tt is 0.003 LSB and its code of one 500 nA conversion 2,848 at tt and 2,627 at ss_cold (model bench of this commit, extracted cells). The row model_agreement reads agreement.error_pct, which the sign-off command takes only from a bench named agreement, while benches share no results. A bench of its own would run the extracted converter a second time at each corner, so the converter bench prints the same figure from its own run (converter.agreement_pct) and the row model_agreement_converter holds it to 1 %. The locked row stays on the pending list with a reason that starts with 'tool:'.
 
 The corner crossings (slow and fast at 1.62 V and 70 C, and passives against transistors) were run again on the drawn cells with `make crossings` and are recorded in doc/crossings.rst. Four rows are missed there: plate_stop (15.84 mV at ss, 1.62 V, 70 C), and packet_back_to_back, packet_int_dependence and ramp_settling, which are open at the signed-off corners too.
 
-`make overrange` runs the whole converter at 3.5 uA at tt, beyond the 2.76 uA that one packet a clock balances. It was run once in this work on the cells of a2af0cc. The make target set up its run folder, and the bench command was started by hand in that folder, so that the sim's 105-minute time-out could not stop it while it ran at the lowest priority beside the release and CI runs (3 hours 46 minutes of wall time, about 83 minutes of CPU). The first code after reset is 16,000 from 250 packets, a packet in every clock, with VALID and OVR high, the code arithmetic exact and no wrong decision among 881 checked. INT left its window and ran between -0.46 and -0.14 V, and both reads of the code sat on the first tap. The return into range was not run on the whole converter, and the controller's testbench covers it at the logic level.
+`make overrange` runs the whole converter at 3.5 uA at tt, beyond the 2.76 uA that one packet a clock balances. It was run once in this work on the extracted cells of a2af0cc. The make target set up its run folder, and the bench command was started by hand in that folder, so that the sim's 105-minute time-out could not stop it while it ran at the lowest priority beside the release and CI runs (3 hours 46 minutes of wall time, about 83 minutes of CPU). The first code after reset is 16,000 from 250 packets, a packet in every clock, with VALID and OVR high, the code arithmetic exact and no wrong decision among 881 checked. INT left its window and ran between -0.46 and -0.14 V, and both reads of the code sat on the first tap. The return into range was not run on the whole converter, and the controller's testbench covers it at the logic level.
 
 `signoff run signoff/photocount.toml --release` was run on a clean clone of commit 43eb760 (the cells, controller and benches of a2af0cc, with the hold's share of INT in the converter bench taken from the cells' MIM units), with the over-range run and a packet layout trial at low priority beside it. It took 83 minutes and ended in SIGNOFF FAIL, as a release must while items are open. 49 of the 56 specification items passed, the three planted faults were caught, and the lock check passed. Its converter codes were those of the clean-clone run of a2af0cc to the last digit (2,859, 2,625 and 3,130), with no wrong decision in any of the seven runs. The seven items that failed are exactly the specification rows of signoff/pending, listed below with the figure of that run and the reason they are open.
 
