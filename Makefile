@@ -12,14 +12,14 @@ LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 IPH     ?= 500n
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup rtl layout controller-bench converter overrange crossings plots test unit signoff clean
+.PHONY: all setup rtl layout controller-bench converter converter-100us overrange crossings plots test unit signoff clean
 
 all: rtl layout
 
 setup:
 	bash scripts/setup.sh
 
-# Controller for d_cosim, and as kit cells for the supply bench
+# Controller for d_cosim, and as kit cells for the converter bench's supply window
 rtl: $(COSIM) $(CELLS)
 
 $(COSIM): rtl/controller.sv benches/controller_cosim.sv
@@ -53,14 +53,29 @@ build/rtl/controller_tb.vvp: rtl/controller.sv benches/controller_tb.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s controller_tb -o $@ $^
 
-# Whole converter at the typical corner
+# Whole converter at the typical corner, 500 nA, 50 us mode: one run
+# The run takes tens of minutes, so the controller's progress lines are
+# passed on from the run's log while it goes. signoff sim exits 1 when a
+# row of the run is missed, pending or not.
+CONVERTER_ONE := --corner tt --at iph=500n --at mode=0 --at powerup=0
 converter: rtl layout
-	signoff sim $(CONFIG) converter --corner tt
+	@rm -rf build/converter; \
+	signoff sim $(CONFIG) converter $(CONVERTER_ONE) --out build/converter & run=$$!; \
+	log=; while [ -z "$$log" ] && kill -0 $$run 2>/dev/null; do \
+	  sleep 5; log=$$(ls build/converter/spec/converter/*/converter.log 2>/dev/null | head -n 1); done; \
+	[ -z "$$log" ] || tail -n +1 -F --pid=$$run "$$log" 2>/dev/null | grep --line-buffered '^controller:'; \
+	wait $$run
 
-# Above full scale, outside CI: the first valid code must carry OVR
+# The 100 us mode at 500 nA, outside CI
+converter-100us: rtl layout
+	signoff sim $(CONFIG) converter --corner tt --at iph=500n --at mode=2 --at powerup=0 --out build/converter_100us
+
+# Above full scale, outside CI: the first valid code must carry OVR, and the
+# input then returns to 500 nA until a code without OVR
 OVERRANGE ?= 3.5u
 overrange: rtl layout
-	signoff sim $(CONFIG) converter --corner tt --at iph=$(OVERRANGE) --out build/overrange
+	signoff sim $(CONFIG) converter --corner tt --at iph=$(OVERRANGE) --at mode=0 --at powerup=0 --at after=500n \
+	  --out build/overrange
 
 # Block benches at the corner crossings on the drawn cells, run once outside CI
 CROSSING_CONFIG  := crossings/photocount_crossings.toml

@@ -1,16 +1,29 @@
-photocount converter, 500 nA from power-up and reset to the first valid code
+photocount converter, 500 nA from reset to the first valid code
 
 * ------------------------------------------------------------------------------
 * converter.sp: whole converter with the controller in d_cosim
 * ------------------------------------------------------------------------------
 .param iph=500n
+.param mode=0
+.param powerup=0
 
 * Run length
-* The first valid code is read out 208 clocks after the end of the first
-* conversion, near 99 us. The rows at 2 uA need INT over one conversion and
-* the residue read after reset, so that run stops at 58 us. A run above full
-* scale goes on to its first code, which must carry OVR.
-.csparam tstop={iph > 2u ? 100u : (iph > 1u ? 58u : 100u)}
+* A judged run starts with INT and HOLD at 0.40 V, near VTH, and a reset of
+* 1 us, and the first valid code of the mode comes 3 + N + 53 clocks after
+* the release (N = 250, 125 or 500 clocks). The full-scale rows need only
+* the read of the residue sampled at the release, and the power-up run from
+* 0 V its 6 us reset and that read. A run above full scale goes on to its
+* first code, which must carry OVR; with a current after it (after > 0) the
+* input steps there and the run goes on to the third code, the first whose
+* reads both follow the overload.
+.param after=0
+.param clocks={mode == 1 ? 125 : (mode == 2 ? 500 : 250)}
+.param release={powerup > 0 ? 6u : 1u}
+.param first_code={release + (clocks + 60) * 200n}
+.param start_read={release + 62 * 200n}
+.param third_code={release + (3 * clocks + 60) * 200n}
+.param step_at={release + (clocks + 3) * 200n}
+.csparam tstop={after > 0 ? third_code : (iph > 2u ? first_code : (iph > 1u ? start_read : first_code))}
 
 * Simulation accuracy
 * At reltol 1e-3 the residue comparator still decided wrongly with up to
@@ -31,7 +44,7 @@ Rref    vref_src vref   10
 Ibias   vdd      ibias  1u
 
 * Photodiode
-Iph     in       pdcom  {iph}
+Iph     in       pdcom  pwl(0 {iph} {step_at} {iph} {step_at + 1n} {after > 0 ? after : iph})
 Rsh     in       pdcom  350meg
 Cpd     in       pdcom  20p
 Rpdcom  pdcom    0      10
@@ -40,15 +53,21 @@ Rpdcom  pdcom    0      10
 Vclk    clk_src  0      pulse(0 {vdd} 0 1n 1n 99n 200n)
 Rclk    clk_src  clk_in 50
 xclkbuf clk_in   0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
-* Power-up with INT and HOLD discharged. RST_N stays low for 6 us, so that
+* RST_N low until the release. From power-up it stays low for 6 us, so that
 * packets bring INT into its window while SAMPLE keeps HOLD on it.
-Vrst    rst_src  0      pwl(0 0 6.05u 0 6.051u {vdd})
+Vrst    rst_src  0      pwl(0 0 {release + 50n} 0 {release + 51n} {vdd})
 Rrst    rst_src  rst_n  1k
 Crst    rst_n    0      10f
 
+* Conversion-time mode, static
+Vmode1  mode1_src 0     {vdd * floor(mode / 2)}
+Rmode1  mode1_src mode1 1k
+Vmode0  mode0_src 0     {vdd * (mode - 2 * floor(mode / 2))}
+Rmode0  mode0_src mode0 1k
+
 * Controller
-aadc [clk rst_n pkt res] [dclk drst_n dpkt dres] ctl_in
-actl [dclk drst_n dpkt dres]
+aadc [clk rst_n pkt res mode1 mode0] [dclk drst_n dpkt dres dmode1 dmode0] ctl_in
+actl [dclk drst_n dpkt dres dmode1 dmode0]
 + [dsample dren dc12 dc11 dc10 dc9 dc8 dc7 dc6 dc5
 + dc4 dc3 dc2 dc1 dc0 df15 df14 df13 df12 df11 df10 df9 df8 df7 df6 df5 df4
 + df3 df2 df1 df0
@@ -106,23 +125,31 @@ xcore in pdcom ibias vref clk sample ren
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
 + pkt res vdda 0 photocount_core
 
-.ic v(xcore.int)=0 v(xcore.hold)=0
+* The operating point is solved with INT and HOLD held, so the photodiode
+* node starts settled too.
+.ic v(xcore.int)={powerup > 0 ? 0 : 0.4} v(xcore.hold)={powerup > 0 ? 0 : 0.4}
 
 .control
 set num_threads=1
 save v(clk) v(pkt) v(res) v(sample) v(ren) v(valid) v(ovr) v(xcore.int) v(xcore.hold) v(xcore.ramp)
-+ v(xcore.vth) v(xcore.dec) @iph[current]
++ v(xcore.vth) v(xcore.dec) @iph[current] i(vdda) i(vref) v(in)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12)
++ v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15)
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 2n $&tstop 0 10n
 rusage all
 let qin = integ(@iph[current])
 linearize v(clk) v(pkt) v(res) v(sample) v(ren) v(valid) v(ovr) v(xcore.int) v(xcore.hold) v(xcore.ramp)
-+ v(xcore.vth) v(xcore.dec) qin
++ v(xcore.vth) v(xcore.dec) qin i(vdda) i(vref) v(in)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12)
++ v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15)
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 set wr_singlescale
 set wr_vecnames
 wrdata converter.dat v(clk) v(pkt) v(res) v(sample) v(ren) v(valid) v(ovr) v(xcore.int) v(xcore.hold) v(xcore.ramp)
-+ v(xcore.vth) v(xcore.dec) qin
++ v(xcore.vth) v(xcore.dec) qin i(vdda) i(vref) v(in)
++ v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12)
++ v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(f8) v(f9) v(f10) v(f11) v(f12) v(f13) v(f14) v(f15)
 + v(code15) v(code14) v(code13) v(code12) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end

@@ -92,24 +92,55 @@ def wrong_decisions(overdrive, decided, margin):
     return int(np.count_nonzero(wrong)), overdrive[wrong]
 
 
-def group_reads(times, period, taps):
-    """Evaluation times split into whole residue reads of taps evaluations each.
+def group_reads(times, period, evaluations, gap=1.5):
+    """Evaluation times split into whole residue reads of a fixed number of evaluations each.
 
-    A read is a run of evaluations one period apart. The last run may be cut
-    by the end of the simulation and is dropped; any other run of another
-    length is an error, because every read must evaluate every tap.
+    A read is a run of evaluations less than gap periods apart. The last run
+    may be cut by the end of the simulation and is dropped; any other run of
+    another length is an error, because every read makes the same evaluations.
     """
     times = np.asarray(times, dtype=float)
     if times.size == 0:
         return []
-    breaks = np.flatnonzero(np.diff(times) > 1.5 * period) + 1
+    breaks = np.flatnonzero(np.diff(times) > gap * period) + 1
     runs = np.split(times, breaks)
-    if len(runs[-1]) < taps:
+    if len(runs[-1]) < evaluations:
         runs = runs[:-1]
     for run in runs:
-        if len(run) != taps:
-            raise MeasureError(f"a read evaluated {len(run)} taps, not {taps}")
+        if len(run) != evaluations:
+            raise MeasureError(f"a read made {len(run)} evaluations, not {evaluations}")
     return runs
+
+
+def selected_taps(coarse, fine):
+    """Tap index 16 c + f of each instant from the one-hot select levels.
+
+    coarse and fine hold one row a select line (13 and 16 rows) and one
+    column an instant, as booleans.
+    """
+    coarse, fine = np.asarray(coarse, dtype=bool), np.asarray(fine, dtype=bool)
+    if coarse.ndim != 2 or fine.ndim != 2 or coarse.shape[1] != fine.shape[1]:
+        raise MeasureError("the selects need one row a line and one column an instant")
+    if np.any(coarse.sum(axis=0) != 1) or np.any(fine.sum(axis=0) != 1):
+        raise MeasureError("a select group is not one-hot at an evaluation")
+    return fine.shape[0] * np.argmax(coarse, axis=0) + np.argmax(fine, axis=0)
+
+
+def window_residue(taps, highs):
+    """Residue of a window read: its first tap plus the window taps read below HOLD.
+
+    taps are the tap indices of the window's evaluations, which must be
+    consecutive, and highs the decisions (HOLD above the tap). Returns the
+    residue and whether HOLD lay outside the window (no tap or every tap below
+    HOLD).
+    """
+    taps, highs = np.asarray(taps, dtype=int), np.asarray(highs, dtype=bool)
+    if taps.size == 0 or taps.size != highs.size:
+        raise MeasureError("a window needs one decision a tap")
+    if np.any(np.diff(taps) != 1):
+        raise MeasureError(f"the window's taps {taps[0]} .. {taps[-1]} are not consecutive")
+    below = int(np.count_nonzero(highs))
+    return int(taps[0]) + below, below in (0, taps.size)
 
 
 def residue_error(reads, holds, taps):
@@ -130,6 +161,35 @@ def residue_error(reads, holds, taps):
         errors.append(read - ((hold - offset) / slope + 0.5))
     errors = np.asarray(errors)
     return float(np.max(np.abs(errors - errors.mean()))), errors
+
+
+def pattern_window(int_volts, shortest):
+    """Clocks that close whole periods of the packet pattern.
+
+    int_volts holds INT at the same instant of successive clocks from the
+    window's first clock on. The window ends at the clock, at least shortest
+    clocks on, whose INT comes nearest its first, so the packets it holds
+    balance its photocharge.
+    """
+    int_volts = np.asarray(int_volts, dtype=float)
+    if shortest < 1 or len(int_volts) <= shortest:
+        raise MeasureError(f"{len(int_volts)} clocks cannot hold a window of {shortest} or more")
+    if not np.all(np.isfinite(int_volts)):
+        raise MeasureError("INT is not finite in every clock")
+    distance = np.abs(int_volts[shortest:] - int_volts[0])
+    return shortest + int(np.argmin(distance))
+
+
+def mean_over(time, signal, begin, end):
+    """Time average of a sampled signal between two instants, by the trapezoid rule."""
+    if not end > begin:
+        raise MeasureError("a window must end after it begins")
+    if begin < time[0] or end > time[-1]:
+        raise MeasureError("the window lies outside the run")
+    inside = (time > begin) & (time < end)
+    times = np.concatenate([[begin], time[inside], [end]])
+    values = np.concatenate([[np.interp(begin, time, signal)], signal[inside], [np.interp(end, time, signal)]])
+    return float(np.sum(np.diff(times) * (values[1:] + values[:-1]) / 2) / (end - begin))
 
 
 def error_pct(code, charge, packet):

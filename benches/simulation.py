@@ -16,18 +16,31 @@ class SimulationError(Exception):
     """A simulation failed or did not print what was asked of it."""
 
 
-def run_deck(folder, name, text):
-    """Run a whole deck in the folder, and fail on any ngspice error."""
+def run_deck_usage(folder, name, text):
+    """Run a whole deck in the folder, failing on any ngspice error, with its CPU seconds.
+
+    The CPU time is the ngspice child's own user plus system time, taken from
+    the operating system when the child is reaped, because ngspice's analysis
+    time is elapsed time and other simulations may run in threads beside it.
+    """
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as stream:
         stream.write(text)
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as stream:
-        stream.write(log)
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|failed!", log):
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as stream:
+        child = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    with open(log_path) as stream:
+        log = stream.read()
+    if child.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted|Timestep too small|failed!", log):
         raise SimulationError(f"ngspice failed on {name}; see {os.path.join(folder, name)}.log")
-    return log
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def run_deck(folder, name, text):
+    """Run a whole deck in the folder, and fail on any ngspice error."""
+    return run_deck_usage(folder, name, text)[0]
 
 
 def printed(log, name):

@@ -9,7 +9,8 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 from measure import (MeasureError, agreement_pct, bits_to_code, crossings, error_pct, group_reads,  # noqa: E402
-                     int_packets, read_table, residue_error, wrong_decisions)
+                     int_packets, mean_over, pattern_window, read_table, residue_error, selected_taps, window_residue,
+                     wrong_decisions)
 
 
 def test_crossings_find_each_edge_and_direction():
@@ -134,3 +135,73 @@ def test_agreement_needs_both_codes():
                                        (2859, 0), (2859, -12)]:
         with pytest.raises(MeasureError):
             agreement_pct(model_code, converter_code)
+
+
+def modulator_int(clocks, photo=5.0, packet=7.0, threshold=0.0):
+    """INT of a first-order modulator in charge units, a packet when it falls below threshold."""
+    level, levels = -2.0, []
+    for _ in range(clocks):
+        levels.append(level)
+        level += -photo + (packet if level < threshold else 0.0)
+    return np.array(levels)
+
+
+def test_pattern_window_closes_whole_periods():
+    # Five units of photocharge a clock against packets of seven repeat every seven clocks
+    levels = modulator_int(60)
+    end = pattern_window(levels, 20)
+    assert end % 7 == 0 and end >= 20
+    assert levels[end] == pytest.approx(levels[0])
+    assert pattern_window(levels[3:], 20) % 7 == 0
+
+
+def test_pattern_window_needs_enough_clocks():
+    with pytest.raises(MeasureError):
+        pattern_window(modulator_int(10), 10)
+    with pytest.raises(MeasureError):
+        pattern_window(np.array([0.1, np.nan, 0.2, 0.3]), 1)
+
+
+def test_mean_over_a_window_and_its_limits():
+    time = np.linspace(0, 1e-6, 101)
+    ramp = 3e-6 * time / 1e-6
+    assert mean_over(time, ramp, 0.2e-6, 0.6e-6) == pytest.approx(1.2e-6)
+    step = np.where(time < 0.5e-6, 1.0, 3.0)
+    assert mean_over(time, step, 0.3e-6, 0.7e-6) == pytest.approx(2.0, rel=0.03)
+    with pytest.raises(MeasureError):
+        mean_over(time, ramp, 0.6e-6, 0.2e-6)
+    with pytest.raises(MeasureError):
+        mean_over(time, ramp, 0.5e-6, 1.2e-6)
+
+
+def test_coarse_fine_reads_group_by_their_gaps():
+    period = 200e-9
+    clocks = np.array([2, 6, 10, 14] + list(range(20, 52)))
+    first, second = clocks * period, (clocks + 250) * period
+    reads = group_reads(np.concatenate([first, second, second[:10] + 50e-6]), period, 36, gap=10)
+    assert len(reads) == 2 and reads[1][0] == pytest.approx(252 * period)
+    with pytest.raises(MeasureError):
+        group_reads(np.concatenate([first[:35], second]), period, 36, gap=10)
+
+
+def test_selected_taps_from_one_hot_lines():
+    coarse = np.zeros((13, 3), dtype=bool)
+    fine = np.zeros((16, 3), dtype=bool)
+    coarse[[8, 0, 12], [0, 1, 2]] = True
+    fine[[0, 5, 15], [0, 1, 2]] = True
+    assert list(selected_taps(coarse, fine)) == [128, 5, 207]
+    fine[3, 1] = True
+    with pytest.raises(MeasureError):
+        selected_taps(coarse, fine)
+
+
+def test_window_residue_counts_from_its_first_tap():
+    taps = np.arange(40, 72)
+    assert window_residue(taps, taps < 57) == (57, False)
+    assert window_residue(taps, taps < 41) == (41, False)
+    assert window_residue(taps, taps < 30) == (40, True)
+    assert window_residue(taps, taps < 90) == (72, True)
+    with pytest.raises(MeasureError):
+        window_residue(np.array([40, 41, 43]), [True, True, False])
+    with pytest.raises(MeasureError):
+        window_residue(taps, [True])
