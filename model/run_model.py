@@ -9,13 +9,16 @@ comparators' offsets and the residue comparator's kicks from the comparator
 bench's deck, the taps and VTH from an operating point of the ramp with the
 replica's load, the injection efficiency against current from a sweep of the
 front end with INT at VTH, C_INT and C_HOLD with the core's parasitics from a
-transient of the core, and the noise of a code from the noise estimate.
+transient of the core, and the noise of a code from the noise estimate. The
+noise of the 125- and 500-clock codes takes the front end's spectrum over
+their own windows and the packets' kT/C by their number.
 Mismatch samples, which judge the fine-step DNL alone, leave the comparator
 bench out. Every run is made here, in $SIGNOFF_DIR, which also receives model.json with the
 parameters and the curves of the datasheet.
 """
 
 import json
+import math
 import os
 import re
 import sys
@@ -31,7 +34,7 @@ import simulation  # noqa: E402
 import photocount_model as model  # noqa: E402
 
 INT_SPAN = 0.35
-TAPS = 208
+TAPS = model.TAPS
 # The comparator bench holds HOLD on 2 pF, so its kicks are scaled to C_HOLD.
 BENCH_HOLD = 2e-12
 EFFICIENCY_CURRENTS = ["5n", "10n", "20n", "50n", "100n", "200n", "500n", "1u", "2u"]
@@ -105,6 +108,16 @@ print v(vth) v(vs) {probes}
 """
 
 
+def mode_noise(folder, parts, clocks):
+    """Noise of a code of another length, in e- rms, from the estimate's own parts and spectrum."""
+    length = clocks * model.PERIOD
+    spectrum = np.loadtxt(os.path.join(folder, "frontend_noise.txt"), ndmin=2)
+    front = noise.window_variance(spectrum[:, 0], spectrum[:, 1], length) / noise.ELECTRON ** 2
+    packets = parts["packet_e"] ** 2 * length / noise.CONVERSION
+    reads = sum(parts[name] ** 2 for name in ("hold_e", "comparator_e", "ramp_e"))
+    return math.sqrt(front + packets + reads)
+
+
 def parameters(folder, header, netlist, temperature):
     kit = simulation.kit_cells()
     packet_log = simulation.run_deck(folder, "packet", packet_on_string(bench_deck("packet", header, netlist, kit)))
@@ -119,6 +132,12 @@ def parameters(folder, header, netlist, temperature):
         raise simulation.SimulationError(f"injection efficiency out of reason: {efficiency}")
     parts = noise.estimate(folder, header, netlist, temperature)
     c_hold = parts["c_hold_pf"] * 1e-12
+
+    # The estimate's own length must come back from its parts
+    if abs(mode_noise(folder, parts, model.CLOCKS) / parts["total_e"] - 1) > 1e-6:
+        raise simulation.SimulationError("the noise parts do not add up to the estimate's total")
+    noise_by_clocks = {clocks: mode_noise(folder, parts, clocks) for clocks in (model.MODES[1], model.MODES[2])}
+
     # A mismatch sample judges the fine-step DNL alone, which a common
     # offset or kick does not move, so the comparator bench is left out there.
     comparator = {"dec_offset_mv": 0.0, "res_offset_mv": 0.0, "res_kick_high_uv": 0.0, "res_kick_low_uv": 0.0}
@@ -138,6 +157,7 @@ def parameters(folder, header, netlist, temperature):
         kick_low=comparator["res_kick_low_uv"] * 1e-6 * BENCH_HOLD / c_hold,
         efficiency=(tuple(simulation.si_value(current) for current in EFFICIENCY_CURRENTS), tuple(efficiency)),
         noise_e=parts["total_e"],
+        noise_by_clocks=noise_by_clocks,
     )
 
 
@@ -160,6 +180,7 @@ def record(folder, params, found):
         "kick_high", "kick_low", "noise_e")}
     fields["taps"] = params.taps.tolist()
     fields["efficiency"] = [list(part) for part in params.efficiency]
+    fields["noise_by_clocks"] = params.noise_by_clocks
     with open(os.path.join(folder, "model.json"), "w") as stream:
         json.dump({"corner": os.environ.get("SIGNOFF_CORNER", ""), "parameters": fields,
                    "figures": found, "curves": curves(params)}, stream, indent=1)
@@ -171,6 +192,7 @@ def main():
         params = parameters(folder, header, netlist, float(os.environ["SIGNOFF_TEMP"]))
         found = model.figures(params)
         found["code_500na"] = float(model.convert(params, AGREEMENT_CURRENT)[1])
+        found["code_500na_25us"] = float(model.convert(params, AGREEMENT_CURRENT, clocks=model.MODES[1])[1])
         record(folder, params, found)
     except (simulation.SimulationError, OSError, ValueError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)

@@ -81,21 +81,122 @@ def test_kicks_of_a_read_land_on_int_as_a_code_offset():
     plain = model.convert(ideal(), 500e-9)[1]
     kick = 20e-6
     lsb_charge = PACKET / 64
-    expected = C_HOLD * 208 * kick / lsb_charge
+    expected = C_HOLD * 36 * kick / lsb_charge
     raised = model.convert(ideal(kick_high=kick, kick_low=kick), 500e-9)[1]
     lowered = model.convert(ideal(kick_high=-kick, kick_low=-kick), 500e-9)[1]
     assert raised - plain == pytest.approx(-expected, abs=1.5)
     assert lowered - plain == pytest.approx(expected, abs=1.5)
 
 
+def test_carried_kick_follows_the_36_evaluations():
+    params = ideal(kick_high=20e-6, kick_low=20e-6)
+    for hold in (0.25, params.taps[100] + STEP / 2, 0.60):
+        for read in (model.residue(params, hold), model.residue_place(params, hold)):
+            assert read.hold - hold == pytest.approx(36 * 20e-6)
+
+    # Whole packets a conversion keep HOLD's place from conversion to
+    # conversion, so unquantized residues show the offset below one code.
+    current = 40 * PACKET / 50e-6
+    kick = 30e-6
+    expected = C_HOLD * 36 * kick / (PACKET / 64)
+    plain = model.convert(ideal(), current, read=model.residue_place)[1]
+    raised = model.convert(ideal(kick_high=kick, kick_low=kick), current, read=model.residue_place)[1]
+    assert raised - plain == pytest.approx(-expected, rel=0.05)
+
+
 def test_read_counts_taps_below_hold_with_its_kicks():
     params = ideal()
     hold = params.taps[100] + STEP / 2
-    assert model.residue(params, hold) == (101, pytest.approx(hold))
+    read = model.residue(params, hold)
+    assert (read.residue, read.outside) == (101, False)
+    assert read.hold == pytest.approx(hold)
     pushed = ideal(kick_high=STEP / 4, kick_low=-STEP / 8)
-    count, after = model.residue(pushed, hold)
-    assert count > 101
-    assert after == pytest.approx(hold + count * STEP / 4 - (208 - count) * STEP / 8)
+    read = model.residue(pushed, hold)
+    highs = sum(read.decisions)
+    assert read.residue > 101
+    assert read.hold == pytest.approx(hold + highs * STEP / 4 - (36 - highs) * STEP / 8)
+
+
+def test_hold_at_a_known_tap_gives_its_residue():
+    params = ideal()
+    read = model.residue(params, params.taps[100] + STEP / 2)
+    assert read.taps[:4] == (128, 64, 96, 112)
+    assert read.taps[4:] == tuple(range(88, 120))
+    assert read.residue == 101
+    for known in range(1, 208):
+        hold = params.taps[known - 1] + STEP / 2
+        read = model.residue(params, hold)
+        assert read.residue == known == np.count_nonzero(params.taps < hold)
+        assert not read.outside
+
+
+def test_coarse_decision_wrong_by_a_few_taps_is_taken_up_by_the_window():
+    params = ideal()
+    hold = params.taps[97] + STEP / 2
+    right = model.residue(params, hold)
+    wrong = model.residue(params, hold, coarse_offset=3 * STEP)
+    assert right.taps[4] == 88 and wrong.taps[4] == 72
+    assert right.residue == wrong.residue == 98
+    assert not wrong.outside
+    for known in range(1, 208):
+        hold = params.taps[known - 1] + STEP / 2
+        for error in range(-7, 8):
+            read = model.residue(params, hold, coarse_offset=error * STEP)
+            assert (read.residue, read.outside) == (known, False)
+
+
+def test_hold_outside_the_window_is_flagged():
+    params = ideal()
+    above = model.residue(params, params.taps[109] + STEP / 2, coarse_offset=14 * STEP)
+    assert above.taps[4] == 72
+    assert (above.residue, above.outside) == (104, True)
+    below = model.residue(params, params.taps[84] + STEP / 2, coarse_offset=-12 * STEP)
+    assert (below.residue, below.outside) == (88, True)
+    bottom = model.residue(params, params.taps[0] - STEP / 2)
+    top = model.residue(params, params.taps[-1] + STEP / 2)
+    assert (bottom.residue, bottom.outside) == (0, True)
+    assert (top.residue, top.outside) == (208, True)
+
+
+def test_every_read_makes_36_evaluations():
+    params = ideal()
+    assert model.EVALUATIONS == 36
+    for hold in np.linspace(params.taps[0] - 0.01, params.taps[-1] + 0.01, 301):
+        for read in (model.residue(params, hold), model.residue_place(params, hold)):
+            assert len(read.taps) == len(read.decisions) == 36
+            assert read.taps[0] == 128
+            assert all(tap % 16 == 0 and 16 <= tap <= 192 for tap in read.taps[:4])
+            assert np.all(np.diff(read.taps[4:]) == 1)
+    top = model.residue(params, params.taps[-1] + STEP / 2)
+    assert top.taps[:4] == (128, 192, 192, 192)
+    assert top.taps[4:] == tuple(range(176, 208))
+
+
+def test_count_range_of_each_mode():
+    assert model.MODES == {0: 250, 1: 125, 2: 500, 3: 250}
+    for clocks in set(model.MODES.values()):
+        idle = model.run(ideal(), 0.0, clocks=clocks)[1]
+        assert (idle.code, idle.count, idle.ovr) == (0, 0, False)
+        full = model.run(ideal(), 2e-6, clocks=clocks)[1]
+        assert full.count < clocks and not full.ovr
+        assert full.code == pytest.approx(64 * 2e-6 * clocks * 200e-9 / PACKET, abs=1)
+        over = model.run(ideal(), 3e-6, clocks=clocks)[1]
+        assert over.count == clocks and over.ovr
+        assert over.code < 2 ** 15
+
+
+def test_mode_figures_scale_with_the_conversion_time():
+    found = model.figures(ideal(), points=11)
+    for name in ("inl_pct", "dr_db"):
+        for mode in ("_25us", "_100us"):
+            assert name + mode in found
+    assert found["inl_pct_25us"] < 0.05 and found["inl_pct_100us"] < 0.05
+    assert found["dr_db_100us"] - found["dr_db"] == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert found["dr_db"] - found["dr_db_25us"] == pytest.approx(20 * math.log10(2), abs=1e-9)
+    assert found["ovr_codes"] == 0
+    noisy = ideal(noise_e=8000, noise_by_clocks={125: 7000, 500: 10000})
+    assert model.dynamic_range_db(noisy, 125) < model.dynamic_range_db(ideal(), 125)
+    assert model.figures(noisy, points=11)["noise_e_100us"] == 10000
 
 
 def test_injection_efficiency_scales_the_code():
