@@ -7,7 +7,7 @@
 // the Icarus shim moves at most 32 bits a port, so the outputs are split.
 // The drive lines leave inverted, as the bench's output inverters restore them.
 module controller_cosim (
-  input  logic [3:0]  in_bits,
+  input  logic [5:0]  in_bits,
   output logic [30:0] drive_n,
   output logic [17:0] code_bits
 );
@@ -18,10 +18,11 @@ module controller_cosim (
   logic signed [15:0] code;
 
   controller dut (
-    .clk        (in_bits[3]),
-    .rst_n      (in_bits[2]),
-    .pkt        (in_bits[1]),
-    .res        (in_bits[0]),
+    .clk        (in_bits[5]),
+    .rst_n      (in_bits[4]),
+    .mode       (in_bits[1:0]),
+    .pkt        (in_bits[3]),
+    .res        (in_bits[2]),
     .sample     (sample),
     .ren        (ren),
     .sel_coarse (sel_coarse),

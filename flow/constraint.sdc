@@ -20,11 +20,11 @@ set_input_delay -min [expr {0.5 * $period}]                    -clock clk [get_p
 set_input_delay -max [expr {0.5 * $period + $packet_clk_to_q}] -clock clk [get_ports pkt]
 set_input_delay -min [expr {0.5 * $period}]                    -clock clk [get_ports pkt]
 
-# Reset
-# RST_N is asynchronous and reaches only the reset synchronizer, whose
-# output is timed as an ordinary register path.
-set_input_delay 0 -clock clk [get_ports rst_n]
-set_false_path -from [get_ports rst_n]
+# Reset and mode
+# RST_N and MODE are asynchronous and reach only their synchronizers, whose
+# outputs are timed as ordinary register paths. MODE is static in use.
+set_input_delay 0 -clock clk [get_ports {rst_n mode*}]
+set_false_path -from [get_ports {rst_n mode*}]
 
 # Outputs
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]

@@ -4,44 +4,103 @@
 `timescale 1ns / 1ps
 
 module controller #(
-  parameter int CLOCKS  = 250,
-  parameter int COARSE  = 13,
-  parameter int FINE    = 16,
-  parameter int PACKET  = 64
+  parameter int PACKET = 64
 ) (
   input  logic                clk,
   input  logic                rst_n,
+  input  logic [1:0]          mode,
   input  logic                pkt,
   input  logic                res,
   output logic                sample,
   output logic                ren,
-  output logic [COARSE-1:0]   sel_coarse,
-  output logic [FINE-1:0]     sel_fine,
+  output logic [12:0]         sel_coarse,
+  output logic [15:0]         sel_fine,
   output logic signed [15:0]  code,
   output logic                valid,
   output logic                ovr
 );
 
-  localparam int TAPS = COARSE * FINE;
+  // Read schedule, in clocks of the conversion
+  localparam int GROUPS       = 12;
+  localparam int WINDOW_JUMP  = 16;
+  localparam int WINDOW_FIRST = 20;
+  localparam int WINDOW_LAST  = 51;
+  localparam int READ_LAST    = 52;
+  localparam int WINDOW       = 32;
+  localparam int LAST_START   = 176;
 
   logic [1:0]  reset_sync;
+  logic [1:0]  mode_meta;
+  logic [1:0]  mode_taken;
+  logic [1:0]  mode_before;
+  logic [1:0]  mode_used;
   logic        res_taken;
-  logic        tally;
-  logic [7:0]  clock_index;
-  logic [7:0]  count;
-  logic [7:0]  count_done;
+  logic [8:0]  clock_index;
+  logic [8:0]  count;
+  logic [8:0]  count_done;
   logic        saturated_done;
-  logic [7:0]  residue;
+  logic [3:0]  group;
+  logic [5:0]  above;
   logic [7:0]  residue_start;
   logic        start_known;
   logic        start_clipped;
 
-  wire reset_n      = reset_sync[1];
-  wire last_clock   = clock_index == 8'(CLOCKS - 1);
-  wire ren_last     = ren && clock_index == 8'(TAPS - 1);
-  wire read_last    = tally && clock_index == 8'(TAPS);
-  wire [7:0] residue_end = residue + 8'(res_taken);
-  wire end_clipped  = residue_end == 8'd0 || residue_end == 8'(TAPS);
+  wire reset_n = reset_sync[1];
+
+  // Conversion length
+  wire [8:0] last_index = mode_used == 2'b01 ? 9'd124
+                        : mode_used == 2'b10 ? 9'd499
+                        : 9'd249;
+
+  // Read clock decode
+  // Every step of the read is set at the edge that starts its clock, so the
+  // decode looks at the index of the clock about to start.
+  wire [8:0] next_index  = sample ? 9'd0 : clock_index + 9'd1;
+  wire       in_read     = next_index[8:6] == 3'd0;
+  wire [5:0] read_clock  = next_index[5:0];
+  wire       coarse_set  = in_read && read_clock[5:4] == 2'd0 && read_clock[1:0] == 2'd0;
+  wire       coarse_ren  = in_read && read_clock[5:4] == 2'd0 && read_clock[1:0] == 2'd2;
+  wire       group_taken = in_read && read_clock[1:0] == 2'd0 && read_clock >= 6'd4
+                           && read_clock <= 6'(WINDOW_JUMP);
+  wire       window_jump = in_read && read_clock == 6'(WINDOW_JUMP);
+  wire       window_step = in_read && read_clock > 6'(WINDOW_JUMP) && read_clock <= 6'(WINDOW_LAST);
+  wire       window_ren  = in_read && read_clock >= 6'(WINDOW_FIRST) && read_clock <= 6'(WINDOW_LAST);
+  wire       window_sum  = in_read && read_clock >= 6'(WINDOW_FIRST + 2) && read_clock <= 6'(READ_LAST);
+  wire       read_rest   = in_read && read_clock == 6'(READ_LAST);
+  wire       read_done   = in_read && read_clock == 6'(READ_LAST + 1);
+
+  // Coarse search
+  // A trial above the last group is still evaluated, on the last group tap,
+  // and taken as low, so that every read makes the same evaluations.
+  wire [2:0] step_taken = read_clock[4:2];
+  wire [1:0] step_next  = read_clock[3:2];
+  wire [3:0] bit_taken  = 4'd8 >> (step_taken - 3'd1);
+  wire [3:0] bit_next   = 4'd8 >> step_next;
+
+  wire [3:0] trial_taken = group + bit_taken;
+  wire [3:0] group_next  = in_read && read_clock == 6'd0 ? 4'd0
+                         : group_taken && res_taken && trial_taken <= 4'(GROUPS) ? trial_taken
+                         : group;
+  wire [3:0] trial_next  = group_next + bit_next;
+  wire [3:0] trial_group = trial_next > 4'(GROUPS) ? 4'(GROUPS) : trial_next;
+
+  // Window
+  // The window opens 8 taps below the group found and is clamped to the
+  // string's first or last 32 taps. The selects enter it 4 taps early, or
+  // wait on tap 0 when it is clamped there.
+  wire [7:0] window_start = group == 4'd0 ? 8'd0
+                          : group == 4'(GROUPS) ? 8'(LAST_START)
+                          : {group, 4'd0} - 8'd8;
+  wire       window_wait  = group == 4'd0 && read_clock <= 6'(WINDOW_FIRST);
+  wire [3:0] entry_group  = group_next == 4'd0 ? 4'd0
+                          : group_next == 4'(GROUPS) ? 4'd10
+                          : group_next - 4'd1;
+  wire [3:0] entry_fine   = group_next == 4'd0 ? 4'd0
+                          : group_next == 4'(GROUPS) ? 4'd12
+                          : 4'd4;
+  wire [5:0] above_end    = above + 6'(res_taken);
+  wire [7:0] residue_end  = window_start + 8'(above_end);
+  wire       end_clipped  = above_end == 6'd0 || above_end == 6'(WINDOW);
 
   // Reset synchronizer
   // RST_N asserts every register at once but is released through two flops,
@@ -54,6 +113,16 @@ module controller #(
     else
       reset_sync <= {reset_sync[0], rst_n};
 
+  // MODE synchronizer
+  // Not reset, so that it already holds MODE when reset is released. A third
+  // flop keeps the previous sample, and a length is taken only when the two
+  // agree, so that bits arriving on different edges cannot set a third length.
+  always_ff @(posedge clk) begin
+    mode_meta   <= mode;
+    mode_taken  <= mode_meta;
+    mode_before <= mode_taken;
+  end
+
   // RES synchronizer
   // The residue latch can resolve at the very edge that takes RES, so RES
   // enters this one flop and nothing else.
@@ -65,14 +134,18 @@ module controller #(
 
   // Conversion timing
   // Reset parks the sequence in the last clock, so that SAMPLE is high and
-  // HOLD tracks INT until the first edge after reset.
+  // HOLD tracks INT until the first edge after reset. The length is loaded
+  // at that edge and at every later conversion boundary.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      clock_index <= 8'(CLOCKS - 1);
+      clock_index <= 9'd249;
       sample      <= 1'b1;
+      mode_used   <= 2'b00;
     end else begin
-      clock_index <= last_clock ? 8'd0 : clock_index + 8'd1;
-      sample      <= clock_index == 8'(CLOCKS - 2);
+      clock_index <= next_index;
+      sample      <= !sample && clock_index == last_index - 9'd1;
+      if (sample && mode_taken == mode_before)
+        mode_used <= mode_taken;
     end
 
   // Packet count
@@ -80,47 +153,50 @@ module controller #(
   // the edge that opens the hold still counts for the closing conversion.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
-      count          <= 8'd0;
-      count_done     <= 8'd0;
+      count          <= 9'd0;
+      count_done     <= 9'd0;
       saturated_done <= 1'b0;
-    end else if (last_clock) begin
-      count          <= 8'd0;
-      count_done     <= count + 8'(pkt);
-      saturated_done <= count + 8'(pkt) == 8'(CLOCKS);
+    end else if (sample) begin
+      count          <= 9'd0;
+      count_done     <= count + 9'(pkt);
+      saturated_done <= count + 9'(pkt) == last_index + 9'd1;
     end else begin
-      count <= count + 8'(pkt);
+      count <= count + 9'(pkt);
     end
 
   // Residue read
-  // Tap t is selected during clock t and compared at its falling edge. RES
-  // is taken at the next rising edge and summed one clock later, so the sum
-  // runs one clock behind REN and the read ends in clock TAPS. REN is high
-  // for exactly TAPS clocks in every read. The selects rest on tap 0.
+  // RES of a window tap is taken at the next rising edge and summed one
+  // clock later, so the sum runs one clock behind REN. Between reads the
+  // selects rest on the first coarse tap.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       ren        <= 1'b0;
-      tally      <= 1'b0;
-      residue    <= 8'd0;
-      sel_coarse <= COARSE'(1);
-      sel_fine   <= FINE'(1);
+      group      <= 4'd0;
+      above      <= 6'd0;
+      sel_coarse <= 13'b0_0001_0000_0000;
+      sel_fine   <= 16'd1;
     end else begin
-      tally <= ren;
-      if (tally)
-        residue <= residue_end;
+      ren   <= coarse_ren || window_ren;
+      group <= group_next;
 
-      if (last_clock) begin
-        ren        <= 1'b1;
-        residue    <= 8'd0;
-        sel_coarse <= COARSE'(1);
-        sel_fine   <= FINE'(1);
-      end else if (ren_last) begin
-        ren        <= 1'b0;
-        sel_coarse <= COARSE'(1);
-        sel_fine   <= FINE'(1);
-      end else if (ren) begin
-        sel_fine <= {sel_fine[FINE-2:0], sel_fine[FINE-1]};
-        if (sel_fine[FINE-1])
-          sel_coarse <= {sel_coarse[COARSE-2:0], 1'b0};
+      if (in_read && read_clock == 6'd0)
+        above <= 6'd0;
+      else if (window_sum)
+        above <= above_end;
+
+      if (coarse_set) begin
+        sel_coarse <= 13'd1 << trial_group;
+        sel_fine   <= 16'd1;
+      end else if (window_jump) begin
+        sel_coarse <= 13'd1 << entry_group;
+        sel_fine   <= 16'd1 << entry_fine;
+      end else if (window_step && !window_wait) begin
+        sel_fine <= {sel_fine[14:0], sel_fine[15]};
+        if (sel_fine[15])
+          sel_coarse <= {sel_coarse[11:0], 1'b0};
+      end else if (read_rest) begin
+        sel_coarse <= 13'b0_0001_0000_0000;
+        sel_fine   <= 16'd1;
       end
     end
 
@@ -133,8 +209,8 @@ module controller #(
       residue_start <= 8'd0;
       start_known   <= 1'b0;
       start_clipped <= 1'b0;
-    end else if (read_last) begin
-      code          <= 16'(PACKET) * {8'd0, count_done} + {8'd0, residue_start} - {8'd0, residue_end};
+    end else if (read_done) begin
+      code          <= 16'(PACKET) * {7'd0, count_done} + {8'd0, residue_start} - {8'd0, residue_end};
       valid         <= start_known;
       ovr           <= saturated_done || start_clipped || end_clipped;
       residue_start <= residue_end;
