@@ -35,4 +35,20 @@ module controller_cosim (
   assign drive_n    = ~{sample, ren, sel_coarse, sel_fine};
   assign code_bits  = {valid, ovr, code};
 
+  // Progress of a long run
+  // ngspice writes these lines to the run's log as they come, so a user can
+  // follow a run of tens of minutes.
+  logic sampled = 1'b0;
+  always @(posedge in_bits[5]) begin
+    sampled <= sample;
+    if (sampled && !sample)
+      $display("controller: conversion started at %0.1f us", $realtime / 1000.0);
+    if (valid && ovr)
+      $display("controller: code %0d with OVR at %0.1f us", code, $realtime / 1000.0);
+    else if (valid)
+      $display("controller: code %0d at %0.1f us", code, $realtime / 1000.0);
+    if ((sampled && !sample) || valid)
+      $fflush();
+  end
+
 endmodule

@@ -53,6 +53,8 @@ proc check_sinks {port pins} {
 
 check_sinks res   {D}
 check_sinks rst_n {D RESET_B RESET_B}
+check_sinks {mode[0]} {D}
+check_sinks {mode[1]} {D}
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
