@@ -10,10 +10,10 @@ module controller_tb;
   localparam int  WINDOW       = 32;
   localparam int  EVALUATIONS  = 36;
   localparam int  WINDOW_JUMP  = 16;
-  localparam int  WINDOW_FIRST = 20;
-  localparam int  WINDOW_LAST  = 51;
-  localparam int  READ_LAST    = 52;
-  localparam int  VALID_CLOCK  = 53;
+  localparam int  WINDOW_FIRST = 28;
+  localparam int  WINDOW_LAST  = 59;
+  localparam int  READ_LAST    = 60;
+  localparam int  VALID_CLOCK  = 61;
   localparam int  REST_TAP     = 128;
   localparam int  RESET_LENGTH = 250;
   localparam real PERIOD       = 200.0;
@@ -347,7 +347,7 @@ module controller_tb;
       trial = group + (8 >> (clock / 4));
       return 16 * (trial > GROUPS ? GROUPS : trial);
     end else if (clock < WINDOW_FIRST) begin
-      trial = window_start(group) - 4 + clock - WINDOW_JUMP;
+      trial = window_start(group) - WINDOW_FIRST + clock;
       return trial < 0 ? 0 : trial;
     end else if (clock <= WINDOW_LAST) begin
       return window_start(group) + clock - WINDOW_FIRST;
@@ -1037,7 +1037,7 @@ module controller_tb;
     reversed_current();
     hold_drift_to_last_tap();
     reset_pulse(225, 3.3, "in a conversion");
-    reset_pulse(30, 2.6, "in a window");
+    reset_pulse(40, 2.6, "in a window");
     reset_pulse(10, 0.4, "shorter than a clock in the coarse phase");
     reset_pulse(VALID_CLOCK, 0.4, "shorter than a clock while VALID is high");
 

@@ -6,16 +6,19 @@ photocount datasheet
 =============
 
 photocount converts the current of a photodiode into a signed 16-bit code
-every 50 us, with 2 uA full scale and about 14 bits of resolution. It is built
-for the optical heart-rate front end of a wrist-worn SoC on the SKY130 kit and
-runs from one 1.8 V supply and a 5 MHz clock.
+every 50 us, with 2 uA full scale and about 14 bits of resolution. Two more
+conversion times, 25 us and 100 us, are selected by MODE. It is built for the
+optical heart-rate front end of a wrist-worn SoC on the SKY130 kit and runs
+from one 1.8 V supply and a 5 MHz clock.
 
 A buffered direct-injection front end holds the photodiode at zero bias and
 integrates its current on a MIM capacitor (INT) that is never reset. A
 first-order charge-balancing modulator removes a charge packet in every clock
 in which INT is below its threshold, and counts the packets. At the end of a
 conversion the residue on INT is sampled onto HOLD and read against a 208-tap
-res_high_po ramp while the next conversion integrates. The code is
+res_high_po ramp while the next conversion integrates. The read is coarse-fine:
+four decisions find the group of 16 taps that holds HOLD, and a window of 32
+consecutive taps around that group gives the residue. The code is
 
 ::
 
@@ -35,7 +38,7 @@ The analog core and the controller are connected as shown below.
                                    |     +--- hold ---> HOLD --- residue comparator ---> RES
                           packet --+  PKT         ^                 ^                    |
                      (VREF, VS)   ^               | SAMPLE          | RAMP, C0-C12, F0-F15
-                                  |               +------ controller (CLK, RST_N) <------+
+                                  |               +-- controller (CLK, RST_N, MODE) <---+
                                  DEC                      CODE[15:0], VALID, OVR
 
 2 Ports
@@ -53,9 +56,10 @@ IN             analog     photodiode cathode, held at PDCOM
 PDCOM          input      photodiode anode and zero-bias reference, tied to VSS on the board
 CLK            input      5 MHz clock, 50 % duty cycle
 RST_N          input      asynchronous reset, active low
+MODE[1:0]      input      conversion time: 00 and 11 give 50 us, 01 gives 25 us, 10 gives 100 us
 CODE[15:0]     output     signed code of the last complete conversion
 VALID          output     high for one clock when a new code is on CODE
-OVR            output     a packet in every clock of the conversion, or a residue on the first or last tap
+OVR            output     a packet in every clock of the conversion, or a read with HOLD outside its window
 =============  =========  ===========================================================
 
 3 Timing
@@ -64,29 +68,67 @@ OVR            output     a packet in every clock of the conversion, or a residu
 Every event of a conversion is tied to an edge of CLK. A decision taken at a
 rising edge is registered as PKT at the following falling edge, and its packet
 is delivered while CLK is low. SAMPLE is high in the last clock of a
-conversion. The residue is then read one tap a clock in the first 208 clocks of
-the next conversion. Every read evaluates all 208 taps, so the kick that the
-reads leave on HOLD is the same in every conversion and cancels in the code.
+conversion, and the residue sampled there is read in the first 53 clocks of the
+next conversion.
+
+The read makes 36 evaluations, each at the falling edge of a clock with REN
+high. Between reads the multiplexer rests on tap 128. Four coarse decisions
+(clocks 2, 6, 10 and 14) search the group boundaries (taps 16 to 192) by
+successive approximation, and each is made 500 ns after its tap was selected,
+so that RAMP has settled within 2 taps of a 64-tap jump. The window then starts
+8 taps below the group found (clamped to taps 0 to 31 or 176 to 207). The
+multiplexer jumps to 4 taps below the window in clock 16 and steps one tap a
+clock, so that the 32 window taps (clocks 20 to 51) are all read on the same
+one-tap staircase. The residue is the window's first tap plus the window taps
+below HOLD, which is the 208-tap count whenever every decision is right, and a
+window with no tap or every tap below HOLD flags OVR. Every read makes the same
+evaluations, so the kick that the reads leave on HOLD is the same in every
+conversion and cancels in the code.
 
 The timing of a conversion is given below.
 
 ====================  ==========================================================
 Event                 Timing
 ====================  ==========================================================
-Conversion            250 clocks (50 us at 5 MHz)
+Conversion            250 clocks (50 us at 5 MHz), or as MODE selects
 Decision              rising edge of CLK, INT against VTH
 PKT                   registered at the falling edge of the same clock
 Packet                delivered while CLK is low
-SAMPLE                high in clock 250 of each conversion
-Residue read          one tap a clock in clocks 1 to 208 of the next conversion
+SAMPLE                high in the last clock of each conversion
+Coarse decisions      falling edges of clocks 2, 6, 10 and 14 of the next conversion
+Window                32 taps, falling edges of clocks 20 to 51
 RES                   taken through one flip-flop before the residue sum
-Code latency          209 clocks after the end of its conversion
+Code latency          53 clocks after the end of its conversion
 VALID                 high for one clock with each new code
 Reset assertion       asynchronous on RST_N low
 Reset release         through a two-flop synchronizer
 First code            has no start residue and is not flagged valid
 Reset at power-up     RST_N low for at least 6 us
 ====================  ==========================================================
+
+MODE sets the number of clocks of a conversion. It passes a two-flop
+synchronizer that is not reset, and a new length is loaded at a conversion
+boundary only when two successive samples agree, so a conversion is never
+counted in two modes and the first code after reset is counted in the mode
+that MODE selects. The packet, the clock and the 2 uA full scale are the same
+in every mode, so only the count's range changes. The modes are listed below.
+The latency from the release of RST_N to the first valid code is 3 + N + 53
+clocks, measured on the controller's testbench and in the whole-converter runs
+of section 4.
+
+=====  ==========  =========  ============  ==============  ===========================
+MODE   Conversion  Clocks N   Largest code  Code at 2 uA    First valid code after
+                                            (tt, about)     RST_N release
+=====  ==========  =========  ============  ==============  ===========================
+00     50 us       250        16,208        11,400          306 clocks (61.2 us)
+01     25 us       125        8,208         5,700           181 clocks (36.2 us)
+10     100 us      500        32,208        22,800          556 clocks (111.2 us)
+11     50 us       250        16,208        11,400          306 clocks (61.2 us)
+=====  ==========  =========  ============  ==============  ===========================
+
+The code at 2 uA is 64 N times the photocharge of a clock over the packet
+(400 fC against 560 fC at tt). The largest code is 64 N plus the 208 taps of a
+read and needs a count saturated by an input above full scale.
 
 The controller meets its timing as shown below. The figures come from the
 clean-clone sign-off run (run S in section 4).

@@ -9,7 +9,10 @@ The plan of photocount was reviewed before any design work by reviewers who had
 no part in it and who worked concrete cases through it. The findings are DR-1 to
 DR-16 below, and cases R2-1 and R2-2 come from a second reading of the plan.
 DR-17 to DR-26 come from the review of the first build, which reran the whole
-sign-off and read the converter's waveforms. Each
+sign-off and read the converter's waveforms. DR-27 to DR-30 come from the review
+of the coarse-fine read, the conversion-time modes and the shortened runs, and
+DR-31 to DR-34 from the review of the packet's stop set by feedback, which is
+not built yet. Each
 row gives the failing case, its severity, the fix taken into the design and the
 test or run whose figure would move if the fault came back. A figure named
 ``bench.name`` is printed by that bench and held by the sign-off row in
@@ -76,8 +79,9 @@ The table lists every finding with its cover.
      - serious
      - Two-level multiplexer with one-hot selects; supply bench split into
        the core with d_cosim and the controller's cells over a short window.
-     - ``converter.cpu_s`` (converter_cpu, at most 900 s), printed by
-       every converter run.
+     - ``converter.iterations`` (converter_iterations, at most 450,000 Newton
+       iterations of a judged run, the plan's 900 s at 2 ms an iteration),
+       with ``converter.cpu_s`` printed beside it.
    * - DR-7
      - VALID marked only changed codes, so a host missed repeated codes.
      - minor
@@ -114,9 +118,10 @@ The table lists every finding with its cover.
      - Returning RAMP from the last tap took 56 to 85 ns of settling at
        ss_cold, so the first taps of a read were wrong.
      - minor
-     - The multiplexer rests on tap 0 between reads.
+     - The multiplexer rests on tap 128, the first coarse tap, between
+       reads (tap 0 before the coarse-fine read).
      - ``ramp.settle_own_steps`` (ramp_settling, at most 0.25 steps), and the
-       controller bench (selects on tap 0 between reads).
+       controller bench (the tap of every clock of every read).
    * - DR-13
      - pfet_01v8 needs a gate below VSS for a 0.9 V stop level.
      - serious
@@ -140,7 +145,7 @@ The table lists every finding with its cover.
      - A pruned binary tree still kept about 590 MOSFETs.
      - minor
      - Two-level multiplexer: 208 fine and 13 coarse switches.
-     - ``converter.cpu_s`` (converter_cpu).
+     - ``converter.iterations`` (converter_iterations).
    * - R2-1
      - The agreement row has no lower limit, so a signed figure of -20 %
        passes; the model's INL and DNL figures likewise.
@@ -164,13 +169,15 @@ The table lists every finding with its cover.
      - serious
      - The converter deck runs at reltol 1e-4 with device bypass, since
        1e-3 still left decisions wrong at 10 to 12 mV of overdrive, and it
-       ends at the first valid code after reset (about 100 us, 58 us at
-       2 uA).
+       ends at the first valid code after reset (about 62 us with the
+       coarse-fine read, 13 us at 2 uA, where only the start read is
+       judged).
      - ``converter.wrong_decisions``, every decision of both comparators
        after reset against its simulated inputs beyond 10 mV, at every
        corner at 500 nA and 2 uA and at tt at 10 nA (wrong_decisions,
-       wrong_decisions_fullscale, wrong_decisions_dark); the CPU time of
-       every run (converter_cpu).
+       wrong_decisions_fullscale, wrong_decisions_dark, and in the 25 us
+       mode and the power-up run at tt); the iterations of every run
+       (converter_iterations).
    * - DR-18
      - 64 taps of 1.20 mV on about 6.7 pF held 515 fC against a 552 fC
        packet, a jump of 4.6 codes at every count step.
@@ -235,10 +242,11 @@ The table lists every finding with its cover.
        read stopped at its crossing would make that kick depend on the
        residue, an error of up to one step.
      - serious
-     - REN is high for exactly 208 clocks in every read, taps 0 to 207 in
-       order.
+     - Every read makes exactly 36 evaluations, 4 coarse and 32 window
+       taps, at fixed clocks (208 taps in order before the coarse-fine
+       read).
      - Controller bench: the REN-high clocks of every read and the tap of
-       each evaluation are checked (controller_failures).
+       each clock are checked (controller_failures).
    * - DR-23
      - RST_N released within the recovery time of some registers and not
        others kept SAMPLE high through clock 0 while the count and the read
@@ -261,3 +269,90 @@ The table lists every finding with its cover.
      - ``flow.setup_slack_ns`` and ``flow.hold_slack_ns``
        (controller_setup_slack, controller_hold_slack) at the slow and fast
        Liberty corners.
+   * - DR-27
+     - RAMP settles as one pole and leaves 0.32 (tt) to 0.46 (ss_cold) of
+       a one-tap step at a decision, so a coarse walk of 16-tap steps builds
+       a lag beyond the window's 8 taps of redundancy and a read can be
+       wrong by up to 6 codes without OVR.
+     - serious
+     - The coarse phase is a four-step successive approximation from the
+       resting tap 128, and each coarse decision is made 500 ns after its
+       tap was selected, within 2 taps of a 64-tap jump at ss_cold.
+     - ``ramp.coarse_settle_taps`` (ramp_coarse_settling, at most 2 taps)
+       and ``ramp.coarse_wrong`` with HOLD 9 to 14 taps beside a coarse tap
+       that RAMP has just reached (ramp_coarse_decisions, 0), every corner;
+       ``converter.reads_outside`` (reads_outside, 0) in every converter
+       run.
+   * - DR-28
+     - The first window taps were read while RAMP still settled from a jump
+       of up to 200 taps, a window against a string end reached taps that do
+       not exist, and a HOLD outside a window in the middle read as a valid
+       residue.
+     - serious
+     - The multiplexer jumps to 4 taps below the window and steps one tap a
+       clock with REN low, so the first counted tap is 900 ns from the jump
+       and on the same staircase as the rest. The window is clamped to the
+       string's ends, and a window with no tap or every tap below HOLD flags
+       OVR. The read takes 53 clocks.
+     - ``ramp.window_settle_steps`` (ramp_window_settling, at most 0.1
+       step, every corner); controller bench cases with HOLD below and
+       above the window and at both string ends, each flagged
+       (controller_failures); ``controller.read_clocks`` (read_clocks, at
+       most 64).
+   * - DR-29
+     - A MODE synchronizer reset with every other register would count the
+       first valid code after reset in the 50 us mode whatever MODE says,
+       and a change from 01 to 10 with skewed bits could run one conversion
+       at a third length.
+     - serious
+     - MODE passes two flops that are not reset, and a third holds the
+       previous sample; a length is loaded at a conversion boundary only
+       when the two agree.
+     - Controller bench: reset released with MODE at 1 and at 2, the clock
+       count of the first valid code checked; MODE changed within a
+       conversion, at a boundary edge and with its bits one clock apart in
+       both directions (controller_failures). The flow's timing script
+       fails unless each MODE bit reaches exactly one flip-flop's D pin.
+   * - DR-30
+     - A short 2 uA run from INT at 0 V would measure the power-up climb of
+       20 to 25 clocks, not full-scale operation.
+     - serious
+     - Judged runs start with INT and HOLD at 0.40 V, the operating point
+       solved with them held. INT's extremes and the supply current are
+       taken from INT's first fall through VTH, the current over whole
+       packet-pattern periods. Power-up from 0 V runs once at tt and 2 uA
+       with a 6 us reset.
+     - ``converter.climb_us`` (powerup_climb, at most 6 us),
+       wrong_decisions_powerup and reads_outside_powerup at tt;
+       int_window_low and int_window_high at 2 uA; ``converter.idd_ua``
+       (supply_current).
+   * - DR-31
+     - An amplifier alone on VCG drives the cascode's gate to its floor for
+       the whole discharge and stops the plate only after taking it below
+       VS, 7 to 17 % of the packet at ss_cold.
+     - serious
+     - Open: the stop set by a diode on VCG with a transconductor steering
+       a bounded current into it is not built.
+     - None yet; packet_int_dependence, packet_back_to_back and
+       plate_stop_mismatch stay on the pending list.
+   * - DR-32
+     - The stop's loop changes its pole through every transfer, and a gain
+       of 10 that does not ring needs 23 to 38 uA.
+     - serious
+     - Open, with DR-31: a loop gain near 3 and a stability row at the
+       transfer's start, its stop and a tenth of the stop current.
+     - None yet.
+   * - DR-33
+     - A single-stage amplifier cannot reach the cascode's gate level of
+       0.27 V at ss_cold and 1.62 V.
+     - serious
+     - Open, with DR-31: the transconductor steers current into the
+       diode-anchored node.
+     - None yet.
+   * - DR-34
+     - A pair large enough for a 1.3 mV offset loads VS and TOP with about
+       0.6 pF and 0.1 to 0.2 pF.
+     - serious
+     - Open, with DR-31: a small auto-zeroed pair whose kT/C enters the
+       noise estimate.
+     - None yet.

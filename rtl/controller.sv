@@ -23,9 +23,9 @@ module controller #(
   // Read schedule, in clocks of the conversion
   localparam int GROUPS       = 12;
   localparam int WINDOW_JUMP  = 16;
-  localparam int WINDOW_FIRST = 20;
-  localparam int WINDOW_LAST  = 51;
-  localparam int READ_LAST    = 52;
+  localparam int WINDOW_FIRST = 28;
+  localparam int WINDOW_LAST  = 59;
+  localparam int READ_LAST    = 60;
   localparam int WINDOW       = 32;
   localparam int LAST_START   = 176;
 
@@ -86,18 +86,20 @@ module controller #(
 
   // Window
   // The window opens 8 taps below the group found and is clamped to the
-  // string's first or last 32 taps. The selects enter it 4 taps early, or
-  // wait on tap 0 when it is clamped there.
+  // string's first or last 32 taps. The selects enter it 12 taps early and
+  // step one tap a clock, or wait on tap 0 until the walk reaches it, because
+  // part of each jump returns slowly through VTH's filter on the string.
   wire [7:0] window_start = group == 4'd0 ? 8'd0
                           : group == 4'(GROUPS) ? 8'(LAST_START)
                           : {group, 4'd0} - 8'd8;
-  wire       window_wait  = group == 4'd0 && read_clock <= 6'(WINDOW_FIRST);
-  wire [3:0] entry_group  = group_next == 4'd0 ? 4'd0
+  wire       window_wait  = group == 4'd0 && read_clock <= 6'(WINDOW_FIRST)
+                          || group == 4'd1 && read_clock <= 6'(WINDOW_FIRST - 8);
+  wire [3:0] entry_group  = group_next <= 4'd1 ? 4'd0
                           : group_next == 4'(GROUPS) ? 4'd10
-                          : group_next - 4'd1;
-  wire [3:0] entry_fine   = group_next == 4'd0 ? 4'd0
-                          : group_next == 4'(GROUPS) ? 4'd12
-                          : 4'd4;
+                          : group_next - 4'd2;
+  wire [3:0] entry_fine   = group_next <= 4'd1 ? 4'd0
+                          : group_next == 4'(GROUPS) ? 4'd4
+                          : 4'd12;
   wire [5:0] above_end    = above + 6'(res_taken);
   wire [7:0] residue_end  = window_start + 8'(above_end);
   wire       end_clipped  = above_end == 6'd0 || above_end == 6'(WINDOW);

@@ -1,6 +1,6 @@
 # photocount
 
-photocount is a photocurrent-to-digital converter IP for the optical heart-rate and pulse-oximetry front end of a wrist-worn SoC, on the SKY130 kit at 1.8 V. It converts up to 2 uA of photodiode current into a signed 16-bit code every 50 us, with about 14 bits of resolution. A buffered direct-injection stage holds the photodiode at zero bias and integrates its current on a MIM capacitor that is never reset. A first-order charge-balancing modulator removes a charge packet in each 5 MHz clock in which the integrator is below its threshold, and counts the packets. At the end of each conversion the residue on the integrator is sampled and read against a 208-tap res_high_po ramp while the next conversion integrates, so the code
+photocount is a photocurrent-to-digital converter IP for the optical heart-rate and pulse-oximetry front end of a wrist-worn SoC, on the SKY130 kit at 1.8 V. It converts up to 2 uA of photodiode current into a signed 16-bit code every 50 us, with about 14 bits of resolution, or every 25 us or 100 us as MODE selects. A buffered direct-injection stage holds the photodiode at zero bias and integrates its current on a MIM capacitor that is never reset. A first-order charge-balancing modulator removes a charge packet in each 5 MHz clock in which the integrator is below its threshold, and counts the packets. At the end of each conversion the residue on the integrator is sampled and read against a 208-tap res_high_po ramp while the next conversion integrates, first coarse and then over a window of 32 taps, so the code
 
     code = 64 x count + residue(start) - residue(end)
 
@@ -17,7 +17,7 @@ The analog core and the controller exchange PKT and RES one way, and SAMPLE, REN
                                    |     +--- hold ---> HOLD --- residue_comparator -> RES
                           packet --+  PKT        ^                 ^                   |
                      (VREF, VS)   ^              | SAMPLE          | RAMP, C0-C12, F0-F15
-                                  |              +------ controller (CLK, RST_N) <-----+
+                                  |              +-- controller (CLK, RST_N, MODE) <--+
                                  DEC                     CODE[15:0], VALID, OVR
 
 | Block | File | Contents |
@@ -30,7 +30,7 @@ The analog core and the controller exchange PKT and RES one way, and SAMPLE, REN
 | residue_comparator | analog/residue_comparator.spice | low-noise PMOS StrongARM with set-reset latch, HOLD against RAMP at the falling edge |
 | ramp | analog/ramp.spice | 5 uA res_high_po string with VS, VTH and 208 taps of 1.2 mV, the section from VS to VREF in 233 tap units, two-level NMOS multiplexer |
 | photocount_core | analog/photocount_core.spice | the analog top level with estimated wire loads |
-| controller | rtl/controller.sv | packet count, conversion timing, residue read and code arithmetic, RES and reset synchronizers |
+| controller | rtl/controller.sv | packet count, conversion timing and modes, coarse-fine residue read and code arithmetic, RES, MODE and reset synchronizers |
 | layout | layout/photocount_layout.py | klayout.db drawing of the six cells of the core |
 
 ## 2 Ports and timing
@@ -46,13 +46,14 @@ The IP has the ports below. The bench drives every input through a source impeda
 | PDCOM | input | photodiode anode, the zero-bias reference, tied to VSS on the board |
 | CLK | input | 5 MHz clock, 50 % duty |
 | RST_N | input | asynchronous reset, active low |
+| MODE[1:0] | input | conversion time: 00 and 11 give 50 us (250 clocks), 01 gives 25 us (125), 10 gives 100 us (500) |
 | CODE[15:0] | output | signed code of the last complete conversion |
 | VALID | output | high for one clock when a new code is on CODE, once per conversion |
-| OVR | output | a packet in every clock, or a residue on the first or last tap |
+| OVR | output | a packet in every clock, or a read with HOLD outside its window |
 
-A conversion is 250 clocks. A decision is taken at each rising edge of CLK, registered as PKT at the falling edge, and a packet is delivered while CLK is low. SAMPLE is high in the last clock of a conversion, and the residue is read one tap a clock in the first 208 clocks of the next. RES passes one flip-flop before the residue sum, so a code appears 209 clocks after the end of its conversion. Every read evaluates all 208 taps, so the kick that the reads leave on HOLD is the same in every conversion and cancels. RST_N is asserted asynchronously and released through a two-flop synchronizer. The first code after reset has no start residue and is not flagged valid. RST_N must stay low for at least 6 us after power-up, so that packets bring INT into its window while SAMPLE keeps HOLD on it.
+A conversion is 250 clocks in the default mode. A decision is taken at each rising edge of CLK, registered as PKT at the falling edge, and a packet is delivered while CLK is low. SAMPLE is high in the last clock of a conversion, and the residue is read in the first 53 clocks of the next. The read makes 36 evaluations: four coarse decisions, 500 ns after each select change, find the group of 16 taps that holds HOLD by successive approximation from the resting tap 128, and a window of 32 consecutive taps, from 8 taps below that group and clamped to the string's ends, gives the residue as its first tap plus the window taps below HOLD. The multiplexer reaches the window through four one-tap steps with REN low, so every counted window tap is read on the same staircase. RES passes one flip-flop before the residue sum, and a code appears 53 clocks after the end of its conversion. Every read makes the same evaluations, so the kick that the reads leave on HOLD is the same in every conversion and cancels. MODE passes a two-flop synchronizer that is not reset, and a new conversion length is loaded at a conversion boundary only when two successive samples agree. RST_N is asserted asynchronously and released through a two-flop synchronizer. The first code after reset has no start residue and is not flagged valid, so the first valid code comes 3 + N + 53 clocks after the release of RST_N (306 clocks in the default mode). RST_N must stay low for at least 6 us after power-up, so that packets bring INT into its window while SAMPLE keeps HOLD on it.
 
-Above full scale a packet is requested in every clock, and every code whose count saturated or whose read sits on the first or last tap carries OVR, with VALID pulsing as usual. A reversed photodiode current cuts the injection transistor off, so the code reads 0 within +/-1, as in the dark, and is not flagged. RST_N pulsed low in a conversion or a read clears CODE, VALID and OVR at once, and the next code after the start read is valid. The controller's testbench checks each of these cases, and the datasheet, doc/datasheet.rst, gives the behaviour in full with the electrical characteristics, curves and application notes.
+Above full scale a packet is requested in every clock, and every code whose count saturated or one of whose reads found HOLD outside its window carries OVR, with VALID pulsing as usual. A reversed photodiode current cuts the injection transistor off, so the code reads 0 within +/-1, as in the dark, and is not flagged. RST_N pulsed low in a conversion or a read clears CODE, VALID and OVR at once, and the next code after the start read is valid. The controller's testbench checks each of these cases, and the datasheet, doc/datasheet.rst, gives the behaviour in full with the electrical characteristics, curves and application notes.
 
 ## 3 Results
 
