@@ -128,6 +128,11 @@ CHOLD HOLD  0 2p
 XRES  CLK EN HOLD RAMP RES VDD 0 residue_comparator
 * estimated wire and register input
 CwRES RES   0 10f
+* HOLD is moved to each read case's level through this switch, which closes
+* only in a clock without a decision. RHLD alone would take milliseconds.
+VHSET HSET  0 0
+SHLD  HOLDS HOLD HSET 0 holdset
+.model holdset sw vt=0.9 vh=0.1 ron=1k roff=1e15
 
 .option method=gear
 
@@ -149,6 +154,7 @@ let tap0_v = taps[0]
 let vth_v = v(vth)
 let vs_v = v(vs)
 let iref_ua = -1e6*i(vvref)
+let supply = v(vdd)
 let step = (taps[207] - taps[0])/207
 let step_mv = 1000*step
 let deviation = abs(taps[1,207] - taps[0,206] - step)
@@ -156,8 +162,8 @@ let step_max_pct = 100*vecmax(deviation)/step
 let tap_list = taps
 
 * ------------------------------------------------------------------------------
-* Read: RAMP against its static tap, 95 ns after each select change and just
-* before the next one. A read charges the RAMP decoupling at a steady rate
+* Staircase: RAMP against its static tap, 95 ns after each select change and
+* just before the next one. A read charges the RAMP decoupling at a steady rate
 * through the string, so RAMP lags its taps by that rate times the string's
 * time constant, at 95 ns and at 195 ns alike.
 * ------------------------------------------------------------------------------
@@ -186,15 +192,262 @@ let settle_err_steps = worst
 let lag_end_steps = lag
 let settle_own_steps = own
 
-echo "tap0_v = $&op1.tap0_v"
-echo "vth_v = $&op1.vth_v"
-echo "vs_v = $&op1.vs_v"
-echo "step_mv = $&op1.step_mv"
-echo "step_max_pct = $&op1.step_max_pct"
-echo "settle_err_steps = $&settle_err_steps"
-echo "settle_worst_tap = $&worst_tap"
-echo "lag_end_steps = $&lag_end_steps"
-echo "settle_own_steps = $&settle_own_steps"
-echo "iref_ua = $&op1.iref_ua"
+if length(v(ramp)) > 10194
+  echo "tap0_v = $&op1.tap0_v"
+  echo "vth_v = $&op1.vth_v"
+  echo "vs_v = $&op1.vs_v"
+  echo "step_mv = $&op1.step_mv"
+  echo "step_max_pct = $&op1.step_max_pct"
+  echo "settle_err_steps = $&settle_err_steps"
+  echo "settle_worst_tap = $&worst_tap"
+  echo "lag_end_steps = $&lag_end_steps"
+  echo "settle_own_steps = $&settle_own_steps"
+  echo "iref_ua = $&op1.iref_ua"
+else
+  echo "error: the staircase transient stopped early"
+end
+
+* ------------------------------------------------------------------------------
+* Coarse-fine read: schedule
+* ------------------------------------------------------------------------------
+* Twelve coarse phases of 16 clocks, alternately on the paths 128, 64, 96, 80
+* and 128, 192, 160, 176. Each step's select changes in its first clock and
+* REN is high in its third. Before each step HOLD is set 9 to 14 taps from
+* the step's tap, on the side the jump came from, so every decision must read
+* against RAMP's lag and the path is the one that HOLD gives. The decision on
+* tap 128 is left out, as no jump precedes it.
+setplot op1
+let phases = 12
+let walk = 16*phases + 5
+let clocks = walk + 21
+let tap = vector(clocks)*0
+let ren = vector(clocks)*0
+let hset = vector(clocks)*0
+let hold_level = vector(clocks)*0
+let expected = vector(clocks)*0 - 1
+let largest = vector(clocks)*0
+let path = vector(4)
+let r = 0
+while r < phases
+  let offset = 9 + floor(r/2)
+  let base = 16*r
+  let path[0] = 128
+  if r % 2 > 0
+    let path[1] = 192
+    let path[2] = 160
+    let path[3] = 176
+  else
+    let path[1] = 64
+    let path[2] = 96
+    let path[3] = 80
+  end
+  let j = 0
+  while j < 16
+    let tap[base + j] = path[floor(j/4)]
+    let j = j + 1
+  end
+  let i = 1
+  while i < 4
+    let decision = base + 4*i + 2
+    if path[i] > path[i - 1]
+      let near = path[i] - offset
+      let expected[decision] = 0
+    else
+      let near = path[i] + offset
+      let expected[decision] = 1
+    end
+    let hset[decision - 3] = 1
+    let hold_level[decision - 3] = op1.tap_list[near]
+    let ren[decision] = 1
+    let i = i + 1
+  end
+  let largest[base + 6] = 1
+  let r = r + 1
+end
+
+* window of the last phase (176 to 148, then one tap a clock to its first
+* counted tap 152), and a walk from 132 to 152 with the same REN and HOLD
+let j = 16
+while j < 21
+  let tap[16*(phases - 1) + j] = 132 + j
+  let j = j + 1
+end
+let j = 0
+while j < 21
+  let tap[walk + j] = 132 + j
+  let ren[walk + j] = ren[16*(phases - 1) + j]
+  let hset[walk + j] = hset[16*(phases - 1) + j]
+  let hold_level[walk + j] = hold_level[16*(phases - 1) + j]
+  let j = j + 1
+end
+let window = 16*(phases - 1) + 20
+
+* HOLD in every clock
+let k = 0
+while k < clocks
+  if hset[k] < 0.5
+    if k > 0
+      let hold_level[k] = hold_level[k - 1]
+    else
+      let hold_level[k] = hold_level[3]
+    end
+  end
+  let k = k + 1
+end
+
+* ------------------------------------------------------------------------------
+* Coarse-fine read: sources
+* ------------------------------------------------------------------------------
+* Each source changes 2 ns after the rising edge of a clock, as the selects.
+let stop = 201n + 200n*(clocks - 1)
+let line = 0
+while line < 31
+  if line < 13
+    let level = op1.supply*(floor(tap/16) eq line)
+    set source = "vc$&line"
+  else
+    if line < 29
+      let level = op1.supply*((tap - 16*floor(tap/16)) eq (line - 13))
+      let fine = line - 13
+      set source = "vf$&fine"
+    else
+      if line < 30
+        let level = op1.supply*ren
+        set source = "ven"
+      else
+        let level = hold_level
+        set source = "vhld"
+      end
+    end
+  end
+  let changes = 0
+  let k = 1
+  while k < clocks
+    if level[k] ne level[k - 1]
+      let changes = changes + 1
+    end
+    let k = k + 1
+  end
+  let wave = vector(4 + 4*changes)
+  let wave[0] = 0
+  let wave[1] = level[0]
+  let n = 2
+  let k = 1
+  while k < clocks
+    if level[k] ne level[k - 1]
+      let wave[n] = 102n + 200n*k
+      let wave[n + 1] = level[k - 1]
+      let wave[n + 2] = 103n + 200n*k
+      let wave[n + 3] = level[k]
+      let n = n + 4
+    end
+    let k = k + 1
+  end
+  let wave[n] = stop
+  let wave[n + 1] = level[clocks - 1]
+  alter $source pwl = wave
+  let line = line + 1
+end
+
+* HOLD switch, closed from 5 ns to 150 ns of each clock that sets HOLD
+let pulses = 0
+let k = 0
+while k < clocks
+  let pulses = pulses + hset[k]
+  let k = k + 1
+end
+let wave = vector(4 + 8*pulses)
+let wave[0] = 0
+let wave[1] = 0
+let n = 2
+let k = 0
+while k < clocks
+  if hset[k] > 0.5
+    let wave[n] = 105n + 200n*k
+    let wave[n + 1] = 0
+    let wave[n + 2] = 106n + 200n*k
+    let wave[n + 3] = op1.supply
+    let wave[n + 4] = 250n + 200n*k
+    let wave[n + 5] = op1.supply
+    let wave[n + 6] = 251n + 200n*k
+    let wave[n + 7] = 0
+    let n = n + 8
+  end
+  let k = k + 1
+end
+let wave[n] = stop
+let wave[n + 1] = 0
+alter vhset pwl = wave
+
+* ------------------------------------------------------------------------------
+* Coarse-fine read: RAMP at the decisions
+* ------------------------------------------------------------------------------
+* RAMP and HOLD are read as the decision's clock starts to fall, before the
+* comparator kicks them, and RES 1 ns before the next rising edge. The coarse
+* figure takes the 64-tap steps from tap 128. The window figure is RAMP's
+* error on tap 152 after the jump less its error there on the walk, in steps.
+delete all
+save v(ramp) v(hold) v(res)
+tran 1n $&stop 0 20n
+linearize v(ramp) v(hold) v(res)
+let clocks = op1.clocks
+let walk = op1.walk
+let window = op1.window
+let tap = op1.tap
+let expected = op1.expected
+let largest = op1.largest
+let hold_level = op1.hold_level
+let complete = length(v(ramp)) > 200 + 200*(clocks - 1)
+let cases = 0
+let wrong = 0
+let misplaced = 0
+let coarse = 0
+let k = 0
+while k < clocks
+  if expected[k] > -0.5
+    let index = 200 + 200*k
+    let error = (v(ramp)[index] - op1.tap_list[tap[k]])/op1.step
+    if largest[k] > 0.5
+      let coarse = max(coarse, abs(error))
+    end
+    if abs(v(hold)[index] - hold_level[k]) > 0.5*op1.step
+      let misplaced = misplaced + 1
+    end
+    let outcome = v(res)[index + 99]/op1.supply
+    if expected[k] > 0.5
+      if outcome < 0.8
+        let wrong = wrong + 1
+      end
+    else
+      if outcome > 0.2
+        let wrong = wrong + 1
+      end
+    end
+    let cases = cases + 1
+  end
+  let k = k + 1
+end
+let jump_error = v(ramp)[200 + 200*window] - op1.tap_list[152]
+let walk_error = v(ramp)[200 + 200*(walk + 20)] - op1.tap_list[152]
+let coarse_settle_taps = coarse
+let window_settle_steps = abs(jump_error - walk_error)/op1.step
+let coarse_wrong = wrong
+
+if complete < 0.5
+  echo "error: the read transient stopped early"
+else
+  if misplaced > 0.5
+    echo "error: HOLD missed its level at $&misplaced of $&cases decisions"
+  else
+    if cases < 36
+      echo "error: $&cases coarse decisions counted, not 36"
+    else
+      echo "coarse_settle_taps = $&coarse_settle_taps"
+      echo "window_settle_steps = $&window_settle_steps"
+      echo "coarse_wrong = $&coarse_wrong"
+    end
+  end
+end
+rusage all
 .endc
 .end
