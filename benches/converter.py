@@ -38,11 +38,11 @@ PERIOD = 200e-9
 CODE_BITS = [f"v(code{bit})" for bit in range(15, -1, -1)]
 COARSE_LINES = [f"v(c{line})" for line in range(13)]
 FINE_LINES = [f"v(f{line})" for line in range(16)]
-# A read makes 4 coarse and 32 window evaluations, at most 6 clocks apart;
-# reads are at least 72 clocks apart.
+# A read makes 4 coarse and 32 window evaluations, at most 14 clocks apart;
+# reads are at least 64 clocks apart.
 COARSE_STEPS = 4
 WINDOW = 32
-READ_GAP = 10
+READ_GAP = 30
 COLUMNS = ["v(clk)", "v(pkt)", "v(res)", "v(sample)", "v(ren)", "v(valid)", "v(ovr)", "v(xcore.int)",
            "v(xcore.hold)", "v(xcore.ramp)", "v(xcore.vth)", "v(xcore.dec)", "qin", "i(vdda)", "i(vref)", "v(in)"] + COARSE_LINES + FINE_LINES + CODE_BITS
 # The controller's input bridge takes PKT and RES 0.1 ns after the clock

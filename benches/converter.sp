@@ -9,7 +9,7 @@ photocount converter, 500 nA from reset to the first valid code
 
 * Run length
 * A judged run starts with INT and HOLD at 0.40 V, near VTH, and a reset of
-* 1 us, and the first valid code of the mode comes 3 + N + 53 clocks after
+* 1 us, and the first valid code of the mode comes 3 + N + 61 clocks after
 * the release (N = 250, 125 or 500 clocks). The full-scale rows need only
 * the read of the residue sampled at the release, and the power-up run from
 * 0 V its 6 us reset and that read. A run above full scale goes on to its
@@ -19,9 +19,9 @@ photocount converter, 500 nA from reset to the first valid code
 .param after=0
 .param clocks={mode == 1 ? 125 : (mode == 2 ? 500 : 250)}
 .param release={powerup > 0 ? 6u : 1u}
-.param first_code={release + (clocks + 60) * 200n}
-.param start_read={release + 62 * 200n}
-.param third_code={release + (3 * clocks + 60) * 200n}
+.param first_code={release + (clocks + 68) * 200n}
+.param start_read={release + 70 * 200n}
+.param third_code={release + (3 * clocks + 68) * 200n}
 .param step_at={release + (clocks + 3) * 200n}
 .csparam tstop={after > 0 ? third_code : (iph > 2u ? first_code : (iph > 1u ? start_read : first_code))}
 

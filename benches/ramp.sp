@@ -218,8 +218,8 @@ end
 * tap 128 is left out, as no jump precedes it.
 setplot op1
 let phases = 12
-let walk = 16*phases + 5
-let clocks = walk + 21
+let walk = 16*phases + 13
+let clocks = walk + 29
 let tap = vector(clocks)*0
 let ren = vector(clocks)*0
 let hset = vector(clocks)*0
@@ -265,22 +265,23 @@ while r < phases
   let r = r + 1
 end
 
-* window of the last phase (176 to 148, then one tap a clock to its first
-* counted tap 152), and a walk from 132 to 152 with the same REN and HOLD
+* window of the last phase (176 to 140, the largest jump into a window,
+* then one tap a clock to its first counted tap 152 twelve clocks later),
+* and a walk from 124 to 152 with the same REN and HOLD
 let j = 16
-while j < 21
-  let tap[16*(phases - 1) + j] = 132 + j
+while j < 29
+  let tap[16*(phases - 1) + j] = 124 + j
   let j = j + 1
 end
 let j = 0
-while j < 21
-  let tap[walk + j] = 132 + j
+while j < 29
+  let tap[walk + j] = 124 + j
   let ren[walk + j] = ren[16*(phases - 1) + j]
   let hset[walk + j] = hset[16*(phases - 1) + j]
   let hold_level[walk + j] = hold_level[16*(phases - 1) + j]
   let j = j + 1
 end
-let window = 16*(phases - 1) + 20
+let window = 16*(phases - 1) + 28
 
 * HOLD in every clock
 let k = 0
@@ -428,7 +429,7 @@ while k < clocks
   let k = k + 1
 end
 let jump_error = v(ramp)[200 + 200*window] - op1.tap_list[152]
-let walk_error = v(ramp)[200 + 200*(walk + 20)] - op1.tap_list[152]
+let walk_error = v(ramp)[200 + 200*(walk + 28)] - op1.tap_list[152]
 let coarse_settle_taps = coarse
 let window_settle_steps = abs(jump_error - walk_error)/op1.step
 let coarse_wrong = wrong

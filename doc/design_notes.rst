@@ -346,3 +346,66 @@ and its fix, newest last within each block.
    which was heading for about 125 minutes against CI's 120. Their rows now
    lead the project's rows, and the model's mismatch samples leave the
    comparator bench out. The next clean-clone run took 103 minutes.
+
+6 Coarse-fine read and shorter runs
+===================================
+
+6.1 Window read while RAMP still returned through VTH's filter
+   The first schedule entered the window 4 taps early and counted its first
+   tap 900 ns after the jump. The ramp bench then left 0.26 (tt), 0.34
+   (ss_cold) and 0.17 (ff_hot) steps of the largest jump into a window at
+   that tap, against 0.1 step. RAMP is not a single pole: VTH's filter
+   (50 kOhm into about 5.3 pF from tap 92) takes about 5 % of every jump
+   through the string and gives it back with a time constant of about
+   0.5 us, while the fast pole is 72 ns at tt. A quarter of RAMP's capacitor
+   still left 0.11 step at ss_cold, and RAMP's capacitor cannot go below the
+   noise budget's 0.85 pF. The multiplexer now jumps to 12 taps below the
+   window and walks up one tap a clock with REN low, so the read takes 61
+   clocks. The same bench then gives 0.021 (tt) and 0.049 (ss_cold) steps,
+   with the coarse decisions 1.34 and 1.67 taps from their settled tap and
+   none of 36 wrong (`signoff sim ... ramp` at tt and ss_cold, schematic
+   ramp, extracted residue comparator). A larger resistor in VTH's filter
+   would remove the tail at its source, and is left for a revision of the
+   string.
+
+6.2 Whole-converter runs cut to their rows
+   This is the fourth attempt at the run's cost, after the tolerance
+   (note 3.8), the shorter run (note 4.8) and the integration method (note
+   4.9). The row is now held by the transient's Newton iterations
+   (converter_iterations, at most 450,000), because ngspice's analysis time
+   is elapsed time (note 4.10) and the shared machines differ by up to 2.2
+   times for the same count. Judged runs start at INT = HOLD = 0.40 V with
+   a 1 us reset, the coarse-fine read takes 61 clocks instead of 209, and
+   the 2 uA runs end after the read of the residue sampled at the release.
+   The tt run at 500 nA made 545,142 iterations and 165,760 timepoints with
+   the 53-clock read, against 1,063,435 and 325,090 before, and the 2 uA run
+   161,451. The 500 nA and 10 nA runs stay above the row, because a judged
+   code needs a whole conversion of 250 clocks and its read, about 1,750
+   iterations a clock.
+
+   A 24 us window of the tt deck (reset, the read of the first residue and
+   57 clocks of counting; 47,061 accepted and 18,070 rejected timepoints,
+   28 %) shows where a clock's timepoints go. Of the accepted ones, 55 % lie
+   in the first 20 ns after the rising edge, where the decision comparator
+   regenerates and the controller's outputs change, and 32 % in the 50 ns
+   after the falling edge, where PKT is registered, the packet's phases
+   switch and the residue comparator regenerates. The 160 ns between them
+   hold 13 %, at the 10 ns step limit. A clock with REN high takes 490
+   timepoints, one without 344, and a clock with a packet 434 against 322.
+   A cheaper run therefore needs fewer or softer edges in every clock, not
+   a shorter read.
+
+6.3 Code above the charge balance
+   The converter's codes at 500 nA sat 0.7 to 2.3 codes above the charge
+   balance in earlier runs, and the photodiode node settling after power-up
+   was a candidate. The runs from INT at 0.40 V rule it out: IN moved by
+   0.002 mV over the judged conversion at tt, 0.006 codes on the
+   photodiode's 20 pF, and its 350 MOhm shunt carried 10 pA, 0.06 codes.
+   With the quantization of both reads taken out (HOLD on each read's own
+   tap scale), the tt code lies 1.9 codes above the charge balance in
+   50 us at 500 nA, 0.6 in 25 us at 500 nA and 0.6 in 50 us at 10 nA
+   (`signoff sim signoff/photocount.toml converter --corner tt`, 53-clock
+   read). These fit neither a constant current into INT nor an error of
+   the packet that the bench sizes from INT's own steps alone. The offset
+   is 0.07 % of the code, a fifteenth of the conversion row, and its
+   cause stays open.

@@ -77,8 +77,9 @@ The table lists every finding with its cover.
      - A tree multiplexer and the controller as kit cells made the longest
        runs overrun the CI time.
      - serious
-     - Two-level multiplexer with one-hot selects; supply bench split into
-       the core with d_cosim and the controller's cells over a short window.
+     - Two-level multiplexer with one-hot selects; the supply current is
+       the core's in the converter bench's 2 uA run with d_cosim plus the
+       controller's cells over a short window run beside it.
      - ``converter.iterations`` (converter_iterations, at most 450,000 Newton
        iterations of a judged run, the plan's 900 s at 2 ms an iteration),
        with ``converter.cpu_s`` printed beside it.
@@ -150,11 +151,10 @@ The table lists every finding with its cover.
      - The agreement row has no lower limit, so a signed figure of -20 %
        passes; the model's INL and DNL figures likewise.
      - serious
-     - agreement.error_pct, model.inl_pct and model.dnl_lsb are defined as
+     - converter.agreement_pct, model.inl_pct and model.dnl_lsb are defined as
        magnitudes (the largest absolute deviation).
-     - ``model.inl_pct`` and ``model.dnl_lsb`` are magnitudes, and their
-       tests feed errors of both signs. The agreement bench is not built
-       yet and is listed as open.
+     - ``model.inl_pct``, ``model.dnl_lsb`` and ``converter.agreement_pct``
+       are magnitudes, and their tests feed errors of both signs.
    * - R2-2
      - A residue read at half its true scale, or stuck, still passes the
        1 % conversion row at 500 nA.

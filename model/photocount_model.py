@@ -45,7 +45,7 @@ Left out, each with the figure that bounds it:
   coarse decision comes 500 ns after its select, so RAMP's time constant of
   90 to 130 ns leaves about 1.4 taps of its largest jump (64 taps), well
   inside the window's 8.
-- The read's timing. It ends in clock 53, before the next sample even in
+- The read's timing. It ends in clock 61, before the next sample even in
   the 125-clock mode, so its kicks reach INT at the sample that follows it.
 - A change of MODE. Each mode is run on its own from INT at VTH. The
   controller loads a new length only at a conversion boundary, and the

@@ -136,15 +136,17 @@ The plot below shows the converter run at tt and 500 nA on the extracted cells, 
 
 The project needs the machine's tools: ngspice 45 with d_cosim for Icarus, Icarus Verilog, Yosys, the stock OpenROAD flow, Magic, Netgen, KLayout with its Python module (`PYTHON_EXE`, by default /opt/eda/bin/python3), the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`. `signoff` judges the project; its last line decides, and only `SIGNOFF PASS` is signed off. Python packages (numpy, scipy, pytest, matplotlib) are installed by `make setup`.
 
-Run the whole converter at the typical corner on its default 500 nA input, printing the code and the other figures of the run:
+Run the whole converter at the typical corner on its default 500 nA input, in the 50 us mode, printing the code and the other figures of the run:
 
     make setup converter
+
+The run takes about 10 to 15 minutes of one core (545,000 Newton iterations at tt) and passes on the controller's progress lines (each conversion's start and each code, with its simulated time) while it goes. Its exit status is that of `signoff sim`, which is 1 whenever a row of the run is missed, pending or not. The run's Newton iterations stay above the 450,000 of row converter_iterations (signoff/pending), so `make converter` ends in a make error even when the conversion itself is met. Read the rows it prints, and `signoff run` for the verdict.
 
 Run the tests: the unit tests of the measurement code, then `signoff run` on each configuration in `signoff/`, then the list of open items:
 
     make setup test
 
-`.ci/run` does the second on a fresh machine. Items not met or not built yet are listed, with their reasons, in `signoff/pending`, which the tests print. `make layout` draws the six cells into build/gds, `make layout-png` redraws doc/layout.png, `make plots` redraws the datasheet's model, noise and packet curves, `make crossings` runs the block benches at the corner crossings on the drawn cells, and `make overrange` runs the whole converter at 3.5 uA, beyond full scale, at tt. The last two take minutes to hours and are kept out of CI.
+`.ci/run` does the second on a fresh machine. Items not met or not built yet are listed, with their reasons, in `signoff/pending`, which the tests print. `make layout` draws the six cells into build/gds, `make layout-png` redraws doc/layout.png, `make plots` redraws the datasheet's model, noise and packet curves, `make crossings` runs the block benches at the corner crossings on the drawn cells, `make converter-100us` runs the converter in the 100 us mode at 500 nA at tt, and `make overrange` runs the whole converter at 3.5 uA, beyond full scale, at tt and then at 500 nA until a code without OVR. The last three take tens of minutes to hours and are kept out of CI.
 
 ## 5 Layout
 
@@ -172,7 +174,7 @@ The cells have the areas below (bounding boxes, from the LVS check of each cell'
 | benches/ | ngspice decks, the measurement code of the command benches, the controller's d_cosim wrapper and its self-checking bench |
 | flow/ | the controller's settings and timing script for the stock OpenROAD flow |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| scripts/ | set-up, the flow run, the netlist conversion for the supply bench and the plots |
+| scripts/ | set-up, the flow run, the netlist conversion for the converter bench's supply window and the plots |
 | tests/ | unit tests, and planted faults under tests/faults/ |
 | layout/ | the klayout.db script that draws the six cells |
 | crossings/ | the configuration of the corner crossings, run outside CI |
