@@ -377,11 +377,12 @@ and its fix, newest last within each block.
    times for the same count. Judged runs start at INT = HOLD = 0.40 V with
    a 1 us reset, the coarse-fine read takes 61 clocks instead of 209, and
    the 2 uA runs end after the read of the residue sampled at the release.
-   The tt run at 500 nA made 545,142 iterations and 165,760 timepoints with
-   the 53-clock read, against 1,063,435 and 325,090 before, and the 2 uA run
-   161,451. The 500 nA and 10 nA runs stay above the row, because a judged
-   code needs a whole conversion of 250 clocks and its read, about 1,750
-   iterations a clock.
+   With the 61-clock read the tt run at 500 nA made 559,475 iterations and
+   170,064 timepoints, against 1,063,435 and 325,090 before, the 10 nA run
+   491,623 and the 2 uA run 178,653 (`signoff sim signoff/photocount.toml
+   converter --corner tt`, commit 92ad501). The 500 nA and 10 nA runs stay
+   above the row, because a judged code needs a whole conversion of 250
+   clocks and its read, about 1,750 iterations a clock.
 
    A 24 us window of the tt deck (reset, the read of the first residue and
    57 clocks of counting; 47,061 accepted and 18,070 rejected timepoints,
