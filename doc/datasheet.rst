@@ -131,7 +131,7 @@ The code at 2 uA is 64 N times the photocharge of a clock over the packet
 read and needs a count saturated by an input above full scale.
 
 The controller meets its timing as shown below. The figures come from the
-clean-clone sign-off run (run S in section 4).
+clean-clone sign-off run (run C in section 4).
 
 ==================================  =========  ============  ================================================
 Row                                 Limit      Result        Bench and conditions
@@ -139,7 +139,9 @@ Row                                 Limit      Result        Bench and condition
 Setup slack, 5 % derate             >= 0 ns    49.8 ns       flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty
 Hold slack, 5 % derate              >= 0 ns    0.11 ns       flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty
 Routing violations                  0          0             flow
-Testbench failures                  0          0             controller, Icarus, 20,388 checks over 69 codes
+Testbench failures                  0          0             controller, Icarus, 106,886 checks over 356 codes
+Clocks from a conversion's end      <= 64      61            controller, Icarus
+to its code
 Outputs unknown after reset         0          0             controller, Icarus
 ==================================  =========  ============  ================================================
 
@@ -158,26 +160,17 @@ hold and both comparators are simulated as extracted from their layout
 ===  ===========================================================  ========  ===========  ==========================================
 Run  Command                                                      Commit    Corners      View
 ===  ===========================================================  ========  ===========  ==========================================
-S    ``signoff run signoff/photocount.toml`` on a clean clone,    15695b9   all three    extracted cells, controller in d_cosim
-     2026-12-21, reported in *photocount*, section 3 (Results)
-M    ``signoff sim signoff/photocount.toml model --corner tt       d6b70ec   tt,          model, parameters from the extracted cells
-     --samples 0``, and the same at ss_cold                                   ss_cold
+C    ``.ci/run`` on a clean clone, 2026-12-22, reported in        b370cc7   all three    extracted cells, controller in d_cosim
+     *photocount*, section 3 (Results)
 N    ``signoff sim signoff/photocount.toml noise --corner tt       d760759   tt           extracted cells
      --samples 0 -j 1`` (``make plots``)
 P    ``signoff sim signoff/photocount.toml packet --corner tt      d760759   tt           extracted cells
      --samples 0 -j 1``, run once outside ``make plots``
 ===  ===========================================================  ========  ===========  ==========================================
 
-Runs M, N and P were made for this datasheet. The drawn cells and the noise
-and packet benches are the same at 15695b9, d760759 and d6b70ec. The noise
-bench has since gained an optional input current, and prints the same figures
-as before at its default of 10 nA. The model changed after run S: it takes both
-comparators' offsets, the net kick of a residue decision, the injection
-efficiency against current and the packet on the ramp string itself from block
-simulations, and takes the packet at INT after its own step. The model's
-figures of run M are therefore not members of the spread of run S. The
-converter and supply benches were not run again for this datasheet, and the
-converter bench of CI judges the model against the converter at every corner.
+Runs N and P were made for the curves of section 5. The drawn cells and the
+noise and packet benches print the same figures at d760759 and b370cc7 (run C
+gives 8,133 e- at tt, as run N, and the packet figures of run P).
 
 The rows of the specification are given below. Each figure names its run in
 parentheses, and its corner where the run names one. An empty column means that
@@ -197,84 +190,84 @@ no run gives that figure.
    * - Photodiode bias, highest over 2 nA to 2 uA, mean + 3 sigma
      -
      -
-     - 21.0 (S)
+     - 21.0 (C)
      - -40 to 40
      - mV
      - bias, 30 mismatch samples a corner, worst of three corners, extracted
    * - Photodiode bias, lowest over 2 nA to 2 uA, mean - 3 sigma
-     - -21.5 (S)
+     - -21.5 (C)
      -
      -
      - -40 to 40
      - mV
      - bias, 30 mismatch samples a corner, worst of three corners, extracted
    * - Injection efficiency at 5 nA
-     - 100.3 (S)
+     - 100.3 (C)
      -
      -
      - >= 96
      - %
      - bias, lowest of three corners, extracted
    * - Loop phase margin at 2 nA, 50 nA and 2 uA
-     - 62.5 (S, ss_cold)
+     - 62.5 (C, ss_cold)
      -
      -
      - >= 55
      - deg
      - loop, lowest at 2 uA, extracted
    * - Input-referred noise at 10 nA, estimate without shot noise and ramp quantization
-     - 7,954 (S)
+     - 7,954 (C)
      - 8,133 (N, tt)
-     - 8,756 (S, ff_hot)
+     - 8,756 (C, ff_hot)
      - <= 12,000
      - e- rms
      - noise, extracted
    * - Deviation from a best-fit line, 10 nA to 2 uA
-     - 0.09 (S)
-     - 0.105 (M, tt)
-     - 0.12 (S, ff_hot)
+     - 0.090 (C, ss_cold)
+     - 0.106 (C, tt)
+     - 0.132 (C, ff_hot)
      - <= 0.5
      - % FS
      - model
    * - Supply current at 1.8 V with 2 uA input, logic included
      -
-     - 19.2 (S, tt)
+     - 19.7 (C, tt)
      -
      - <= 40
      - uA
-     - supply, tt only, extracted cells and the controller as kit cells (core 13.4 uA, controller 5.7 uA)
+     - converter at 2 uA, tt only, extracted cells and the controller as kit cells (core 11.6 uA over 66 clocks, controller 8.1 uA)
    * - VREF current with 2 uA input
      -
-     - 7.2 (S, tt)
+     - 7.1 (C, tt)
      -
      -
      - uA
-     - supply, tt only, extracted
+     - converter at 2 uA, tt only, extracted
    * - Code of a 500 nA conversion against its input charge
-     - +0.03 (S, ss_cold)
-     - +0.06 (S, tt)
-     - +0.07 (S, ff_hot)
+     - +0.010 (C, ss_cold)
+     - +0.089 (C, tt)
+     - +0.045 (C, ff_hot)
      - -1 to 1
      - %
      - converter, extracted, controller in d_cosim
    * - Model against the whole converter at 500 nA
-     -
-     - 0.38 (M against S, tt)
-     -
+     - 0.23 (C, ss_cold)
+     - 0.32 (C, tt)
+     - 0.80 (C, ff_hot)
      - <= 1
      - %
-     - model code 2,848 against the converter's 2,859; the converter bench judges every corner
+     - converter with the model beside it, model codes 2,626, 2,848 and 3,102 against 2,620, 2,857 and 3,127
    * - Dynamic range (stretch)
-     - 87.4 (S, ss_cold)
-     - 88.3 (M, tt)
-     -
+     - 87.4 (C, ss_cold)
+     - 88.3 (C, tt)
+     - 89.2 (C, ff_hot)
      - >= 80
      - dB
      - model
    * - Fine-step DNL with mismatch (stretch)
-     - 2.3 (S, tt)
+     - 2.35 (C, tt)
      -
-     - 4.2 (S, tt)
+     - 7.93 (C, tt)
      - -0.5 to 0.5
      - LSB
      - model, 10 mismatch samples at tt, missed
@@ -283,6 +276,28 @@ Two rows are stretch goals of the specification and gate nothing. The fine-step
 DNL is missed because the packet shrinks as INT rises (section 5.3), which
 moves the code where the count changes. This is recorded in *photocount design
 notes*, section 4.5.
+
+The three conversion times trade resolution against time, as listed below.
+The figures come from the model bench of run C at the three corners, with its
+parameters from block simulations of the extracted cells, and each cell gives
+the spread over the corners. The noise is the estimate of one code at 10 nA,
+with the front end's share taken over each mode's own window from the spectrum
+of the noise estimate, and the dynamic range is the full scale of the mode
+over that noise.
+
+=====  ===========  ===================  ===================  =========================
+MODE   Conversion   Deviation from a     Dynamic range (dB)   Noise at 10 nA, estimate
+                    best-fit line (% FS)                      (e- rms)
+=====  ===========  ===================  ===================  =========================
+01     25 us        0.132 to 0.149       81.4 to 83.2         7,893 to 8,687
+00     50 us        0.090 to 0.132       87.4 to 89.2         7,954 to 8,756
+10     100 us       0.091 to 0.127       93.4 to 95.2         8,027 to 8,838
+=====  ===========  ===================  ===================  =========================
+
+The whole converter was run in the 25 us mode at 500 nA at tt in run C: the
+code was 1,428, +0.034 % from its input charge, with no wrong decision. The
+100 us mode was run once outside CI with ``make converter-100us`` (section
+6.5 gives its figures).
 
 The blocks have the characteristics below. Their targets come from the plan's
 budgets and *photocount design review*, not from the specification.
@@ -299,71 +314,71 @@ budgets and *photocount design review*, not from the specification.
      - Unit
      - Bench and view
    * - Packet charge
-     - 550 (S)
+     - 550 (C)
      - 596.7 (P, tt)
-     - 643 (S)
+     - 643 (C)
      - >= 440
      - fC
      - packet, extracted
    * - Packet at INT 0.60 V against 0.25 V
-     - -3.1 (S)
+     - -3.1 (C)
      - -3.03 (P, tt)
-     - -3.0 (S)
+     - -3.0 (C)
      - -1.2 to 1.2
      - %
      - packet, extracted, missed
    * - Back-to-back packet against a single packet
-     - -0.52 (S, ff_hot)
+     - -0.52 (C, ff_hot)
      - -0.49 (P, tt)
      -
      - -0.5 to 0.5
      - %
      - packet, extracted, missed at ff_hot
    * - Plate stop against VS
-     - -14.8 (S)
+     - -14.8 (C)
      - -2.5 (P, tt)
-     - +9.1 (S)
+     - +9.1 (C)
      - -15 to 15
      - mV
      - packet, extracted
    * - Stop level VS
-     - 0.904 (S)
+     - 0.904 (C)
      -
-     - 0.910 (S)
+     - 0.910 (C)
      - 0.88 to 0.92
      - V
      - ramp, schematic
    * - Decision threshold VTH
-     - 0.402 (S)
+     - 0.402 (C)
      -
-     - 0.405 (S)
+     - 0.405 (C)
      - 0.38 to 0.42
      - V
      - ramp, schematic
    * - Ramp step
-     - 1.203 (S)
+     - 1.203 (C)
      -
-     - 1.216 (S)
+     - 1.216 (C)
      - 1.15 to 1.25
      - mV
      - ramp, schematic
    * - C_INT with the core's parasitics
      -
-     - 5.48 (S and N, tt)
+     - 5.48 (C and N, tt)
      -
      -
      - pF
      - transient of the core in the noise bench, extracted
    * - C_HOLD with the core's parasitics
      -
-     - 1.83 (S and N, tt)
+     - 1.83 (C and N, tt)
      -
      -
      - pF
      - transient of the core in the noise bench, extracted
    * - Front-end supply with its bias, 2 uA input
      -
-     - 6.1 (S, tt)
+     - 6.1 (C, tt)
      -
      - <= 7
      - uA
@@ -371,33 +386,33 @@ budgets and *photocount design review*, not from the specification.
    * - Front-end share of the noise at 10 nA
      -
      - 2,851 (N, tt)
-     - 2,862 (S, ff_hot)
+     - 2,862 (C, ff_hot)
      - <= 3,000
      - e- rms
      - noise, extracted
    * - Residue comparator noise, estimate
      -
      - 81.7 (N, tt)
-     - 111 (S, ff_hot)
+     - 111 (C, ff_hot)
      - <= 100
      - uV rms
      - noise, extracted, missed at ff_hot
    * - Decision comparator delay at 1 mV
      -
      -
-     - 29.3 (S, ss_cold)
+     - 29.4 (C, ss_cold)
      - <= 50
      - ns
      - comparator, extracted
    * - Residue comparator delay at 1 mV
      -
      -
-     - 47.2 (S, ss_cold)
+     - 47.7 (C, ss_cold)
      - <= 50
      - ns
      - comparator, extracted
    * - Lowest INT over a 2 uA run
-     - 0.279 (S)
+     - 0.278 (C, ff_hot)
      -
      -
      - >= 0.25
@@ -406,14 +421,14 @@ budgets and *photocount design review*, not from the specification.
    * - Highest INT over a 2 uA run
      -
      -
-     - 0.450 (S)
+     - 0.439 (C, ss_cold)
      - <= 0.60
      - V
      - converter at 2 uA, highest of three corners, extracted
    * - RAMP settling at a residue decision
      -
      -
-     - 0.46 (S, ss_cold)
+     - 0.46 (C, ss_cold)
      - <= 0.25
      - steps
      - ramp with the extracted residue comparator, missed
@@ -428,10 +443,9 @@ budgets and *photocount design review*, not from the specification.
    :width: 90 %
 
    Code and deviation from a best-fit line against the input current, from
-   the model bench at tt with its parameters taken from block simulations of
-   the extracted cells, drawn by ``make plots`` on commit 3eb3611, whose model
-   differs from run M only by the comparators' offsets (0.2 mV at tt). The
-   dashed lines are the 0.5 % FS limit.
+   the model bench at tt of run C, with its parameters taken from block
+   simulations of the extracted cells. The dashed lines are the 0.5 % FS
+   limit.
 
 5.2 Noise against input current
 -------------------------------
@@ -456,7 +470,7 @@ budgets and *photocount design review*, not from the specification.
    Charge of single packets with INT held at 0.25 to 0.60 V, at tt on the
    extracted packet, integrator and hold. The deck is written by its
    generator from the circuit of the packet bench and run with the header and
-   cells of run M. The dashed lines are the 1.2 % target for the packet at
+   cells of the model bench at tt on commit d6b70ec. The dashed lines are the 1.2 % target for the packet at
    0.60 V against 0.25 V. The packet bench of run P gives -3.03 % at tt, and
    this deck -2.99 %.
 
@@ -466,10 +480,13 @@ budgets and *photocount design review*, not from the specification.
 .. figure:: converter_tt.png
    :width: 90 %
 
-   INT, HOLD, RAMP and SAMPLE over two conversions at 500 nA, from the
-   converter bench at tt on the extracted cells with the controller in
-   d_cosim (run S). It was not made again for this datasheet, because one run
-   takes about 90 minutes of CPU. It is made again with ``make converter``,
+   INT, HOLD, RAMP and SAMPLE from reset to the first valid code at 500 nA,
+   from the converter bench at tt on the extracted cells with the controller
+   in d_cosim (``signoff sim signoff/photocount.toml converter --corner tt``
+   on commit 832c5d2, whose converter, cells and controller are those of run
+   C, and which gave run C's code of 2,857). The run starts at INT = HOLD =
+   0.40 V. The two reads show the four coarse decisions and the walk into
+   the 32-tap window. The plot is made again with ``make converter``,
    followed by ``python3 scripts/plot_converter.py`` with the converter.dat
    that the run leaves in its run folder, the output file and a title.
 
@@ -491,8 +508,13 @@ budgets and *photocount design review*, not from the specification.
 
 RST_N must be held low for at least 6 us after power-up. While it is low the
 controller parks in the last clock of a conversion, so SAMPLE keeps HOLD on
-INT while the packets bring INT into its window. The first code after reset is
-not flagged valid, because it has no start residue.
+INT while the packets bring INT into its window. From INT at 0 V and 2 uA, the
+slowest case, INT first fell through VTH 4.27 us after power-up in the
+converter bench's power-up run at tt on the extracted cells (row
+powerup_climb, at most 6 us), and that run's first read and every decision
+were right. The first code after reset is not flagged valid, because it has no
+start residue. MODE may be tied or changed at any time, because it is
+synchronized and a new length takes effect only at a conversion boundary.
 
 6.2 Photodiode
 --------------
@@ -506,8 +528,8 @@ current source in parallel with 350 MOhm and 20 pF.
 --------
 
 VREF must be 1.2 V. It feeds the ramp string (about 5 uA) and recharges the
-packet capacitor, so its current rises with the input current. It drew 7.2 uA
-at 2 uA input and tt (supply bench, run S).
+packet capacitor, so its current rises with the input current. It drew 7.1 uA
+at 2 uA input and tt (converter bench, 2 uA run, run C).
 
 6.4 IBIAS
 ---------
@@ -520,8 +542,10 @@ front end, whose gate (NBIAS) biases the front end and the packet.
 
 A code is never given without a flag when the controller can tell that it is
 not a measurement. The cases below are cases of the controller's testbench
-(over_range_and_recovery, reversed_current, hold_drift_to_last_tap and four
-reset_pulse cases), which check CODE, VALID and OVR at every clock.
+(over range and recovery in every MODE value, reversed current, HOLD drifting
+to the last tap, HOLD below and above its window and at both string ends, four
+reset pulses, and MODE changes within a conversion, at a boundary and with its
+bits one clock apart), which check CODE, VALID and OVR at every clock.
 
 The behaviour for each kind of bad input is listed below.
 
@@ -530,8 +554,9 @@ Input                       Behaviour
 ==========================  =====================================================================
 Above full scale            A packet is requested in every clock. VALID pulses once per
                             conversion as usual, and OVR is high with each code whose count
-                            saturated or whose start or end read sits on the first or last
-                            tap. CODE is not forced to a fixed value and reads about 16,000.
+                            saturated or whose start or end read found HOLD outside its
+                            window. CODE is not forced to a fixed value and reads about
+                            16,000 in the 50 us mode.
 Return into range           Codes keep OVR while INT recovers. The first code with both reads
                             on the ramp and a count below 250 is right, and OVR is low from
                             then on.

@@ -80,6 +80,42 @@ and its fix, newest last within each block.
    with its best figure of -2.3 % on the schematic (-3.0 to -3.1 % on the
    drawn packet, note 4.2).
 
+2.8 Stop set by feedback, first cut on the schematic, not yet taken
+   A fourth attempt on the packet's stop follows the plan's revision of the
+   stop. The replica on VS goes, and a diode of 16 lvt fingers of 0.5/1 at
+   0.6 uA holds VCG, fed from its own divider of 62 res_high_po units of the
+   string's long unit (about 82 kOhm at its source node VSD), so the VS tap
+   carries no DC current. An NMOS pair of 4/0.5 a device with a 3.6 uA tail
+   compares TOP, coupled through 100 fF whose far plate sits on VS during
+   precharge, with VSD sampled on 100 fF, and steers a bounded current into
+   VSD. Steering into VCG itself pulled the undecoupled VSD down by 240 mV
+   and left the plate 35 mV below VS. A second cascode of 12 fingers of
+   0.5/1, its gate on its own diode from a divider tap with 300 fF, holds
+   the first cascode's drain near 0.7 V. The stop current falls from 1.2 to
+   about 0.48 uA and the loop gain is 2.2 to 3.0.
+
+   The packet bench on the schematic (tt, ss_cold, ff_hot) then gave the
+   packet at INT 0.60 V against 0.25 V -0.51, -0.49 and -0.61 % (was -2.34
+   to -2.43 % on the schematic), back-to-back -0.07, +0.10 and -0.14 %, the
+   plate's stop -1.96, +1.13 and +0.81 mV, packets of 542, 600 and 478 fC,
+   and the plate's stop over 10 samples at tt -5.5 to +5.6 mV (was -13.2 to
+   +23.1 mV). The loop's phase margin was 90 to 120 degrees at the
+   transfer's start, its stop and a tenth of the stop current, VCG did not
+   overshoot, and VS at the stop equalled its settled value. VDD's current
+   rose by about 3.2 uA and VREF's by 2.6 to 3.1 uA. VCG still dips 160 to
+   230 mV during the slew, the pair's sink side reaches its bound then, and
+   the switch on the VS side kicks VS by 8 to 20 mV at the transfer's edges.
+   The first operating point now converges only after the simulator falls
+   back to its slower method.
+
+   It is not taken yet. With no load on the VS tap, VS rises by about
+   8.5 mV and the packet shrinks by about 3 %, a seam of about 1.9 LSB, until
+   the string's packet section is retuned. The drawn packet must be drawn
+   again with the new devices, the noise estimate needs the two 100 fF
+   samples' kT/C (about 0.2 mV each), and the VS kicks must be checked in the
+   whole converter. Until then packet_int_dependence, packet_back_to_back
+   and plate_stop_mismatch stay open on the drawn packet.
+
 3 Controller and benches
 ========================
 
@@ -363,7 +399,7 @@ and its fix, newest last within each block.
    window and walks up one tap a clock with REN low, so the read takes 61
    clocks. The same bench then gives 0.021 (tt) and 0.049 (ss_cold) steps,
    with the coarse decisions 1.34 and 1.67 taps from their settled tap and
-   none of 36 wrong (`signoff sim ... ramp` at tt and ss_cold, schematic
+   none of 36 wrong (`signoff sim ... ramp` at tt and ss_cold, commit 832c5d2, schematic
    ramp, extracted residue comparator). A larger resistor in VTH's filter
    would remove the tail at its source, and is left for a revision of the
    string.
@@ -380,7 +416,7 @@ and its fix, newest last within each block.
    With the 61-clock read the tt run at 500 nA made 559,475 iterations and
    170,064 timepoints, against 1,063,435 and 325,090 before, the 10 nA run
    491,623 and the 2 uA run 178,653 (`signoff sim signoff/photocount.toml
-   converter --corner tt`, commit 92ad501). The 500 nA and 10 nA runs stay
+   converter --corner tt`, commit 832c5d2). The 500 nA and 10 nA runs stay
    above the row, because a judged code needs a whole conversion of 250
    clocks and its read, about 1,750 iterations a clock.
 

@@ -57,7 +57,7 @@ Above full scale a packet is requested in every clock, and every code whose coun
 
 ## 3 Results
 
-The figures below come from one `signoff run` of signoff/photocount.toml, made by `.ci/run` on a clean clone of commit 15695b9 on 2026-12-21 (run S), at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The frontend, integrator, packet, hold and both comparators are simulated as extracted from their layout (capacitance only), the ramp and the core's top level as schematics, and the controller in d_cosim (the supply bench adds it as kit cells). Each result gives the worst corner, or the spread over corners. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis, and the model rows come from the Python error model with parameters from block simulations at the same corner.
+The figures below come from `.ci/run` on a clean clone of commit b370cc7 on 2026-12-22 (run C, CI=true, empty HOME), which ran `signoff run` on each configuration at the three corners of the specification: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and capacitance). The frontend, integrator, packet, hold and both comparators are simulated as extracted from their layout (capacitance only), the ramp and the core's top level as schematics, and the controller in d_cosim. The converter bench's 2 uA run at tt adds the controller as kit cells over a window of its read for the supply current. The noise figure is an estimate from .noise and kT/C, as ngspice has no periodic noise analysis, and the model rows come from the Python error model with parameters from block simulations at the same corner. Each result gives the worst corner, or the spread over corners. Run C ended in SIGNOFF PASS for each of the six drawn cells and SIGNOFF OPEN for photocount, with 62 of its 69 specification items passed, every failing item on signoff/pending, the three planted faults caught and 39 unit tests passed.
 
 The rows of the specification are met as follows.
 
@@ -68,16 +68,16 @@ The rows of the specification are met as follows.
 | Injection efficiency at 5 nA | at least 96 % | 100.3 % or more | bias, extracted |
 | Loop phase margin at 2 nA, 50 nA, 2 uA | at least 55 deg | 62.5 deg | loop, ss_cold at 2 uA, extracted |
 | Input-referred noise at 10 nA (estimate) | at most 12,000 e- | 7,954 to 8,756 e- | noise, ff_hot worst, extracted |
-| Deviation from a best-fit line, 10 nA to 2 uA | at most 0.5 % FS | 0.09 to 0.12 % FS (run S); 0.089 to 0.105 % FS with the present model at ss_cold and tt | model, ff_hot worst, model |
-| Supply current at 2 uA, logic included | at most 40 uA | 19.2 uA (core 13.4, controller cells 5.7); VREF 7.2 uA apart | supply, tt, extracted and kit cells |
-| Code of a 500 nA conversion, typical | +/-1 % | +0.06 % (code 2859, 45 packets of 560 fC), no wrong decision | converter, tt, extracted, controller in d_cosim |
-| Code of a 500 nA conversion | +/-1 % | +0.03 % (ss_cold, 610 fC packets), +0.07 % (ff_hot, 512 fC), no wrong decision | converter, extracted |
-| Model against the extracted converter | at most 1 % | 0.38 % (tt, model 2,848 against the converter's 2,859), 0.08 % (ss_cold, 2,627 and 2,625), 0.89 % (ff_hot, 3,102 and 3,130); judged by the converter bench, which runs the model beside its own 500 nA run (row model_agreement_converter); the locked row stays open for a tool limit | converter, extracted cells, clean-clone CI run of 1d21548 |
-| Controller bench failures, reset unknowns | 0, 0 | 0, 0 (20,388 checks, 69 codes, with the over-range, reversed-current and reset cases) | controller, Icarus, this commit |
-| Controller setup and hold slack, 5 % derate | at least 0 ns | 49.8 ns, 0.11 ns | flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty |
+| Deviation from a best-fit line, 10 nA to 2 uA | at most 0.5 % FS | 0.090 to 0.132 % FS | model, ff_hot worst, model |
+| Supply current at 2 uA, logic included | at most 40 uA | 19.7 uA (core 11.6, controller cells 8.1); VREF 7.1 uA apart | converter at 2 uA, tt, extracted and kit cells |
+| Code of a 500 nA conversion, typical | +/-1 % | +0.089 % (code 2,857, 45 packets of 560.5 fC), no wrong decision | converter, tt, extracted, controller in d_cosim |
+| Code of a 500 nA conversion | +/-1 % | +0.010 % (ss_cold, code 2,620, 610.8 fC packets), +0.045 % (ff_hot, 3,127, 511.9 fC), no wrong decision | converter, extracted |
+| Model against the whole converter at 500 nA | at most 1 % | 0.32 % (tt, model 2,848), 0.23 % (ss_cold, 2,626), 0.80 % (ff_hot, 3,102) | converter, which runs the model beside its 500 nA run, extracted cells |
+| Controller bench failures, reset unknowns | 0, 0 | 0, 0 (106,886 checks, 356 codes, with the coarse-fine read, mode, over-range, reversed-current and reset cases) | controller, Icarus |
+| Controller setup and hold slack, 5 % derate | at least 0 ns | 49.9 ns, 0.12 ns | flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty |
 | Controller routing violations | 0 | 0 | flow |
 | Dynamic range (stretch) | at least 80 dB | 87.4 dB | model, ss_cold worst, model |
-| Fine-step DNL with mismatch (stretch) | +/-0.5 LSB | 2.3 to 4.2 LSB, missed | model, tt, 10 mismatch samples, model |
+| Fine-step DNL with mismatch (stretch) | +/-0.5 LSB | 2.35 to 7.93 LSB, missed | model, tt, 10 mismatch samples, model |
 
 The project's own rows, from the plan's budgets and the design review, are met as follows.
 
@@ -88,47 +88,56 @@ The project's own rows, from the plan's budgets and the design review, are met a
 | Cascode gate (DR-2, DR-13) | at least 0.1 V | 0.28 V | packet, ss_cold, extracted |
 | Plate stop against VS (DR-14) | +/-15 mV | -14.8 to +9.1 mV; -17.1 to +16.8 mV over 10 samples at tt, missed and open | packet, extracted |
 | Packet at INT 0.60 V against 0.25 V | +/-1.2 % | -3.0 to -3.1 %, missed and open | packet, extracted |
-| Runt charge (DR-15) | at most 1 fC | 0.0025 fC | packet, ss_cold, extracted |
-| Packets transferred less counted (DR-5) | +/-0.05 | 0.0009 | packet, ff_hot, extracted |
-| Amplifier gain (DR-8) | 12 to 20 | 14.8 to 19.8 | bias, extracted |
-| Front end supply | at most 7 uA | 6.1 uA | bias, tt, extracted |
+| Runt charge (DR-15), packets transferred less counted (DR-5) | 1 fC, +/-0.05 | 0.0025 fC, 0.0009 | packet, extracted |
+| Amplifier gain (DR-8), front end supply | 12 to 20, at most 7 uA | 14.8 to 19.8, 6.1 uA | bias, extracted |
 | Front end noise | at most 3,000 e- | 2,862 e- | noise, ff_hot, extracted |
-| Decision and residue delay | at most 50 ns | 29.3 ns, 47.2 ns | comparator, ss_cold, extracted |
-| Kickback left on INT and HOLD | at most 300 uV | 70 uV, 203 uV | comparator, extracted |
-| Decision comparator offset with mismatch (DR-3) | +/-25 mV, every sample | -6.9 to +13.6 mV over 10 samples at tt | comparator, tt, extracted, this commit (`signoff sim ... comparator --samples 10`) |
+| Decision and residue delay | at most 50 ns | 29.4 ns, 47.7 ns | comparator, ss_cold, extracted |
+| Kickback left on INT and HOLD | at most 300 uV | 71 uV, 205 uV | comparator, extracted |
+| Decision comparator offset with mismatch (DR-3) | +/-25 mV, every sample | -6.9 to +13.6 mV over 10 samples at tt | comparator, extracted |
 | Residue comparator noise (estimate) | at most 100 uV | 111 uV, missed and open | noise, ff_hot, extracted |
 | VS, VTH, ramp step | 0.88-0.92 V, 0.38-0.42 V, 1.15-1.25 mV | 0.904-0.910 V, 0.402-0.405 V, 1.203-1.216 mV | ramp |
-| RAMP settling at a decision (DR-12) | at most 0.25 steps | 0.46 steps, missed and open | ramp, ss_cold, extracted residue comparator |
-| Seam, 64 x the ratio error (DR-18) | +/-0.64 LSB at tt | 0.10 LSB at tt; -2.35 at ss_cold, +2.82 at ff_hot, -4.1 to +3.2 over 10 samples at tt (printed) | model, model |
-| Lowest and highest INT over a 2 uA run (DR-3) | 0.25 V, 0.60 V | 0.279 V, 0.450 V | converter at 2 uA, extracted |
-| Comparator decisions against their inputs beyond 10 mV (DR-17) | 0 | 0 in every run | converter at 500 nA and 2 uA, and 10 nA at tt, extracted |
-| Residue reads against HOLD | at most 2 steps | 0.05 (tt) to 0.35 (ff_hot) steps | converter at 500 nA, extracted |
-| Packets transferred less counted, code arithmetic | +/-0.5 | 0 and 0 | converter, extracted |
-| CPU time of a whole-converter run (DR-6) | at most 900 s | 4,727 to 5,044 s at 500 nA, 2,971 to 3,312 s at 2 uA (ngspice's analysis time, design note 4.10), missed and open | converter, extracted, clean-clone CI run of 1d21548 |
+| RAMP settling at a one-tap decision (DR-12) | at most 0.25 steps | 0.46 steps, missed and open | ramp, ss_cold, extracted residue comparator |
+| RAMP at a coarse decision, 500 ns after a 64-tap jump (DR-27) | at most 2 taps | 1.67 taps | ramp, ss_cold |
+| Largest jump into a window, at its first counted tap (DR-28) | at most 0.1 step | 0.049 step | ramp, ss_cold |
+| Coarse decisions with HOLD 9 to 14 taps beside the tap (DR-27) | 0 wrong | 0 of 36 | ramp, every corner |
+| Clocks from a conversion's end to its code (DR-27, DR-28) | at most 64 | 61 | controller |
+| Seam, 64 x the ratio error (DR-18) | +/-0.64 LSB at tt | 0.003 LSB at tt; -2.51 at ss_cold, +2.82 at ff_hot, -3.65 to +4.23 over 10 samples at tt (printed) | model, model |
+| Lowest and highest INT at 2 uA, from INT's first fall through VTH (DR-3, DR-30) | 0.25 V, 0.60 V | 0.278 V, 0.439 V | converter at 2 uA, extracted |
+| Comparator decisions against their inputs beyond 10 mV (DR-17) | 0 | 0 in every run | converter at 500 nA and 2 uA, and at tt 10 nA, the 25 us mode and power-up, extracted |
+| Reads with HOLD outside their window (DR-28) | 0 | 0 in every run | converter, extracted |
+| Residue reads against HOLD | at most 2 steps | 0.22 (ss_cold) to 0.64 (ff_hot) steps | converter at 500 nA, extracted |
+| Packets transferred less counted, code arithmetic | +/-0.5 | 0 and 0 | converter at 500 nA and 10 nA, extracted |
+| Code of a 500 nA conversion in the 25 us mode (DR-29) | +/-1 % | +0.034 % (code 1,428) | converter, tt, extracted |
+| INT's first fall through VTH from 0 V at 2 uA (DR-30) | at most 6 us | 4.27 us | converter power-up run, tt, extracted |
+| Newton iterations of a whole-converter run (DR-6, DR-30) | at most 450,000 | 549,866 to 587,626 at 500 nA and 491,623 at 10 nA, missed and open; 366,153 in the 25 us mode, 172,640 to 188,940 at 2 uA | converter, extracted |
 
-The model rows of run S come from the model as it was then. The present model takes both comparators' offsets, the net kick that a residue decision leaves on HOLD, the injection efficiency against current and the packet on the ramp string itself from block simulations, and takes the packet at INT after its own step (design notes 5.1 and 5.2). Its seam at tt is 0.003 LSB and its code of one 500 nA conversion 2,848 at tt and 2,627 at ss_cold (model bench of this commit, extracted cells). The row model_agreement reads agreement.error_pct, which the sign-off command takes only from a bench named agreement, while benches share no results. A bench of its own would run the extracted converter a second time at each corner, so the converter bench prints the same figure from its own run (converter.agreement_pct) and the row model_agreement_converter holds it to 1 %. The locked row stays on the pending list with a reason that starts with 'tool:'.
+The seam is met at tt, where the ratio of the packet to 64 residue steps is set. It moves to -2.51 and +2.82 LSB at the other corners because the plate's stop level against VS does not cancel in the ratio (0.1 LSB for every 0.5 mV), and the model's fine transfer shows 2.35 to 7.93 LSB of DNL where the count changes, from the packet's dependence on INT and the stop's mismatch. Both wait for the packet's stop set by feedback (design note 2.8, signoff/pending). The converter's code sits 0.01 to 0.09 % above its charge balance (design note 6.3).
 
-The corner crossings (slow and fast at 1.62 V and 70 C, and passives against transistors) were run again on the drawn cells with `make crossings` and are recorded in doc/crossings.rst. Four rows are missed there: plate_stop (15.84 mV at ss, 1.62 V, 70 C), and packet_back_to_back, packet_int_dependence and ramp_settling, which are open at the signed-off corners too.
+`.ci/run` on a clean clone of b370cc7 (CI=true, empty HOME) took 32 minutes 9 seconds of wall time and 222 minutes of CPU (user plus system time of every process it started) on this 8-core machine, with two whole-converter runs outside CI (the 100 us mode and the over-range run) beside it at the lowest priority. The nine whole-converter runs made 3,327,352 Newton iterations in all, at about 2.3 ms of CPU an iteration (the converter bench's own CPU time over its iterations, 2.16 to 2.36 ms in every run). The seven runs of the kinds that the clean-clone run of 2d76d31 also made (500 nA and 2 uA at each corner, 10 nA at tt) made 2,728,823 against that run's 6.4 million, and the 25 us mode and the power-up run add 598,529. The longest runs, 500 nA at ss_cold and at tt, took 1,352 and 1,235 s of CPU. On a 2-core machine the 222 CPU minutes alone would take about 111 minutes, so such a machine is close to CI's limit, although a run's CPU time per iteration falls when fewer runs share the machine (about 1.3 ms with five at once here).
 
-`make overrange` runs the whole converter at 3.5 uA at tt, beyond the 2.76 uA that one packet a clock balances. It was run once in this work on the extracted cells of a2af0cc. The make target set up its run folder, and the bench command was started by hand in that folder, so that the sim's 105-minute time-out could not stop it while it ran at the lowest priority beside the release and CI runs (3 hours 46 minutes of wall time, about 83 minutes of CPU). The first code after reset is 16,000 from 250 packets, a packet in every clock, with VALID and OVR high, the code arithmetic exact and no wrong decision among 881 checked. INT left its window and ran between -0.46 and -0.14 V, and both reads of the code sat on the first tap. The return into range was not run on the whole converter, and the controller's testbench covers it at the logic level.
-
-`signoff run signoff/photocount.toml --release` was run on a clean clone of commit 43eb760 (the cells, controller and benches of a2af0cc, with the hold's share of INT in the converter bench taken from the cells' MIM units), with the over-range run and a packet layout trial at low priority beside it. It took 83 minutes and ended in SIGNOFF FAIL, as a release must while items are open. 49 of the 56 specification items passed, the three planted faults were caught, and the lock check passed. Its converter codes were those of the clean-clone run of a2af0cc to the last digit (2,859, 2,625 and 3,130), with no wrong decision in any of the seven runs. The seven items that failed are exactly the specification rows of signoff/pending, listed below with the figure of that run and the reason they are open.
-
-| Row | Release figure | Limit | Why it is open |
+| Run at tt unless named | Newton iterations | Timepoints | CPU (s) |
 |---|---|---|---|
-| model_agreement | no figure | at most 1 % | tool limit: the row reads only a bench named agreement, which would run the extracted converter a second time; the converter bench's own figure reads 0.38, 0.08 and 0.89 % (row model_agreement_converter, met) |
-| packet_back_to_back | -0.524 % at ff_hot | +/-0.5 % | coupling from TOP and VSS onto the cascode gate in the drawn packet; a redraw that meets it is kept on a branch (design note 4.2) |
+| 500 nA, tt, ss_cold, ff_hot | 559,475, 587,626, 549,866 | 170,064, 176,440, 166,894 | 1,235, 1,352, 1,262 |
+| 10 nA | 491,623 | 151,176 | 1,161 |
+| 25 us mode, 500 nA | 366,153 | 111,282 | 848 |
+| 2 uA, tt, ss_cold, ff_hot | 178,653, 188,940, 172,640 | 53,436, 55,935, 51,886 | 400, 409, 395 |
+| 2 uA from power-up | 232,376 | 69,451 | 533 |
+
+The corner crossings (slow and fast at 1.62 V and 70 C, and passives against transistors) were run on the drawn cells with `make crossings` before the coarse-fine read and are recorded in doc/crossings.rst. Four rows are missed there: plate_stop (15.84 mV at ss, 1.62 V, 70 C), and packet_back_to_back, packet_int_dependence and ramp_settling, which are open at the signed-off corners too.
+
+The open items of signoff/pending, with their figures in run C, are listed below.
+
+| Row | Run C figure | Limit | Why it is open |
+|---|---|---|---|
+| packet_back_to_back | -0.524 % at ff_hot | +/-0.5 % | coupling from TOP and VSS onto the cascode gate in the drawn packet (design note 4.2) |
 | plate_stop_mismatch | -17.07 to +16.83 mV, 10 samples at tt | +/-15 mV | cascode and replica mismatch of about 10 mV sigma (design note 4.3) |
-| packet_int_dependence | -3.03 to -3.11 % | +/-1.2 % | the cascode's stop level follows its drain (design notes 2.7 and 4.2) |
+| packet_int_dependence | -3.03 to -3.11 % | +/-1.2 % | the cascode's stop level follows its drain (design notes 2.7 and 4.2); the stop set by feedback of design note 2.8 is not yet drawn |
 | comparator_noise | 111.1 uV at ff_hot | at most 100 uV | traded against the residue delay and RAMP settling in three attempts (design note 4.4) |
 | ramp_settling | 0.464 steps at ss_cold | at most 0.25 steps | the drawn residue comparator's input wiring loads the multiplexer (design note 4.7) |
-| converter_cpu | 3,896 to 4,234 s at 500 nA | at most 900 s | reltol 1e-4 on the extracted cells, which the decisions need (design notes 4.8 to 4.10) |
+| converter_iterations | 549,866 to 587,626 | at most 450,000 | a judged code needs a whole conversion and its read, about 1,750 iterations a clock (design note 6.2) |
+| converter_iterations_dark | 491,623 | at most 450,000 | as converter_iterations |
 
-The seam is met at tt, where the ratio of the packet to 64 residue steps is set. It moves to -2.35 and +2.82 LSB at the other corners because the plate's stop level against VS does not cancel in the ratio (0.1 LSB for every 0.5 mV), and the fine transfer of the model shows 2.3 to 4.2 LSB of DNL where the count changes, from the packet's dependence on INT. Both are recorded in the design notes. C_INT and C_HOLD with the core's parasitics are 5.48 pF and 1.83 pF at tt, from a transient of the core.
-
-`.ci/run` on a clean clone of commit 1d21548 (CI=true, empty HOME) took 100 minutes of wall time on this 8-core machine, with only the over-range run at the lowest priority beside it, and ended in SIGNOFF OPEN for photocount (49 of 56 specification items, every failing item on signoff/pending, three planted faults caught) and SIGNOFF PASS for the six drawn cells. The model agreed with the extracted converter at 500 nA within 0.38 % (tt, codes 2,848 and 2,859), 0.08 % (ss_cold, 2,627 and 2,625) and 0.89 % (ff_hot, 3,102 and 3,130), with no wrong comparator decision in any of the seven converter runs. At 10 nA (tt) the code is 59 from one packet, with the count and arithmetic exact. The clean-clone run of a2af0cc before it had taken 103 minutes, against the 30 minutes that the specification aims at and the 60 minutes asked of this work. The whole-converter runs on the extracted cells at reltol 1e-4 set that time: 4,727 to 5,044 s each at 500 nA in this run, one thread a run, and 3,896 to 4,234 s for the same decks in the release run, which had fewer runs at once. These are ngspice's analysis times, which it counts on the wall clock (design note 4.10), and they moved by about 20 % with the load of the machine.
-
-The plot below shows the converter run at tt and 500 nA on the extracted cells, with the controller in d_cosim: INT between packets, HOLD after each sample, and RAMP stepping one tap a clock through each residue read.
+The plot below shows the converter run at tt and 500 nA on the extracted cells, with the controller in d_cosim, from reset to the first valid code: INT between packets, HOLD after each sample, and RAMP through the four coarse decisions and the walk into the window of each read.
 
 ![converter run at tt](doc/converter_tt.png)
 
