@@ -272,6 +272,14 @@ no run gives that figure.
      - LSB
      - model, 10 mismatch samples at tt, missed
 
+The code has an offset of about +0.6 codes a conversion at tt, independent of
+the input current. It is the intercept of the code against the input charge
+through the 10 nA and 500 nA runs of run C, with the quantization of the two
+reads taken out, and its source is not yet found (*photocount design notes*,
+section 6.3). The photodiode node settling after reset, which moves it by
+under 0.01 codes, is ruled out. Gain and offset are untrimmed, as the
+specification allows.
+
 Two rows are stretch goals of the specification and gate nothing. The fine-step
 DNL is missed because the packet shrinks as INT rises (section 5.3), which
 moves the code where the count changes. This is recorded in *photocount design

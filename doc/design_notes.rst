@@ -436,13 +436,17 @@ and its fix, newest last within each block.
    The converter's codes at 500 nA sat 0.7 to 2.3 codes above the charge
    balance in earlier runs, and the photodiode node settling after power-up
    was a candidate. The runs from INT at 0.40 V rule it out: IN moved by
-   0.002 mV over the judged conversion at tt, 0.006 codes on the
+   0.003 mV over the judged conversion at tt, 0.007 codes on the
    photodiode's 20 pF, and its 350 MOhm shunt carried 10 pA, 0.06 codes.
    With the quantization of both reads taken out (HOLD on each read's own
-   tap scale), the tt code lies 1.9 codes above the charge balance in
-   50 us at 500 nA, 0.6 in 25 us at 500 nA and 0.6 in 50 us at 10 nA
-   (`signoff sim signoff/photocount.toml converter --corner tt`, 53-clock
-   read). These fit neither a constant current into INT nor an error of
-   the packet that the bench sizes from INT's own steps alone. The offset
-   is 0.07 % of the code, a fifteenth of the conversion row, and its
-   cause stays open.
+   tap scale), the tt code of run C lies 2.0 codes above the charge balance
+   at 500 nA, where the bench sizes the packet from INT's own steps. The
+   10 nA and 500 nA runs of the same conversion time give the code against
+   the input charge as a line: its slope is a packet of 560.25 fC, 0.049 %
+   below the 560.53 fC that the 500 nA run sizes from INT's steps, and its
+   intercept is +0.6 codes a conversion. So about 1.4 of the 2.0 codes at
+   500 nA are the bench's own packet sizing, and +0.6 codes is an offset of
+   the converter. The charges measured at the hold's switch (0.07 and 0.08
+   codes at closing and opening) and the kicks of a read (-0.19 codes) do
+   not make it up, and its source is not yet found. The 25 us run, whose
+   packet is sized over fewer clocks, fits the line within 0.5 codes.
