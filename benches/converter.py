@@ -38,13 +38,14 @@ PERIOD = 200e-9
 CODE_BITS = [f"v(code{bit})" for bit in range(15, -1, -1)]
 COARSE_LINES = [f"v(c{line})" for line in range(13)]
 FINE_LINES = [f"v(f{line})" for line in range(16)]
-# A read makes 4 coarse and 32 window evaluations, at most 14 clocks apart;
-# reads are at least 64 clocks apart.
+# A read makes 4 coarse and 32 window evaluations, at most 14 clocks apart,
+# and reads are at least 64 clocks apart.
 COARSE_STEPS = 4
 WINDOW = 32
 READ_GAP = 30
 COLUMNS = ["v(clk)", "v(pkt)", "v(res)", "v(sample)", "v(ren)", "v(valid)", "v(ovr)", "v(xcore.int)",
-           "v(xcore.hold)", "v(xcore.ramp)", "v(xcore.vth)", "v(xcore.dec)", "qin", "i(vdda)", "i(vref)", "v(in)"] + COARSE_LINES + FINE_LINES + CODE_BITS
+           "v(xcore.hold)", "v(xcore.ramp)", "v(xcore.vth)", "v(xcore.dec)", "qin", "i(vdda)", "i(vref)",
+           "v(in)"] + COARSE_LINES + FINE_LINES + CODE_BITS
 # The controller's input bridge takes PKT and RES 0.1 ns after the clock
 # crosses mid-supply; a residue decision near its threshold can resolve as
 # late as that edge, so they are read just after it, as the controller does.
@@ -149,7 +150,7 @@ def hold_share(netlist):
 
 
 def valid_codes(wave, half, samples):
-    """Each valid code of the run by its conversion: when it was read, the code and OVR."""
+    """Each valid code of the run by its conversion, with its OVR."""
     time = wave["time"]
     valid = crossings(time, wave["v(valid)"], half)
     owners = np.searchsorted(samples, valid) - 2
@@ -158,7 +159,7 @@ def valid_codes(wave, half, samples):
         when = rise + 50e-9
         if when < time[-1]:
             code = bits_to_code([at(time, wave[name], when) > half for name in CODE_BITS])
-            codes[int(owner)] = (when, code, int(at(time, wave["v(ovr)"], when) > half))
+            codes[int(owner)] = (code, int(at(time, wave["v(ovr)"], when) > half))
     return codes
 
 
@@ -187,12 +188,12 @@ def conversion(wave, half, edges, samples, reads, target, share):
     codes = valid_codes(wave, half, samples)
     if target not in codes:
         raise MeasureError(f"no valid code of conversion {target}")
-    when, code, _ = codes[target]
+    code, flag = codes[target]
     if len(reads) < target + 2:
         raise MeasureError(f"only {len(reads)} residue reads in the run")
     figures = {
         "code": code,
-        "ovr": codes[target][2],
+        "ovr": flag,
         "packets_counted": counted,
         "arith_error": code - (64 * counted + reads[target] - reads[target + 1]),
     }
@@ -255,10 +256,10 @@ def analyse(wave, vdd, share, recovery=False, target=0):
     # code is listed, and the first without OVR is judged.
     if recovery:
         codes = valid_codes(wave, half, samples)
-        for owner, (_, code, flag) in sorted(codes.items()):
+        for owner, (code, flag) in sorted(codes.items()):
             figures[f"code_{owner}"] = code
             figures[f"ovr_{owner}"] = flag
-        clean = [owner for owner, (_, _, flag) in sorted(codes.items()) if not flag]
+        clean = [owner for owner, (_, flag) in sorted(codes.items()) if not flag]
         if not clean:
             raise MeasureError("no code without OVR after the overload")
         target = clean[0]
