@@ -68,7 +68,7 @@ OVR            output     a packet in every clock of the conversion, or a read w
 Every event of a conversion is tied to an edge of CLK. A decision taken at a
 rising edge is registered as PKT at the following falling edge, and its packet
 is delivered while CLK is low. SAMPLE is high in the last clock of a
-conversion, and the residue sampled there is read in the first 53 clocks of the
+conversion, and the residue sampled there is read in the first 61 clocks of the
 next conversion.
 
 The read makes 36 evaluations, each at the falling edge of a clock with REN
@@ -77,9 +77,10 @@ high. Between reads the multiplexer rests on tap 128. Four coarse decisions
 successive approximation, and each is made 500 ns after its tap was selected,
 so that RAMP has settled within 2 taps of a 64-tap jump. The window then starts
 8 taps below the group found (clamped to taps 0 to 31 or 176 to 207). The
-multiplexer jumps to 4 taps below the window in clock 16 and steps one tap a
-clock, so that the 32 window taps (clocks 20 to 51) are all read on the same
-one-tap staircase. The residue is the window's first tap plus the window taps
+multiplexer jumps to 12 taps below the window in clock 16 and steps one tap a
+clock, so that the part of the jump that returns slowly through VTH's filter on
+the string has settled and the 32 window taps (clocks 28 to 59) are all read on
+the same one-tap staircase. The residue is the window's first tap plus the window taps
 below HOLD, which is the 208-tap count whenever every decision is right, and a
 window with no tap or every tap below HOLD flags OVR. Every read makes the same
 evaluations, so the kick that the reads leave on HOLD is the same in every
@@ -96,9 +97,9 @@ PKT                   registered at the falling edge of the same clock
 Packet                delivered while CLK is low
 SAMPLE                high in the last clock of each conversion
 Coarse decisions      falling edges of clocks 2, 6, 10 and 14 of the next conversion
-Window                32 taps, falling edges of clocks 20 to 51
+Window                32 taps, falling edges of clocks 28 to 59
 RES                   taken through one flip-flop before the residue sum
-Code latency          53 clocks after the end of its conversion
+Code latency          61 clocks after the end of its conversion
 VALID                 high for one clock with each new code
 Reset assertion       asynchronous on RST_N low
 Reset release         through a two-flop synchronizer
@@ -112,7 +113,7 @@ boundary only when two successive samples agree, so a conversion is never
 counted in two modes and the first code after reset is counted in the mode
 that MODE selects. The packet, the clock and the 2 uA full scale are the same
 in every mode, so only the count's range changes. The modes are listed below.
-The latency from the release of RST_N to the first valid code is 3 + N + 53
+The latency from the release of RST_N to the first valid code is 3 + N + 61
 clocks, measured on the controller's testbench and in the whole-converter runs
 of section 4.
 
@@ -120,10 +121,10 @@ of section 4.
 MODE   Conversion  Clocks N   Largest code  Code at 2 uA    First valid code after
                                             (tt, about)     RST_N release
 =====  ==========  =========  ============  ==============  ===========================
-00     50 us       250        16,208        11,400          306 clocks (61.2 us)
-01     25 us       125        8,208         5,700           181 clocks (36.2 us)
-10     100 us      500        32,208        22,800          556 clocks (111.2 us)
-11     50 us       250        16,208        11,400          306 clocks (61.2 us)
+00     50 us       250        16,208        11,400          314 clocks (62.8 us)
+01     25 us       125        8,208         5,700           189 clocks (37.8 us)
+10     100 us      500        32,208        22,800          564 clocks (112.8 us)
+11     50 us       250        16,208        11,400          314 clocks (62.8 us)
 =====  ==========  =========  ============  ==============  ===========================
 
 The code at 2 uA is 64 N times the photocharge of a clock over the packet

@@ -289,11 +289,13 @@ The table lists every finding with its cover.
        not exist, and a HOLD outside a window in the middle read as a valid
        residue.
      - serious
-     - The multiplexer jumps to 4 taps below the window and steps one tap a
-       clock with REN low, so the first counted tap is 900 ns from the jump
-       and on the same staircase as the rest. The window is clamped to the
-       string's ends, and a window with no tap or every tap below HOLD flags
-       OVR. The read takes 53 clocks.
+     - The multiplexer jumps to 12 taps below the window and steps one tap
+       a clock with REN low, so the first counted tap is 2.5 us from the
+       jump and on the same staircase as the rest (4 taps and 900 ns left
+       0.34 step at ss_cold, because part of each jump returns slowly
+       through VTH's filter on the string, design note 6.1). The window is
+       clamped to the string's ends, and a window with no tap or every tap
+       below HOLD flags OVR. The read takes 61 clocks.
      - ``ramp.window_settle_steps`` (ramp_window_settling, at most 0.1
        step, every corner); controller bench cases with HOLD below and
        above the window and at both string ends, each flagged

@@ -51,7 +51,7 @@ The IP has the ports below. The bench drives every input through a source impeda
 | VALID | output | high for one clock when a new code is on CODE, once per conversion |
 | OVR | output | a packet in every clock, or a read with HOLD outside its window |
 
-A conversion is 250 clocks in the default mode. A decision is taken at each rising edge of CLK, registered as PKT at the falling edge, and a packet is delivered while CLK is low. SAMPLE is high in the last clock of a conversion, and the residue is read in the first 53 clocks of the next. The read makes 36 evaluations: four coarse decisions, 500 ns after each select change, find the group of 16 taps that holds HOLD by successive approximation from the resting tap 128, and a window of 32 consecutive taps, from 8 taps below that group and clamped to the string's ends, gives the residue as its first tap plus the window taps below HOLD. The multiplexer reaches the window through four one-tap steps with REN low, so every counted window tap is read on the same staircase. RES passes one flip-flop before the residue sum, and a code appears 53 clocks after the end of its conversion. Every read makes the same evaluations, so the kick that the reads leave on HOLD is the same in every conversion and cancels. MODE passes a two-flop synchronizer that is not reset, and a new conversion length is loaded at a conversion boundary only when two successive samples agree. RST_N is asserted asynchronously and released through a two-flop synchronizer. The first code after reset has no start residue and is not flagged valid, so the first valid code comes 3 + N + 53 clocks after the release of RST_N (306 clocks in the default mode). RST_N must stay low for at least 6 us after power-up, so that packets bring INT into its window while SAMPLE keeps HOLD on it.
+A conversion is 250 clocks in the default mode. A decision is taken at each rising edge of CLK, registered as PKT at the falling edge, and a packet is delivered while CLK is low. SAMPLE is high in the last clock of a conversion, and the residue is read in the first 61 clocks of the next. The read makes 36 evaluations: four coarse decisions, 500 ns after each select change, find the group of 16 taps that holds HOLD by successive approximation from the resting tap 128, and a window of 32 consecutive taps, from 8 taps below that group and clamped to the string's ends, gives the residue as its first tap plus the window taps below HOLD. The multiplexer jumps to 12 taps below the window and walks up one tap a clock with REN low, so the part of the jump that returns slowly through VTH's filter on the string has settled and every counted window tap is read on the same staircase. RES passes one flip-flop before the residue sum, and a code appears 61 clocks after the end of its conversion. Every read makes the same evaluations, so the kick that the reads leave on HOLD is the same in every conversion and cancels. MODE passes a two-flop synchronizer that is not reset, and a new conversion length is loaded at a conversion boundary only when two successive samples agree. RST_N is asserted asynchronously and released through a two-flop synchronizer. The first code after reset has no start residue and is not flagged valid, so the first valid code comes 3 + N + 61 clocks after the release of RST_N (314 clocks, 62.8 us, in the default mode). RST_N must stay low for at least 6 us after power-up, so that packets bring INT into its window while SAMPLE keeps HOLD on it.
 
 Above full scale a packet is requested in every clock, and every code whose count saturated or one of whose reads found HOLD outside its window carries OVR, with VALID pulsing as usual. A reversed photodiode current cuts the injection transistor off, so the code reads 0 within +/-1, as in the dark, and is not flagged. RST_N pulsed low in a conversion or a read clears CODE, VALID and OVR at once, and the next code after the start read is valid. The controller's testbench checks each of these cases, and the datasheet, doc/datasheet.rst, gives the behaviour in full with the electrical characteristics, curves and application notes.
 
@@ -149,7 +149,7 @@ Run the whole converter at the typical corner on its default 500 nA input, in th
 
     make setup converter
 
-The run takes about 10 to 15 minutes of one core (545,000 Newton iterations at tt) and passes on the controller's progress lines (each conversion's start and each code, with its simulated time) while it goes. Its exit status is that of `signoff sim`, which is 1 whenever a row of the run is missed, pending or not. The run's Newton iterations stay above the 450,000 of row converter_iterations (signoff/pending), so `make converter` ends in a make error even when the conversion itself is met. Read the rows it prints, and `signoff run` for the verdict.
+The run makes 559,475 Newton iterations, about 21 minutes of one core at the 2.2 ms an iteration of run C (section 3), in which eight runs shared the machine, and about 12 minutes at the 1.3 ms of a machine shared by five. It passes on the controller's progress lines (each conversion's start and each code, with its simulated time) while it goes. Its exit status is that of `signoff sim`, which is 1 whenever a row of the run is missed, pending or not. The run's Newton iterations stay above the 450,000 of row converter_iterations (signoff/pending), so `make converter` ends in a make error even when the conversion itself is met. Read the rows it prints, and `signoff run` for the verdict.
 
 Run the tests: the unit tests of the measurement code, then `signoff run` on each configuration in `signoff/`, then the list of open items:
 
