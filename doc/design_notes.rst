@@ -446,7 +446,13 @@ and its fix, newest last within each block.
    below the 560.53 fC that the 500 nA run sizes from INT's steps, and its
    intercept is +0.6 codes a conversion. So about 1.4 of the 2.0 codes at
    500 nA are the bench's own packet sizing, and +0.6 codes is an offset of
-   the converter. The charges measured at the hold's switch (0.07 and 0.08
-   codes at closing and opening) and the kicks of a read (-0.19 codes) do
-   not make it up, and its source is not yet found. The 25 us run, whose
-   packet is sized over fewer clocks, fits the line within 0.5 codes.
+   the converter. A charge budget of the 10 nA run, with C_INT = 5.48 pF and
+   C_HOLD = 1.83 pF from the model's capacitance transient, explains about
+   half of it. INT loses 0.0087 fC in each clock without a packet beyond its
+   photocharge (246 clocks, standard error 0.0012 fC), 2.2 fC a conversion
+   and +0.25 codes, from the decision comparator and the junctions on INT.
+   The read's kicks take 1.65 fC from HOLD, which return to INT at the next
+   sample (+0.19 codes), and the hold's switch adds 0.6 and 0.7 fC as it
+   closes and opens (-0.15 codes). The sum, +0.29 codes, leaves +0.33 codes
+   whose source is not yet found. The 25 us run, whose packet is sized over
+   fewer clocks, fits the line within 0.5 codes.
