@@ -452,7 +452,7 @@ and its fix, newest last within each block.
    photocharge (246 clocks, standard error 0.0012 fC), 2.2 fC a conversion
    and +0.25 codes, from the decision comparator and the junctions on INT.
    The read's kicks take 1.65 fC from HOLD, which return to INT at the next
-   sample (+0.19 codes), and the hold's switch adds 0.6 and 0.7 fC as it
-   closes and opens (-0.15 codes). The sum, +0.29 codes, leaves +0.33 codes
+   sample (+0.19 codes), and the hold's switch adds 0.2 and 0.7 fC as it
+   closes and opens (-0.10 codes). The sum, +0.34 codes, leaves +0.28 codes
    whose source is not yet found. The 25 us run, whose packet is sized over
    fewer clocks, fits the line within 0.5 codes.
