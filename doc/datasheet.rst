@@ -276,8 +276,9 @@ no run gives that figure.
 The code has an offset of about +0.6 codes a conversion at tt, independent of
 the input current. It is the intercept of the code against the input charge
 through the 10 nA and 500 nA runs of run C, with the quantization of the two
-reads taken out, and its source is not yet found (*photocount design notes*,
-section 6.3). The photodiode node settling after reset, which moves it by
+reads taken out. About half of it is charge that INT loses in every clock,
+the kicks of each read and the hold's switch, and the rest is not yet accounted
+for (*photocount design notes*, section 6.3). The photodiode node settling after reset, which moves it by
 under 0.01 codes, is ruled out. Gain and offset are untrimmed, as the
 specification allows.
 

@@ -111,7 +111,7 @@ The project's own rows, from the plan's budgets and the design review, are met a
 | INT's first fall through VTH from 0 V at 2 uA (DR-30) | at most 6 us | 4.27 us | converter power-up run, tt, extracted |
 | Newton iterations of a whole-converter run (DR-6, DR-30) | at most 450,000 | 549,866 to 587,626 at 500 nA and 491,623 at 10 nA, missed and open; 366,153 in the 25 us mode, 172,640 to 188,940 at 2 uA | converter, extracted |
 
-The seam is met at tt, where the ratio of the packet to 64 residue steps is set. It moves to -2.51 and +2.82 LSB at the other corners because the plate's stop level against VS does not cancel in the ratio (0.1 LSB for every 0.5 mV), and the model's fine transfer shows 2.35 to 7.93 LSB of DNL where the count changes, from the packet's dependence on INT and the stop's mismatch. Both wait for the packet's stop set by feedback (design note 2.8, signoff/pending). The converter's code sits 0.01 to 0.09 % above the charge balance reckoned with the packet that the bench sizes from INT's own steps. At tt the 10 nA and 500 nA runs put about 0.6 codes of that on the converter, an offset of each conversion whose source is not yet found, and the rest on the bench's packet sizing (design note 6.3).
+The seam is met at tt, where the ratio of the packet to 64 residue steps is set. It moves to -2.51 and +2.82 LSB at the other corners because the plate's stop level against VS does not cancel in the ratio (0.1 LSB for every 0.5 mV), and the model's fine transfer shows 2.35 to 7.93 LSB of DNL where the count changes, from the packet's dependence on INT and the stop's mismatch. Both wait for the packet's stop set by feedback (design note 2.8, signoff/pending). The converter's code sits 0.01 to 0.09 % above the charge balance reckoned with the packet that the bench sizes from INT's own steps. At tt the 10 nA and 500 nA runs put about 0.6 codes of that on the converter, an offset of each conversion of which about half is accounted for by charge that INT loses in every clock, the read's kicks and the hold's switch, and the rest on the bench's packet sizing (design note 6.3).
 
 `.ci/run` on a clean clone of b370cc7 (CI=true, empty HOME) took 32 minutes 9 seconds of wall time and 222 minutes of CPU (user plus system time of every process it started) on this 8-core machine, with two whole-converter runs outside CI (the 100 us mode and the over-range run) beside it at the lowest priority. The nine whole-converter runs made 3,327,352 Newton iterations in all, at about 2.3 ms of CPU an iteration (the converter bench's own CPU time over its iterations, 2.16 to 2.36 ms in every run). The seven runs of the kinds that the clean-clone run of 2d76d31 also made (500 nA and 2 uA at each corner, 10 nA at tt) made 2,728,823 against that run's 6.4 million, and the 25 us mode and the power-up run add 598,529. The longest runs, 500 nA at ss_cold and at tt, took 1,352 and 1,235 s of CPU. On a 2-core machine the 222 CPU minutes alone would take about 111 minutes, so such a machine is close to CI's limit, although a run's CPU time per iteration falls when fewer runs share the machine (about 1.3 ms with five at once here).
 
