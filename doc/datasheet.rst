@@ -306,8 +306,10 @@ MODE   Conversion   Deviation from a     Dynamic range (dB)   Noise at 10 nA, es
 
 The whole converter was run in the 25 us mode at 500 nA at tt in run C: the
 code was 1,428, +0.034 % from its input charge, with no wrong decision. The
-100 us mode was run once outside CI with ``make converter-100us`` (section
-6.5 gives its figures).
+100 us mode was run once outside CI with ``make converter-100us`` at tt on
+the extracted cells (commit 832c5d2, whose converter, cells and controller are
+those of run C): the code was 5,711 from 89 packets, +0.047 % from its input
+charge, with no wrong decision.
 
 The blocks have the characteristics below. Their targets come from the plan's
 budgets and *photocount design review*, not from the specification.

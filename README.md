@@ -123,6 +123,8 @@ The seam is met at tt, where the ratio of the packet to 64 residue steps is set.
 | 2 uA, tt, ss_cold, ff_hot | 178,653, 188,940, 172,640 | 53,436, 55,935, 51,886 | 400, 409, 395 |
 | 2 uA from power-up | 232,376 | 69,451 | 533 |
 
+`make converter-100us` ran the whole converter in the 100 us mode at 500 nA at tt once, outside CI, on commit 832c5d2 (whose converter, cells and controller are those of run C), at the lowest priority beside run C. The first valid code was 5,711 from 89 packets of 560.6 fC, +0.047 % from its input charge, with the count and the code arithmetic exact, every read inside its window and no wrong decision among 635. The run made 945,292 Newton iterations in 1,735 s of CPU. `make` reports an error for it, because the run also misses the iteration rows, whose limit is set for a 50 us conversion.
+
 The corner crossings (slow and fast at 1.62 V and 70 C, and passives against transistors) were run on the drawn cells with `make crossings` before the coarse-fine read and are recorded in doc/crossings.rst. Four rows are missed there: plate_stop (15.84 mV at ss, 1.62 V, 70 C), and packet_back_to_back, packet_int_dependence and ramp_settling, which are open at the signed-off corners too.
 
 The open items of signoff/pending, with their figures in run C, are listed below.
