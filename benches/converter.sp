@@ -14,16 +14,18 @@ photocount converter, 500 nA from reset to the first valid code
 * the read of the residue sampled at the release, and the power-up run from
 * 0 V its 6 us reset and that read. A run above full scale goes on to its
 * first code, which must carry OVR; with a current after it (after > 0) the
-* input steps there and the run goes on to the third code, the first whose
-* reads both follow the overload.
+* input steps there and the run goes on to the fourth code. HOLD keeps the
+* overload's sample through the next conversion and gives it back to INT at
+* the sample after, so the third code's start read can still lie below the
+* string.
 .param after=0
 .param clocks={mode == 1 ? 125 : (mode == 2 ? 500 : 250)}
 .param release={powerup > 0 ? 6u : 1u}
 .param first_code={release + (clocks + 68) * 200n}
 .param start_read={release + 70 * 200n}
-.param third_code={release + (3 * clocks + 68) * 200n}
+.param fourth_code={release + (4 * clocks + 68) * 200n}
 .param step_at={release + (clocks + 3) * 200n}
-.csparam tstop={after > 0 ? third_code : (iph > 2u ? first_code : (iph > 1u ? start_read : first_code))}
+.csparam tstop={after > 0 ? fourth_code : (iph > 2u ? first_code : (iph > 1u ? start_read : first_code))}
 
 * Simulation accuracy
 * At reltol 1e-3 the residue comparator still decided wrongly with up to

@@ -456,3 +456,17 @@ and its fix, newest last within each block.
    closes and opens (-0.10 codes). The sum, +0.34 codes, leaves +0.28 codes
    whose source is not yet found. The 25 us run, whose packet is sized over
    fewer clocks, fits the line within 0.5 codes.
+
+6.4 Over-range run ended before its first clean code
+   `make overrange` first ran 3.5 uA until the end of the first conversion
+   and then 500 nA to the third code, on the assumption that the third code
+   would be the first without OVR. All three carried OVR (16,000, 4,416 and
+   2,870), with INT down to -0.463 V in the overload, every read of the
+   overload below tap 0 and no wrong decision among 957 (commit 667e714,
+   tt, extracted cells, 1,560,747 iterations). INT was back above 0.25 V
+   5.3 us after the step. HOLD, though, keeps the overload's sample
+   (-0.44 V) through the next conversion and gives that charge back to INT
+   at the following sample, which pulls INT to 0.276 V, below tap 0 (0.292
+   V), so the third code's start read lies outside the string too. The
+   charge is kept, so the codes of the episode still add up, but the first
+   code without OVR is the fourth. The run now goes on to the fourth code.
