@@ -462,7 +462,7 @@ and its fix, newest last within each block.
    and then 500 nA to the third code, on the assumption that the third code
    would be the first without OVR. All three carried OVR (16,000, 4,416 and
    2,870), with INT down to -0.463 V in the overload, every read of the
-   overload below tap 0 and no wrong decision among 957 (commit 667e714,
+   overload below tap 0 and no wrong decision among 957 (commit 832c5d2,
    tt, extracted cells, 1,560,747 iterations). INT was back above 0.25 V
    5.3 us after the step. HOLD, though, keeps the overload's sample
    (-0.44 V) through the next conversion and gives that charge back to INT
