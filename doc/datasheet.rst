@@ -569,9 +569,9 @@ Above full scale            A packet is requested in every clock. VALID pulses o
                             saturated or whose start or end read found HOLD outside its
                             window. CODE is not forced to a fixed value and reads about
                             16,000 in the 50 us mode.
-Return into range           Codes keep OVR while INT recovers. The first code with both reads
-                            on the ramp and a count below 250 is right, and OVR is low from
-                            then on.
+Return into range           Codes keep OVR while INT and HOLD recover. The first code with
+                            both reads inside their windows and an unsaturated count is
+                            right, and OVR is low from then on.
 Exactly one packet a clock  OVR is set, because the controller cannot tell full scale from
                             over range.
 Reversed current            The injection transistor cuts off and no charge reaches INT, so
@@ -598,8 +598,12 @@ first codes after the current turns again. A DC sweep of the front end at tt
 out by hand, not simulated.
 
 One whole-converter run beyond full scale is made by ``make overrange``
-(3.5 uA at tt on the extracted cells, outside CI, section 4). In its one run
-the first code after reset was 16,000 from 250 packets, with VALID and OVR
-high and the code arithmetic exact. INT fell out of its window to between
--0.46 V and -0.14 V, and both reads sat on the first tap. The return into
-range was not run on the whole converter.
+(3.5 uA at tt on the extracted cells until the end of the first conversion,
+then 500 nA until the fourth code, outside CI, commit 76d3561). INT fell to
+-0.463 V during the overload and was back above 0.25 V 5.3 us after the
+input returned. The codes were 16,000, 4,416 and 2,870, each with OVR, and
+then 2,856 without OVR, +0.053 % from its input charge with the count and
+the code arithmetic exact. HOLD keeps the overload's sample through the next
+conversion and gives that charge back to INT at the following sample, so the
+first code without OVR is the fourth after the overload began. No decision of
+1,243 was wrong.

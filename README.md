@@ -125,6 +125,8 @@ The seam is met at tt, where the ratio of the packet to 64 residue steps is set.
 
 `make converter-100us` ran the whole converter in the 100 us mode at 500 nA at tt once, outside CI, on commit 832c5d2 (whose converter, cells and controller are those of run C), at the lowest priority beside run C. The first valid code was 5,711 from 89 packets of 560.6 fC, +0.047 % from its input charge, with the count and the code arithmetic exact, every read inside its window and no wrong decision among 635. The run made 945,292 Newton iterations in 1,735 s of CPU. `make` reports an error for it, because the run also misses the iteration rows, whose limit is set for a 50 us conversion.
 
+`make overrange` ran the whole converter at tt on the extracted cells once, outside CI, on commit 76d3561: 3.5 uA, beyond the 2.76 uA that one packet a clock balances, until the end of the first conversion, then 500 nA until the fourth code. INT fell to -0.463 V during the overload and was back above 0.25 V 5.3 us after the step. The codes were 16,000 with OVR (a packet in every clock), 4,416 with OVR and 2,870 with OVR, and then 2,856 without OVR, +0.053 % from its input charge, with the count and the code arithmetic exact. The third code still carries OVR because HOLD keeps the overload's sample through the next conversion and gives that charge back to INT at the sample after it, which puts the third code's start read below tap 0 (design note 6.4). No decision of 1,243 was wrong. The run made 1,977,321 Newton iterations in 2,708 s of CPU.
+
 The corner crossings (slow and fast at 1.62 V and 70 C, and passives against transistors) were run on the drawn cells with `make crossings` before the coarse-fine read and are recorded in doc/crossings.rst. Four rows are missed there: plate_stop (15.84 mV at ss, 1.62 V, 70 C), and packet_back_to_back, packet_int_dependence and ramp_settling, which are open at the signed-off corners too.
 
 The open items of signoff/pending, with their figures in run C, are listed below.
