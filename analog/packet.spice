@@ -104,31 +104,198 @@ XCP2 TOP VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 * 2/0.35 lvt: settles 1.8 pF from VREF in a few ns, well on VREF
 XPRE TOP  PREN  VREF VREF sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cascode gate replica
-* 2 x 0.5/1: 0.2 uA near threshold at VS, gate 0.27 V or more. Separate
-* instances, so that each finger draws its own mismatch.
-XREP1 VCG  VCG   VS   VS   sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XREP2 VCG  VCG   VS   VS   sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* 1/2: 1:5 of the 1 uA bias diode
-XMIR VCG  NBIAS VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode
+* 12 x 0.5/1, separate instances so that each finger draws its own mismatch.
+* L = 1 keeps the gate charge small, so VCG recovers from each transfer.
+XCAS1  MID  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS2  MID  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS3  MID  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS4  MID  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS5  MID  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS6  MID  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS7  MID  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS8  MID  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS9  MID  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS10 MID  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS11 MID  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XCAS12 MID  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* cascode and series switch
-* 12 x 0.5/1: 6 x the replica, plate ends near VS after the transfer.
-* The ratio is 6, not 3.4, because the tail runs in moderate inversion. L = 1
-* keeps the gate charge small, so VCG recovers from each transfer within a clock.
-XCAS1  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCAS2  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCAS3  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCAS4  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCAS5  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCAS6  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCAS7  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCAS8  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCAS9  DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCAS10 DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCAS11 DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XCAS12 DRN  VCG   TOP  TOP  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* stacked cascode
+* 12 x 0.5/1 like the cascode. It holds the cascode's drain near VMID, so
+* that INT hardly moves the stop. MID near 0.7 V leaves the cascode 0.2 V
+* and the stacked one 0.1 V at INT 0.60 V.
+XSTK1  DRN  VCG2  MID  MID  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTK2  DRN  VCG2  MID  MID  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTK3  DRN  VCG2  MID  MID  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTK4  DRN  VCG2  MID  MID  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTK5  DRN  VCG2  MID  MID  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTK6  DRN  VCG2  MID  MID  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTK7  DRN  VCG2  MID  MID  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTK8  DRN  VCG2  MID  MID  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTK9  DRN  VCG2  MID  MID  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTK10 DRN  VCG2  MID  MID  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTK11 DRN  VCG2  MID  MID  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XSTK12 DRN  VCG2  MID  MID  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* series switch
 * 2/0.15: passes the packet at INT 0.60 V and ss_cold
 XSER INT  SER   DRN  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ==============================================================================
+* Cascode gate
+* ==============================================================================
+* The diode sets VCG where the cascode would stop the plate at VSD. The stop
+* amplifier compares the plate with VS and moves VSD by its output current,
+* so the stop error shrinks by the loop gain.
+
+* divider
+* The string's 0.69/18.08 unit, so that VSD follows VS over the resistor
+* corners without loading the VS tap. 11 units above VSD, 11 + 40 below, about
+* 3 uA from VREF with the diodes. Its 82 kOhm at VSD is the stop amplifier's
+* load and sets the loop gain.
+XRDA1  VREF A1   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDA2  A1   A2   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDA3  A2   A3   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDA4  A3   A4   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDA5  A4   A5   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDA6  A5   A6   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDA7  A6   A7   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDA8  A7   A8   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDA9  A8   A9   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDA10 A9   A10  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDA11 A10  VSD  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDB1  VSD  B1   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDB2  B1   B2   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDB3  B2   B3   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDB4  B3   B4   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDB5  B4   B5   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDB6  B5   B6   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDB7  B6   B7   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDB8  B7   B8   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDB9  B8   B9   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDB10 B9   B10  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDB11 B10  VMID VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC1  VMID C1   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC2  C1   C2   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC3  C2   C3   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC4  C3   C4   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC5  C4   C5   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC6  C5   C6   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC7  C6   C7   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC8  C7   C8   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC9  C8   C9   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC10 C9   C10  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC11 C10  C11  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC12 C11  C12  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC13 C12  C13  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC14 C13  C14  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC15 C14  C15  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC16 C15  C16  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC17 C16  C17  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC18 C17  C18  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC19 C18  C19  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC20 C19  C20  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC21 C20  C21  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC22 C21  C22  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC23 C22  C23  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC24 C23  C24  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC25 C24  C25  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC26 C25  C26  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC27 C26  C27  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC28 C27  C28  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC29 C28  C29  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC30 C29  C30  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC31 C30  C31  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC32 C31  C32  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC33 C32  C33  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC34 C33  C34  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC35 C34  C35  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC36 C35  C36  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC37 C36  C37  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC38 C37  C38  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC39 C38  C39  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+XRDC40 C39  VSS  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+
+* diode
+* 16 x 0.5/1 at 0.6 uA: the cascode's finger and density at 0.45 uA, the stop
+* current that ends the plate near VS with the loop's gain. 16 fingers keep
+* its mismatch against the cascode near 6 mV.
+XDIO1  VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO2  VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO3  VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO4  VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO5  VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO6  VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO7  VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO8  VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO9  VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO10 VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO11 VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO12 VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO13 VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO14 VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO15 VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIO16 VCG  VCG   VSD  VSD  sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 3 x 1/2: 3 x 0.2 uA from the 1 uA bias diode
+XSNK1  VCG  NBIAS VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNK2  VCG  NBIAS VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNK3  VCG  NBIAS VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* stacked cascode's gate
+* 12 x 0.5/1 at 0.4 uA from VMID: near the stacked cascode's density at the
+* stop, so that MID ends near VMID
+XDIG1  VCG2 VCG2  VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIG2  VCG2 VCG2  VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIG3  VCG2 VCG2  VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIG4  VCG2 VCG2  VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIG5  VCG2 VCG2  VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIG6  VCG2 VCG2  VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIG7  VCG2 VCG2  VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIG8  VCG2 VCG2  VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIG9  VCG2 VCG2  VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIG10 VCG2 VCG2  VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIG11 VCG2 VCG2  VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDIG12 VCG2 VCG2  VMID VMID sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* 2 x 1/2: 2 x 0.2 uA
+XSNK4  VCG2 NBIAS VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNK5  VCG2 NBIAS VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 12 x 12 um MIM, about 300 fF: holds VCG2 against the stacked cascode's
+* channel charge at each transfer's start
+XCG2 VCG2  VSS   sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* ------------------------------------------------------------------------------
+* Stop amplifier
+* ------------------------------------------------------------------------------
+
+* tail
+* 18 x 1/2 from the bias diode, 3.6 uA: loop gain 2.2 to 3 into 82 kOhm. It
+* sets only the gain, so the fingers share one mismatch draw.
+XTAIL TAIL NBIAS VSS  VSS  sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=18
+
+* pair
+* 4/0.5, 2 um2: little load on its gates, offset removed by the auto-zero
+XGA    X    G1    TAIL VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGB    PM   VB    TAIL VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mirror into the output
+* 4/1: the output sits near VSD, 0.65 V or more below VDD at every corner
+XPMD   PM   PM    VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPMO   X    PM    VDD  VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* auto-zero
+* While the plate precharges, the input capacitor holds VS on its left plate
+* and the pair's null on its right, and VB holds VSD. During the transfer the
+* left plate follows TOP, so the pair compares TOP with VS with no DC path to
+* either net.
+* 7 x 7 um MIM, about 100 fF each: 0.2 mV of kT/C on each
+XCAZ G1    L     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCVB VB    VSS   sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 0.42/0.35 lvt, wells on VREF: settle 100 fF in a few ns. XSAZ and XSVB
+* match, so that their charge injection cancels across the pair.
+XSL1 L     PREN    VS   VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSL2 L     SERREQN TOP  VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSAZ G1    PREN    X    VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSVB VB    PREN    VSD  VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSOUT X    SERREQN VSD  VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends packet

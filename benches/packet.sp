@@ -1,4 +1,4 @@
-photocount packet bench: packet charge, back-to-back, runt and count
+photocount packet bench: packet charge, back-to-back, runt, count and the stop loop
 * ------------------------------------------------------------------------------
 * packet.sp: packet charge and timing over a decision pattern
 * ------------------------------------------------------------------------------
@@ -20,8 +20,9 @@ IBIAS vddb nbias 1u
 XNB nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 Cwnb nbias 0 20f $ estimated wire
 
-* VS tap, a stand-in for the ramp string: 60 kOhm over 180 kOhm, 5 uA
-XRT vrefs vst 0 sky130_fd_pr__res_high_po w=0.35 l=59.2
+* VS tap, a stand-in for the ramp string: 56 kOhm over 180 kOhm, 5 uA, the
+* string's ratio and source resistance at VS
+XRT vrefs vst 0 sky130_fd_pr__res_high_po w=0.35 l=55.2
 XRB vst 0 0 sky130_fd_pr__res_high_po w=0.35 l=179.6
 * VS pin current, for the reference budget
 VVSM vst vs 0
@@ -74,6 +75,24 @@ Cwint int 0 20f $ estimated wire
 RINT int intv 1k
 VINT intv 0 PWL(0 0.40 4570n 0.40 4580n 0.25 5170n 0.25 5180n 0.60 5770n 0.60 5780n 0.40)
 
+* ==============================================================================
+* Loop fixture
+* ==============================================================================
+* Idle through the transient. Afterwards PKT is forced high with CLK low, so the
+* cell sits in its transfer, and a current into TOP sets the cascode's current.
+* The pair's gates are held at their auto-zeroed levels, and an AC test on VB
+* closes through the loop onto G1. With h = v(G1) / v(VB) the loop gain is
+* h / (1 - h), as both gates act on the pair alike.
+VPKF  pkf  0 {vdd}
+RPKF  pkf  xpkt.xreg.a 1e15
+ITOP  0    xpkt.top 0
+VTOPF topf 0 {vref}
+RTOPF topf xpkt.top 1e15
+VBF   vbf  0 DC 0.9 AC 1
+RVBF  vbf  xpkt.vb 1e15
+VG1F  g1f  0 0.9
+RG1F  g1f  xpkt.g1 1e15
+
 * register starts cleared
 .ic v(xpkt.xreg.a)=0 v(xpkt.xreg.b)=1.5
 
@@ -84,6 +103,7 @@ VINT intv 0 PWL(0 0.40 4570n 0.40 4580n 0.25 5170n 0.25 5180n 0.60 5770n 0.60 57
 .control
 set num_threads=1
 save i(vint) i(vrefp) i(vvsm) i(vddp) v(vddp) v(vs) v(pkt) v(xpkt.top) v(xpkt.vcg)
++ v(xpkt.vsd) v(xpkt.g1) v(xpkt.x) v(xpkt.tail) v(vbf) i(vtopf)
 tran 0.1n 6300n 0 1n
 
 * charge per window, 50 ns after a rising edge to 50 ns after the next
@@ -125,6 +145,23 @@ meas tran iddp  avg i(vddp) from=0 to=6300n
 meas tran irefp avg i(vrefp) from=0 to=6300n
 meas tran ivsm  avg i(vvsm) from=0 to=6300n
 
+* clock 2's transfer: VS, VCG and the stop amplifier's output
+meas tran vsrest  find v(vs) at=510n
+meas tran vslow   min v(vs) from=520n to=720n
+meas tran vshigh  max v(vs) from=520n to=720n
+meas tran vcgrest find v(xpkt.vcg) at=510n
+meas tran vcglow  min v(xpkt.vcg) from=520n to=619n
+meas tran tlow    min_at v(xpkt.vcg) from=520n to=619n
+meas tran vcgend  find v(xpkt.vcg) at=618n
+meas tran vcghigh max v(xpkt.vcg) from=tlow to=618n
+let nspan = v(xpkt.x)-v(xpkt.tail)
+let pspan = v(vddp)-v(xpkt.x)
+meas tran nroom   min nspan from=520n to=619n
+meas tran proom   min pspan from=520n to=619n
+meas tran nstop   find nspan at=618n
+meas tran vsdrest find v(xpkt.vsd) at=510n
+meas tran g1rest  find v(xpkt.g1) at=510n
+
 * figures
 let q_single_fc = q2*1e15
 let q_b2b_pct = 100*(q6-q2)/q2
@@ -157,6 +194,16 @@ let count_error = qalt/q2 - counted
 let vs_v = vsavg
 let idd_ua = -1e6*iddp
 let iref_ua = 1e6*(ivsm-irefp)
+let vs_stop_mv = 1000*(vs3-vsrest)
+let vs_kick_mv = 1000*(vshigh-vsrest)
+if vsrest-vslow > vshigh-vsrest
+  let vs_kick_mv = 1000*(vslow-vsrest)
+end
+let vcg_dip_mv = 1000*(vcglow-vcgrest)
+let vcg_over_mv = 1000*(vcghigh-vcgend)
+let gm_nroom_mv = 1000*nroom
+let gm_proom_mv = 1000*proom
+let gm_nstop_mv = 1000*nstop
 
 print q_single_fc
 print q_b2b_pct
@@ -169,6 +216,93 @@ print count_error
 print vs_v
 print idd_ua
 print iref_ua
+print vs_stop_mv
+print vs_kick_mv
+print vcg_dip_mv
+print vcg_over_mv
+print gm_nroom_mv
+print gm_proom_mv
+print gm_nstop_mv
+
+* loop at the transfer's start (TOP at VREF), at the stop (TOP at VS) and at
+* a tenth of the stop current
+set vsrest = "$&vsrest"
+set g1rest = "$&g1rest"
+set vsdrest = "$&vsdrest"
+alter rpkf = 100
+alter vbf dc = $vsdrest
+alter rvbf = 1
+alter vg1f dc = $g1rest
+alter rg1f = 1e10
+alter rtopf = 1
+op
+let istart = -i(vtopf)
+set istart = "$&istart"
+alter vtopf dc = $vsrest
+op
+let istop = -i(vtopf)
+set istop = "$&istop"
+let itenth = istop/10
+set itenth = "$&itenth"
+alter rtopf = 1e15
+alter itop dc = $istart
+ac dec 20 1k 1g
+let ratio = v(xpkt.g1)/v(vbf)
+let gain = abs(ratio/(1-ratio))
+let phase = 180/pi*cph(ratio/(1-ratio))
+meas ac lowgain find gain at=10k
+meas ac crossover when gain=1 fall=1
+meas ac crossphase find phase at=crossover
+set start_gain = "$&lowgain"
+set start_hz = "$&crossover"
+set start_deg = "$&crossphase"
+
+alter itop dc = $istop
+ac dec 20 1k 1g
+let ratio = v(xpkt.g1)/v(vbf)
+let gain = abs(ratio/(1-ratio))
+let phase = 180/pi*cph(ratio/(1-ratio))
+meas ac lowgain find gain at=10k
+meas ac crossover when gain=1 fall=1
+meas ac crossphase find phase at=crossover
+set stop_gain = "$&lowgain"
+set stop_hz = "$&crossover"
+set stop_deg = "$&crossphase"
+
+alter itop dc = $itenth
+ac dec 20 1k 1g
+let ratio = v(xpkt.g1)/v(vbf)
+let gain = abs(ratio/(1-ratio))
+let phase = 180/pi*cph(ratio/(1-ratio))
+meas ac lowgain find gain at=10k
+meas ac crossover when gain=1 fall=1
+meas ac crossphase find phase at=crossover
+set tenth_gain = "$&lowgain"
+set tenth_hz = "$&crossover"
+set tenth_deg = "$&crossphase"
+
+let loop_start_gain = $start_gain
+let loop_start_mhz = 1e-6*$start_hz
+let loop_start_pm_deg = 180+$start_deg
+let loop_stop_gain = $stop_gain
+let loop_stop_mhz = 1e-6*$stop_hz
+let loop_stop_pm_deg = 180+$stop_deg
+let loop_tenth_gain = $tenth_gain
+let loop_tenth_mhz = 1e-6*$tenth_hz
+let loop_tenth_pm_deg = 180+$tenth_deg
+let i_start_ua = 1e6*$istart
+let i_stop_ua = 1e6*$istop
+print i_start_ua
+print i_stop_ua
+print loop_start_gain
+print loop_start_mhz
+print loop_start_pm_deg
+print loop_stop_gain
+print loop_stop_mhz
+print loop_stop_pm_deg
+print loop_tenth_gain
+print loop_tenth_mhz
+print loop_tenth_pm_deg
 .endc
 
 .end
