@@ -6,7 +6,8 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-* 5 x 1/2 at 1 uA, so a single 1/2 mirrors the 0.2 uA replica
+* 5 x 1/2 at 1 uA, so a single 1/2 mirrors 0.2 uA into each sink of the
+* packet's stop
 XMBIAS1 IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBIAS2 IBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2

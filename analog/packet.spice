@@ -61,7 +61,7 @@ XIQ B Q VDD VSS packet_inv
 * Packet
 * ==============================================================================
 
-.subckt packet CLK DEC INT VREF VS NBIAS PKT VDD VSS
+.subckt packet CLK DEC INT VREF VS VSD VMID NBIAS PKT VDD VSS
 
 * clock
 XICK1 CLK     CKN             VDD VSS packet_inv
@@ -146,75 +146,9 @@ XSER INT  SER   DRN  VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 * ==============================================================================
 * The diode sets VCG where the cascode would stop the plate at VSD. The stop
 * amplifier compares the plate with VS and moves VSD by its output current,
-* so the stop error shrinks by the loop gain.
-
-* divider
-* The string's 0.69/18.08 unit, so that VSD follows VS over the resistor
-* corners without loading the VS tap. 11 units above VSD, 11 + 40 below, about
-* 3 uA from VREF with the diodes. Its 82 kOhm at VSD is the stop amplifier's
-* load and sets the loop gain.
-XRDA1  VREF A1   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDA2  A1   A2   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDA3  A2   A3   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDA4  A3   A4   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDA5  A4   A5   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDA6  A5   A6   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDA7  A6   A7   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDA8  A7   A8   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDA9  A8   A9   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDA10 A9   A10  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDA11 A10  VSD  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDB1  VSD  B1   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDB2  B1   B2   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDB3  B2   B3   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDB4  B3   B4   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDB5  B4   B5   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDB6  B5   B6   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDB7  B6   B7   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDB8  B7   B8   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDB9  B8   B9   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDB10 B9   B10  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDB11 B10  VMID VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC1  VMID C1   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC2  C1   C2   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC3  C2   C3   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC4  C3   C4   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC5  C4   C5   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC6  C5   C6   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC7  C6   C7   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC8  C7   C8   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC9  C8   C9   VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC10 C9   C10  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC11 C10  C11  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC12 C11  C12  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC13 C12  C13  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC14 C13  C14  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC15 C14  C15  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC16 C15  C16  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC17 C16  C17  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC18 C17  C18  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC19 C18  C19  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC20 C19  C20  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC21 C20  C21  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC22 C21  C22  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC23 C22  C23  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC24 C23  C24  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC25 C24  C25  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC26 C25  C26  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC27 C26  C27  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC28 C27  C28  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC29 C28  C29  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC30 C29  C30  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC31 C30  C31  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC32 C31  C32  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC33 C32  C33  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC34 C33  C34  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC35 C34  C35  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC36 C35  C36  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC37 C36  C37  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC38 C37  C38  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC39 C38  C39  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
-XRDC40 C39  VSS  VSS sky130_fd_pr__res_high_po w=0.69 l=18.08
+* so the stop error shrinks by the loop gain. VSD and VMID come from the
+* string's own divider of its long unit (the ramp block), about 82 kOhm at
+* VSD, which is the stop amplifier's load and sets the loop gain.
 
 * diode
 * 16 x 0.5/1 at 0.6 uA: the cascode's finger and density at 0.45 uA, the stop

@@ -8,7 +8,7 @@
 * Signal path
 xfrontend   IN PDCOM INT IBIAS NBIAS VDD VSS frontend
 xintegrator INT VSS integrator
-xpacket     CLK DEC INT VREF VS NBIAS PKT VDD VSS packet
+xpacket     CLK DEC INT VREF VS VSD VMID NBIAS PKT VDD VSS packet
 xhold       INT SAMPLE HOLD VDD VSS hold
 
 * Comparators
@@ -16,7 +16,7 @@ xdecision   CLK VTH INT DEC VDD VSS decision_comparator
 xresidue    CLK REN HOLD RAMP RES VDD VSS residue_comparator
 
 * Reference string and multiplexer
-xramp       VREF VS VTH RAMP
+xramp       VREF VS VSD VMID VTH RAMP
 + C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12 F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15
 + VDD VSS ramp
 
@@ -29,6 +29,8 @@ CwCLK    CLK    VSS 40f
 CwDEC    DEC    VSS 5f
 CwPKT    PKT    VSS 10f
 CwVS     VS     VSS 15f
+CwVSD    VSD    VSS 15f
+CwVMID   VMID   VSS 15f
 CwVTH    VTH    VSS 15f
 CwNBIAS  NBIAS  VSS 15f
 CwHOLD   HOLD   VSS 10f

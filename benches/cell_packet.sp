@@ -23,6 +23,14 @@ VVS  vss 0 {0.75*vref}
 RVS  vss vs 45k
 Cwvs vs 0 20f $ estimated wire
 
+* Stop divider, a stand-in for the string's: 11, 11 and 40 units of the
+* 0.69/18.08 unit, each drawn as one resistor of the same resistance
+XRD1 vrefp vsd  0 sky130_fd_pr__res_high_po w=0.69 l=210.23
+XRD2 vsd   vmid 0 sky130_fd_pr__res_high_po w=0.69 l=210.23
+XRD3 vmid  0    0 sky130_fd_pr__res_high_po w=0.69 l=767.47
+Cwvsd  vsd  0 15f $ estimated wire
+Cwvmid vmid 0 15f $ estimated wire
+
 * ==============================================================================
 * Clock and decision
 * ==============================================================================
@@ -43,7 +51,7 @@ Cwdec dec 0 5f $ estimated wire
 * Packet and INT
 * ==============================================================================
 
-XPKT clk dec int vref vs nbias pkt vddp 0 packet
+XPKT clk dec int vref vs vsd vmid nbias pkt vddp 0 packet
 Cwpkt pkt 0 10f $ estimated wire
 XLOAD pkt 0 0 vddb vddb pktl sky130_fd_sc_hd__inv_1
 

@@ -28,6 +28,14 @@ XRB vst 0 0 sky130_fd_pr__res_high_po w=0.35 l=179.6
 VVSM vst vs 0
 Cwvs vs 0 20f $ estimated wire
 
+* Stop divider, a stand-in for the string's: 11, 11 and 40 units of the
+* 0.69/18.08 unit, each drawn as one resistor of the same resistance
+XRD1 vrefs vsd  0 sky130_fd_pr__res_high_po w=0.69 l=210.23
+XRD2 vsd   vmid 0 sky130_fd_pr__res_high_po w=0.69 l=210.23
+XRD3 vmid  0    0 sky130_fd_pr__res_high_po w=0.69 l=767.47
+Cwvsd  vsd  0 15f $ estimated wire
+Cwvmid vmid 0 15f $ estimated wire
+
 * ==============================================================================
 * Clock and decisions
 * ==============================================================================
@@ -62,7 +70,7 @@ Cwdec dec 0 5f $ estimated wire
 * Packet, integrator and hold
 * ==============================================================================
 
-XPKT clk dec int vref vs nbias pkt vddp 0 packet
+XPKT clk dec int vref vs vsd vmid nbias pkt vddp 0 packet
 Cwpkt pkt 0 10f $ estimated wire
 XLOAD pkt 0 0 vddb vddb pktl sky130_fd_sc_hd__inv_1
 
@@ -103,7 +111,7 @@ RG1F  g1f  xpkt.g1 1e15
 .control
 set num_threads=1
 save i(vint) i(vrefp) i(vvsm) i(vddp) v(vddp) v(vs) v(pkt) v(xpkt.top) v(xpkt.vcg)
-+ v(xpkt.vsd) v(xpkt.g1) v(xpkt.x) v(xpkt.tail) v(vbf) i(vtopf)
++ v(vsd) v(xpkt.g1) v(xpkt.x) v(xpkt.tail) v(vbf) i(vtopf)
 tran 0.1n 6300n 0 1n
 
 * charge per window, 50 ns after a rising edge to 50 ns after the next
@@ -159,7 +167,7 @@ let pspan = v(vddp)-v(xpkt.x)
 meas tran nroom   min nspan from=520n to=619n
 meas tran proom   min pspan from=520n to=619n
 meas tran nstop   find nspan at=618n
-meas tran vsdrest find v(xpkt.vsd) at=510n
+meas tran vsdrest find v(vsd) at=510n
 meas tran g1rest  find v(xpkt.g1) at=510n
 
 * figures

@@ -113,12 +113,13 @@ CwF15  F15  0 10f
 * ------------------------------------------------------------------------------
 * Ramp and its loads
 * ------------------------------------------------------------------------------
-XRAMP VREF VS VTH RAMP
+XRAMP VREF VS VSD VMID VTH RAMP
 + C0 C1 C2 C3 C4 C5 C6 C7 C8 C9 C10 C11 C12
 + F0 F1 F2 F3 F4 F5 F6 F7 F8 F9 F10 F11 F12 F13 F14 F15
 + VDD 0 ramp
-* packet replica
-ISINK VS    0 0.2u
+* packet stop diodes on their divider
+ISD   VSD   0 0.6u
+ISM   VMID  0 0.4u
 * estimated wire
 CwRMP RAMP  0 50f
 VHLD  HOLDS 0 0.4

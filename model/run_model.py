@@ -7,7 +7,7 @@
 The packet and its dependence on INT come from the packet bench's deck, both
 comparators' offsets and the residue comparator's kicks from the comparator
 bench's deck, the taps and VTH from an operating point of the ramp with the
-replica's load, the injection efficiency against current from a sweep of the
+stop diodes' divider, the injection efficiency against current from a sweep of the
 front end with INT at VTH, C_INT and C_HOLD with the core's parasitics from a
 transient of the core, and the noise of a code from the noise estimate. The
 noise of the 125- and 500-clock codes takes the front end's spectrum over
@@ -49,16 +49,20 @@ def bench_deck(name, header, netlist, kit):
 
 
 def packet_on_string(text):
-    """The packet bench's deck with the ramp string itself in place of its stand-in divider.
+    """The packet bench's deck with the ramp string itself in place of its stand-in dividers.
 
-    The packet then stops at the string's own VS under the replica's load.
+    The packet then stops at the string's own VS, with its stop diodes on the
+    string's own divider.
     """
     selects = " ".join(["vddb"] + ["0"] * 12 + ["vddb"] + ["0"] * 15)
     stand_in = re.findall(r"(?m)^XR[TB] .*\n", text)
-    if len(stand_in) != 2:
-        raise simulation.SimulationError("the packet bench has no two-resistor stand-in for VS")
-    text = text.replace(stand_in[0], f"xramp vrefs vst vth_string ramp_string {selects} vddb 0 ramp\n")
-    return text.replace(stand_in[1], "")
+    divider = re.findall(r"(?m)^XRD[123] .*\n", text)
+    if len(stand_in) != 2 or len(divider) != 3:
+        raise simulation.SimulationError("the packet bench has no two-resistor stand-in for VS and three for the stop divider")
+    text = text.replace(stand_in[0], f"xramp vrefs vst vsd vmid vth_string ramp_string {selects} vddb 0 ramp\n")
+    for line in stand_in[1:] + divider:
+        text = text.replace(line, "")
+    return text
 
 
 def efficiency_deck(header, netlist, vth):
@@ -97,8 +101,9 @@ def ramp_deck(header, netlist):
 .include {netlist}
 Vdd  vdd  0 {{vdd}}
 Vref vref 0 {{vref}}
-Ivs  vs   0 0.2u
-xramp vref vs vth ramp {selects} vdd 0 ramp
+Isd  vsd  0 0.6u
+Ism  vmid 0 0.4u
+xramp vref vs vsd vmid vth ramp {selects} vdd 0 ramp
 .control
 set num_threads=1
 op
