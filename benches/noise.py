@@ -40,15 +40,22 @@ def window_variance(frequency, density, period):
     return float(np.trapezoid(density ** 2 * weight, frequency))
 
 
-def budget(temperature, front_variance, comparator_volts, packet, hold, integrator, ramp,
+def budget(temperature, front_variance, comparator_volts, packet, hold, integrator, ramp, stop,
            photocurrent=PHOTOCURRENT):
-    """The parts of the estimate in electrons rms, and their root sum of squares."""
+    """The parts of the estimate in electrons rms, and their root sum of squares.
+
+    stop holds the two capacitors on which the stop amplifier's auto-zero
+    samples its inputs. Their kT/C moves every packet's stop, and the plate
+    is taken to follow it whole, which the loop's gain of about 3 makes
+    about a quarter too large.
+    """
     kt = BOLTZMANN * (temperature + 273.15)
     readout = hold + integrator
     packets = photocurrent * CONVERSION / (packet * STOP_SWING)
     parts = {
         "frontend_e": math.sqrt(front_variance),
         "packet_e": math.sqrt(2 * kt * packet * packets),
+        "stop_e": packet * math.sqrt(packets * sum(kt / capacitor for capacitor in stop)),
         "hold_e": math.sqrt(2 * kt / hold) * readout,
         "comparator_e": math.sqrt(2) * comparator_volts * readout,
         "ramp_e": math.sqrt(2 * kt / ramp) * readout,
@@ -86,7 +93,9 @@ def estimate(folder, header, netlist, temperature, photocurrent=PHOTOCURRENT):
     parts = budget(temperature, front, comparator,
                    packet=mim_capacitance(cells, "packet", "TOP"),
                    hold=hold, integrator=integrator,
-                   ramp=mim_capacitance(cells, "ramp", "RAMP"), photocurrent=photocurrent)
+                   ramp=mim_capacitance(cells, "ramp", "RAMP"),
+                   stop=[mim_capacitance(cells, "packet", node) for node in ("G1", "VB")],
+                   photocurrent=photocurrent)
     return {"comparator_noise_uv": comparator * 1e6, "c_int_pf": integrator * 1e12, "c_hold_pf": hold * 1e12} | parts
 
 
@@ -98,6 +107,7 @@ def main():
         print(f"noise: {error}", file=sys.stderr)
         return 1
     print("estimate: .noise of the front end and the residue comparator, kT/C of the netlist's capacitors")
+    print("left out: the stop amplifier's thermal noise during a transfer")
     for name, value in parts.items():
         print(f"{name} = {value:.5g}")
     return 0

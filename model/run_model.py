@@ -118,7 +118,7 @@ def mode_noise(folder, parts, clocks):
     length = clocks * model.PERIOD
     spectrum = np.loadtxt(os.path.join(folder, "frontend_noise.txt"), ndmin=2)
     front = noise.window_variance(spectrum[:, 0], spectrum[:, 1], length) / noise.ELECTRON ** 2
-    packets = parts["packet_e"] ** 2 * length / noise.CONVERSION
+    packets = (parts["packet_e"] ** 2 + parts["stop_e"] ** 2) * length / noise.CONVERSION
     reads = sum(parts[name] ** 2 for name in ("hold_e", "comparator_e", "ramp_e"))
     return math.sqrt(front + packets + reads)
 

@@ -49,6 +49,7 @@ def sweep(run_folder, work_folder):
     hold = printed(bench, "c_hold_pf") * 1e-12
     packet = mim_capacitance(cells, "packet", "TOP")
     ramp = mim_capacitance(cells, "ramp", "RAMP")
+    stop = [mim_capacitance(cells, "packet", node) for node in ("G1", "VB")]
 
     # The readout parts do not depend on the current, so only the front end
     # is simulated again. C_INT and C_HOLD are taken from the bench's run.
@@ -57,7 +58,7 @@ def sweep(run_folder, work_folder):
     for current in CURRENTS:
         front = noise.frontend_variance(work_folder, header, netlist, current)
         rows.append(noise.budget(temperature, front, comparator, packet=packet, hold=hold,
-                                 integrator=integrator, ramp=ramp, photocurrent=current))
+                                 integrator=integrator, ramp=ramp, stop=stop, photocurrent=current))
 
     # The 10 nA point must give the bench's own total.
     reference = printed(bench, "total_e")
@@ -76,6 +77,7 @@ def plot(rows, out, title):
     axes.loglog(current, [row["frontend_e"] for row in rows], "s-", lw=0.8, ms=3, label="front end (.noise)")
     axes.loglog(current, readout, "^-", lw=0.8, ms=3, label="hold, residue comparator and ramp")
     axes.loglog(current, [row["packet_e"] for row in rows], "v-", lw=0.8, ms=3, label="packets (kT/C)")
+    axes.loglog(current, [row["stop_e"] for row in rows], "^-", lw=0.8, ms=3, label="packet stop (auto-zero kT/C)")
     axes.loglog(current, shot, "k--", lw=0.8, label="input shot noise (not in the estimate)")
     axes.plot([current[0]], [NOISE_LIMIT], "rx", ms=8, label="limit at 10 nA")
     axes.set_xlabel("input current (nA)")

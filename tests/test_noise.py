@@ -54,10 +54,19 @@ def test_capacitors_are_read_from_their_own_subcircuit():
 
 
 def test_budget_matches_the_plan_and_orders_its_parts():
-    parts = budget(27, (3000 * ELECTRON) ** 2, 100e-6, packet=1.8e-12, hold=2e-12, integrator=5e-12, ramp=0.85e-12)
+    parts = budget(27, (3000 * ELECTRON) ** 2, 100e-6, packet=1.8e-12, hold=2e-12, integrator=5e-12, ramp=0.85e-12,
+                   stop=[100e-15, 100e-15])
     assert parts["frontend_e"] == pytest.approx(3000)
     assert parts["comparator_e"] == pytest.approx(6180, rel=0.01)
     assert parts["ramp_e"] == pytest.approx(4310, rel=0.02)
     assert parts["total_e"] == pytest.approx(math.sqrt(sum(v ** 2 for k, v in parts.items() if k != "total_e")))
-    quieter = budget(27, (3000 * ELECTRON) ** 2, 50e-6, packet=1.8e-12, hold=2e-12, integrator=5e-12, ramp=0.85e-12)
+    quieter = budget(27, (3000 * ELECTRON) ** 2, 50e-6, packet=1.8e-12, hold=2e-12, integrator=5e-12, ramp=0.85e-12,
+                   stop=[100e-15, 100e-15])
     assert quieter["total_e"] < parts["total_e"]
+
+
+def test_stop_adds_the_kt_over_c_of_both_samples_to_every_packet():
+    packets = 10e-9 * 50e-6 / (1.8e-12 * 0.3)
+    parts = budget(27, 0.0, 0.0, packet=1.8e-12, hold=2e-12, integrator=5e-12, ramp=0.85e-12,
+                   stop=[100e-15, 100e-15])
+    assert parts["stop_e"] / math.sqrt(packets) == pytest.approx(3240, rel=0.01)
