@@ -4,7 +4,6 @@
 import os
 import re
 import sys
-from collections import defaultdict
 
 import klayout.db as db
 
@@ -61,13 +60,15 @@ GATE_DROP    = 320    # poly contact top below the diffusion
 # ------------------------------------------------------------------------------
 # Drawing rules of the strip rows, in um
 # ------------------------------------------------------------------------------
-PIN_PITCH  = 0.46   # between met2 pin columns
-STRIP_GAP  = 0.30   # diffusion to diffusion between strips
-WELL_GAP   = 1.90   # extra room where the n-well changes net
-CHANNEL    = 0.92   # met1 track pitch, wide against coupling
-MIM        = 21.0   # unit capacitor side
-MIM_PITCH  = 23.0
-MIM_MARGIN = 2.5    # bottom plate beyond the outer units
+PIN_PITCH   = 0.46   # between met2 pin columns
+STRIP_GAP   = 0.30   # diffusion to diffusion between strips
+WELL_GAP    = 1.90   # extra room where the n-well changes net
+CHANNEL     = 0.92   # met1 track pitch, wide against coupling
+MIM         = 21.0   # unit capacitor side
+MIM_PITCH   = 23.0
+MIM_MARGIN  = 2.5    # bottom plate beyond the outer units
+FIELD_PITCH = 0.70   # met3 columns beside the rows
+ROW_SPACE   = 1.00   # VDD rail to the next row's VSS rail
 
 
 def nm(value):
@@ -694,55 +695,115 @@ class Strip:
         return [run[1:] for run in runs]
 
 
+class Gap:
+    """Room in a row for columns that come from outside it: drops from a
+    capacitor above, and a shield track's tie down to the VSS rail."""
+
+    kind = "gap"
+
+    def __init__(self, nets):
+        self.nets = nets
+
+    def width(self):
+        return FIELD_PITCH * len(self.nets)
+
+    def positions(self, x):
+        return [x + FIELD_PITCH * (index + 0.5) for index in range(len(self.nets))]
+
+
 def mosfet(name, kind, w, l, drain, gate, source, bulk, lvt=False):
     return Strip(name, kind, w, l, [source, drain], [gate], bulk, lvt)
+
+
+def island(name, fingers, drain, gate, source):
+    """PMOS fingers of one device in a well of their source, with a dummy
+    tied to the source at each diffusion end."""
+    columns = [source] + [source, drain] * (fingers // 2) + [source, source]
+    gates = [source] + [gate] * fingers + [source]
+    return Strip(name, "p", 0.5, 1, columns, gates, source, lvt=True, joined=True)
+
+
+class Shifted:
+    """A drawing whose origin is moved up by y um."""
+
+    def __init__(self, drawing, y):
+        self.drawing, self.dy = drawing, nm(y)
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.drawing.box(layer, x1, y1 + self.dy, x2, y2 + self.dy)
+
+    def label(self, layer, text, x, y):
+        self.drawing.label(layer, text, x, y + self.dy)
 
 
 class RailRow:
     """NMOS strips along a VSS rail, PMOS strips along a VDD rail, and a
     channel of met1 tracks between them. Every terminal that is not on its
     rail climbs to its net's track on a met2 column of its own, except in
-    joined strips, which are wired inside first and send one pin per net."""
+    joined strips, which are wired inside first and send one pin per net.
+    tracks lists the nets of each track from the NMOS side up; nets in one
+    group of matched are drawn at the same span."""
 
-    def __init__(self, drawing, strips, outside=None, fixed=None, x0=0.0):
-        self.drawing, self.strips, self.x0 = drawing, strips, x0
-        self.outside = outside or {}
-        self.fixed = fixed or {}
-        self.places = []
-
-    def draw(self):
-        widest_n = max([strip.w for strip in self.strips if strip.kind == "n"], default=0.42)
-        widest_p = max([strip.w for strip in self.strips if strip.kind == "p"], default=0.42)
+    def __init__(self, drawing, strips, tracks, matched=(), x0=0.0):
+        self.base, self.strips, self.x0 = drawing, strips, x0
+        self.tracks, self.matched = tracks, matched
+        self.track_of = {}
+        for index, nets in enumerate(tracks):
+            for net in nets:
+                if net in self.track_of:
+                    raise ValueError(f"{net} is on two tracks")
+                self.track_of[net] = index
 
         # placement
-        cursor, last_bulk = self.x0, None
-        for strip in self.strips:
+        self.places, self.columns = [], {}
+        cursor, last_bulk = x0, None
+        for strip in strips:
             if strip.kind == "p":
                 if last_bulk is not None and strip.bulk != last_bulk:
                     cursor += WELL_GAP
                 last_bulk = strip.bulk
+            if strip.kind == "gap":
+                self.columns.update(zip(strip.nets, strip.positions(cursor)))
             self.places.append(cursor)
             cursor += strip.width() + STRIP_GAP
         self.x1 = cursor - STRIP_GAP
 
+    def track(self, net):
+        """Height of a net's track in the drawing."""
+        return self.y0 + self.track_y[self.track_of[net]]
+
+    def draw(self, y0=0.0, outside=None):
+        self.y0, self.drawing = y0, Shifted(self.base, y0)
+        self.outside = outside or {}
+        devices = [strip for strip in self.strips if strip.kind != "gap"]
+        widest_n = max([strip.w for strip in devices if strip.kind == "n"], default=0.42)
+        widest_p = max([strip.w for strip in devices if strip.kind == "p"], default=0.42)
+        barred = max([strip.w + 0.8 for strip in devices if strip.joined], default=0)
+
         # rows in y
         self.n_top = 0.8 + widest_n
         pins = self._pins()
-        tracks = self._tracks(pins)
-        self.track_y = [self.n_top + 0.8 + CHANNEL * index for index in range(max(tracks.values(), default=0) + 1)]
+        self._check(pins)
+        self.track_y = [self.n_top + 0.8 + CHANNEL * index for index in range(len(self.tracks))]
         self.p_bottom = self.track_y[-1] + 0.8
-        self.p_top = self.p_bottom + widest_p
+        self.p_top = self.p_bottom + max(widest_p, barred)
+        self.top = self.p_top + 0.8
 
         for strip, x in zip(self.strips, self.places):
-            self._strip(strip, x)
+            if strip.kind != "gap":
+                self._strip(strip, x)
         self._rails()
         self._wells()
-        self._route(pins, tracks)
+        self._route(pins)
         return self
 
     def _pins(self):
         pins = []
         for strip, x in zip(self.strips, self.places):
+            if strip.kind == "gap":
+                pins += [(net, column, "x", "rail" if net == "VSS" else "x")
+                         for net, column in zip(strip.nets, strip.positions(x))]
+                continue
             rail = "VSS" if strip.kind == "n" else "VDD"
             columns, gates = strip.positions(x)
             if strip.joined:
@@ -758,31 +819,29 @@ class RailRow:
             pins.append((net, x, "x", "x"))
         return pins
 
-    def _tracks(self, pins):
-        """Each net's span goes on the lowest track that is free over it,
-        after the nets with a track of their own."""
+    def _check(self, pins):
+        """Every net has a track, and the nets of one track stay apart."""
         spans = {}
         for net, x, _, _ in pins:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
+        for group in self.matched:
+            low = min(spans[net][0] for net in group)
+            high = max(spans[net][1] for net in group)
+            for net in group:
+                spans[net] = (low, high)
         self.spans = spans
-        taken, tracks = defaultdict(list), {}
-
-        def free(index, low, high):
-            return all(low - other_high >= 0.9 or other_low - high >= 0.9 for other_low, other_high in taken[index])
-
-        for net, index in self.fixed.items():
-            tracks[net] = index
-            taken[index].append(spans[net])
-        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
-            if net in tracks:
-                continue
-            index = 0
-            while not free(index, low, high):
-                index += 1
-            tracks[net] = index
-            taken[index].append((low, high))
-        return tracks
+        for net in spans:
+            if net not in self.track_of:
+                raise ValueError(f"{net} has no track")
+        for index, nets in enumerate(self.tracks):
+            for net in nets:
+                if net not in spans:
+                    raise ValueError(f"{net} on track {index} has no pin")
+            ordered = sorted(spans[net] + (net,) for net in nets)
+            for (_, high, first), (low, _, second) in zip(ordered, ordered[1:]):
+                if low - high < 0.9:
+                    raise ValueError(f"{first} and {second} meet on track {index}")
 
     def _strip(self, strip, x):
         drawing = self.drawing
@@ -883,10 +942,10 @@ class RailRow:
             box_um(drawing, LI, x1 - 0.05, top - 0.6, x2 + 0.05, top)
             self._stitch(round(x1 + 0.1, 2), round(x2 - 0.1, 2), top - 0.3, mcons=bulk == "VDD")
 
-    def _route(self, pins, tracks):
+    def _route(self, pins):
         drawing = self.drawing
         for net, x, kind, role in pins:
-            y = self.track_y[tracks[net]]
+            y = self.track_y[self.track_of[net]]
             if kind == "n":
                 start = self.n_top + 0.335 if role == "g" else self.n_top - 0.145
                 if role == "sd":
@@ -895,20 +954,22 @@ class RailRow:
                 start = self.p_bottom - 0.335 if role == "g" else self.p_bottom + 0.145
                 if role == "sd":
                     mcon(drawing, x, start)
+            elif role == "rail":
+                start = 0.3
             else:
                 start = y
             via1(drawing, x, start)
             via1(drawing, x, y, pad=False)
             box_um(drawing, MET2, x - 0.13, min(start, y) - 0.16, x + 0.13, max(start, y) + 0.16)
         for net, (low, high) in self.spans.items():
-            y = self.track_y[tracks[net]]
+            y = self.track_y[self.track_of[net]]
             box_um(drawing, MET1, low - 0.3, y - 0.13, high + 0.3, y + 0.13)
-        self.tracks = tracks
 
     def label_ports(self, ports):
         for net in ports:
             low, high = self.spans[net]
-            label_um(self.drawing, MET1_LABEL, net, round((low + high) / 2 / 0.005) * 0.005, self.track_y[self.tracks[net]])
+            label_um(self.drawing, MET1_LABEL, net, round((low + high) / 2 / 0.005) * 0.005,
+                     self.track_y[self.track_of[net]])
 
 
 # ------------------------------------------------------------------------------
@@ -1037,17 +1098,75 @@ def mim_block(drawing, row, x_stack, y_track):
     box_um(drawing, MET4, x_stack - 0.5, y_track - 0.3, x_stack + 0.5, lane)
     via2(drawing, x_stack, y_track)
     via3(drawing, x_stack, y_track)
+    plate_tie(drawing, row.x1, x0)
 
-    # VSS rail into the bottom plate
-    box_um(drawing, MET1, row.x1, 0.0, x0 + 1.5, 0.6)
+
+def plate_tie(drawing, x_rail, x0):
+    """VSS rail at y = 0 into the bottom plate of the array at x0."""
+    box_um(drawing, MET1, x_rail, 0.0, x0 + 1.5, 0.6)
     for x in (x0 + 0.5, x0 + 1.2):
         via1(drawing, x, 0.3)
         via2(drawing, x, 0.3)
 
 
-def probe_width(strips, fixed=None):
-    """Right end of a row, drawn once in a scratch layout."""
-    return RailRow(Drawing("scratch"), strips, fixed=fixed).draw().x1
+def field_via(drawing, x, y, layer=VIA2):
+    """Via2 or via3 no wider than a field column's met3."""
+    square_um(drawing, layer, x, y, 0.2)
+    square_um(drawing, MET2 if layer == VIA2 else MET4, x, y, 0.37 if layer == VIA2 else 0.33)
+    square_um(drawing, MET3, x, y, 0.33 if layer == VIA2 else 0.38)
+
+
+def jumper(drawing, x, levels):
+    """A met3 column at x joining tracks at the given heights."""
+    for y in levels:
+        field_via(drawing, x, y)
+    box_um(drawing, MET3, x - 0.165, min(levels) - 0.165, x + 0.165, max(levels) + 0.165)
+
+
+def tie_rails(drawing, rows):
+    """The rails of stacked rows, joined by met2 straps on their left."""
+    left = min(row.x0 for row in rows) - 0.3
+    vss = [row.y0 + 0.3 for row in rows]
+    vdd = [row.y0 + row.p_top + 0.5 for row in rows]
+    for x, levels in ((left - 0.9, vss), (left - 1.7, vdd)):
+        box_um(drawing, MET2, x - 0.3, min(levels) - 0.3, x + 0.3, max(levels) + 0.3)
+        for y in levels:
+            box_um(drawing, MET1, x - 0.3, y - 0.3, left, y + 0.3)
+            square_um(drawing, VIA1, x, y, 0.15)
+
+
+def small_mim(drawing, x, y, side):
+    """A MIM unit centred on x with its lower edge at y. Its top plate leaves
+    on met4 below the bottom plate and ends on a via3 at x, y - 1.8."""
+    left = x - side / 2
+    box_um(drawing, CAPM, left, y, left + side, y + side)
+    box_um(drawing, MET3, left - 0.2, y - 0.2, left + side + 0.2, y + side + 0.2)
+    box_um(drawing, MET4, left + 0.2, y + 0.2, left + side - 0.2, y + side - 0.2)
+    count = int((side - 0.8) / 0.4 + 1e-6)
+    for i in range(count):
+        for j in range(count):
+            box_um(drawing, VIA3, left + 0.4 + 0.4 * i, y + 0.4 + 0.4 * j, left + 0.6 + 0.4 * i, y + 0.6 + 0.4 * j)
+    box_um(drawing, MET4, x - 0.3, y - 2.0, x + 0.3, y + 0.6)
+    field_via(drawing, x, y - 1.8, VIA3)
+    return y - 1.8
+
+
+def drop(drawing, x, y_from, y_to):
+    """A met3 drop from y_from down to a track at y_to."""
+    field_via(drawing, x, y_to)
+    box_um(drawing, MET3, x - 0.165, y_to - 0.165, x + 0.165, y_from + 0.165)
+
+
+# ------------------------------------------------------------------------------
+# Hold
+# ------------------------------------------------------------------------------
+# Tracks from the NMOS side up. HOLD leaves right to the capacitor's stack.
+HOLD_TRACKS = [
+    ["SAMPLE", "SD2", "HOLD"],   # two tracks below the switch's gates
+    ["SD1", "SD3", "INT"],
+    ["GATE"],
+    ["GATEN"],
+]
 
 
 def hold():
@@ -1066,37 +1185,111 @@ def hold():
     strips.append(mosfet("XSW", "n", 0.84, 0.15, "INT", "GATE", "HOLD", "VSS"))
     strips.append(mosfet("XDUM", "n", 0.42, 0.15, "HOLD", "GATEN", "HOLD", "VSS"))
 
-    x_stack = probe_width(strips) + 1.0
-    row = RailRow(drawing, strips, {"HOLD": x_stack}).draw()
+    row = RailRow(drawing, strips, HOLD_TRACKS)
+    x_stack = row.x1 + 1.0
+    row.draw(outside={"HOLD": x_stack})
     row.label_ports(["INT", "SAMPLE", "HOLD"])
-    mim_block(drawing, row, x_stack, row.track_y[row.tracks["HOLD"]])
+    mim_block(drawing, row, x_stack, row.track("HOLD"))
     return drawing
 
 
+# ------------------------------------------------------------------------------
+# Packet
+# ------------------------------------------------------------------------------
+# Five rows from the bottom: the clock and enable logic, the phase logic, the
+# cascode with its diode, the stacked cascode with its diode, and the stop
+# amplifier with the switches. Each row's tracks are listed from the NMOS side
+# up, the nets of one track from left to right. Nets that join rows climb on
+# met3 columns of the field right of the rows, in the order of PACKET_FIELD,
+# and TOP's column also takes the plate's via3 to the array. The loop's
+# capacitors drop into the gaps left for them in the rows (Gap).
+PACKET_CLOCK_TRACKS = [
+    ["CLK", "CKP", "PKT", "EN"],
+    ["CKN"],
+    ["DEC", "XREG_AB", "XREG_BB", "CKD1", "XEN_N1"],
+    ["XREG_A", "XREG_B", "CKNS"],
+    ["XREG_AF", "XREG_BF", "ENN"],
+    ["XEN_N2"],
+]
+PACKET_PHASE_TRACKS = [
+    ["EN"],
+    ["PRE", "PREF2", "PREF4", "ENN"],
+    ["XNPR_N1", "PREN"],
+    ["PREF1", "PREF3", "PREF", "SERREQN"],
+    ["SERF"],
+    ["SERREQ", "SER"],
+    ["XNSE_N1", "SERF1", "SERF3"],
+    ["SERF2"],
+]
+PACKET_CASCODE_TRACKS = [
+    ["NBIAS"],
+    ["VCG"],             # two tracks below MID and three below TOP
+    ["VSD"],
+    ["MID"],
+    ["TOP"],
+]
+PACKET_STACKED_TRACKS = [
+    ["INT"],
+    ["SER"],             # under VCG2, so that no VCG2 pin crosses it
+    [],                  # keeps SER off NBIAS
+    ["NBIAS"],
+    ["VCG2"],            # three tracks below DRN
+    ["VMID"],
+    ["MID"],
+    ["DRN"],
+]
+PACKET_AMPLIFIER_TRACKS = [
+    ["NBIAS"],
+    ["TAIL"],
+    ["G1"],              # the pair's inputs at one span, VSS between them
+    ["VSS"],
+    ["VB"],
+    ["X"],
+    ["PM"],
+    ["VSD"],             # five tracks below the phases
+    ["VS", "VREF"],
+    ["L"],
+    ["TOP"],
+    [],                  # keeps the phases off TOP
+    ["PREN"],
+    ["SERREQN"],
+]
+PACKET_FIELD = [
+    "EN", "ENN", "PREN", "SERREQN", "SER",
+    "NBIAS",
+    "VSD",               # two columns from the phases
+    "MID",
+    "TOP",               # next to the array
+]
+
+
 def packet():
-    strips = []
+    drawing = Drawing("packet")
+
+    # clock, register and enable
+    logic = []
 
     def inverter(name, a, y, slow=False):
         l, wp = (2, 0.42) if slow else (0.15, 0.84)
-        strips.append(mosfet(name + "N", "n", 0.42, l, y, a, "VSS", "VSS"))
-        strips.append(mosfet(name + "P", "p", wp, l, y, a, "VDD", "VDD"))
+        logic.append(mosfet(name + "N", "n", 0.42, l, y, a, "VSS", "VSS"))
+        logic.append(mosfet(name + "P", "p", wp, l, y, a, "VDD", "VDD"))
 
     def nand3(name, a, b, c, y):
-        strips.append(mosfet(name + "N1", "n", 0.84, 0.15, y, a, name + "_N1", "VSS"))
-        strips.append(mosfet(name + "N2", "n", 0.84, 0.15, name + "_N1", b, name + "_N2", "VSS"))
-        strips.append(mosfet(name + "N3", "n", 0.84, 0.15, name + "_N2", c, "VSS", "VSS"))
+        logic.append(mosfet(name + "N1", "n", 0.84, 0.15, y, a, name + "_N1", "VSS"))
+        logic.append(mosfet(name + "N2", "n", 0.84, 0.15, name + "_N1", b, name + "_N2", "VSS"))
+        logic.append(mosfet(name + "N3", "n", 0.84, 0.15, name + "_N2", c, "VSS", "VSS"))
         for index, gate in enumerate((a, b, c)):
-            strips.append(mosfet(f"{name}P{index + 1}", "p", 0.84, 0.15, y, gate, "VDD", "VDD"))
+            logic.append(mosfet(f"{name}P{index + 1}", "p", 0.84, 0.15, y, gate, "VDD", "VDD"))
 
     def nor2(name, a, b, y):
-        strips.append(mosfet(name + "N1", "n", 0.42, 0.15, y, a, "VSS", "VSS"))
-        strips.append(mosfet(name + "N2", "n", 0.42, 0.15, y, b, "VSS", "VSS"))
-        strips.append(mosfet(name + "P1", "p", 1.68, 0.15, name + "_N1", a, "VDD", "VDD"))
-        strips.append(mosfet(name + "P2", "p", 1.68, 0.15, y, b, name + "_N1", "VDD"))
+        logic.append(mosfet(name + "N1", "n", 0.42, 0.15, y, a, "VSS", "VSS"))
+        logic.append(mosfet(name + "N2", "n", 0.42, 0.15, y, b, "VSS", "VSS"))
+        logic.append(mosfet(name + "P1", "p", 1.68, 0.15, name + "_N1", a, "VDD", "VDD"))
+        logic.append(mosfet(name + "P2", "p", 1.68, 0.15, y, b, name + "_N1", "VDD"))
 
     def transmission(name, a, b, ckn_gate, ckp_gate):
-        strips.append(mosfet(name + "N", "n", 0.42, 0.15, a, ckn_gate, b, "VSS"))
-        strips.append(mosfet(name + "P", "p", 0.42, 0.15, a, ckp_gate, b, "VDD"))
+        logic.append(mosfet(name + "N", "n", 0.42, 0.15, a, ckn_gate, b, "VSS"))
+        logic.append(mosfet(name + "P", "p", 0.42, 0.15, a, ckp_gate, b, "VDD"))
 
     def dff(name, d, ckp, ckn, q):
         node = lambda local: f"{name}_{local}"
@@ -1110,7 +1303,6 @@ def packet():
         transmission(name + "SF", node("B"), node("BF"), ckp, ckn)
         inverter(name + "IQ", node("B"), q)
 
-    # clock, register and enable
     inverter("XICK1", "CLK", "CKN")
     inverter("XICK2", "CKN", "CKP")
     dff("XREG", "DEC", "CKP", "CKN", "PKT")
@@ -1118,6 +1310,7 @@ def packet():
     inverter("XID2", "CKD1", "CKNS", slow=True)
     nand3("XEN", "PKT", "CKN", "CKNS", "ENN")
     inverter("XIEN", "ENN", "EN")
+    clock, logic = logic, []
 
     # non-overlapping phases
     nor2("XNPR", "EN", "SERF", "PRE")
@@ -1134,32 +1327,100 @@ def packet():
     inverter("XISF2", "SERF1", "SERF2")
     inverter("XISF3", "SERF2", "SERF3")
     inverter("XISF4", "SERF3", "SERF")
+    phases = logic
 
-    # mirror, series switch and precharge
-    strips.append(mosfet("XSER", "n", 2.0, 0.15, "INT", "SER", "DRN", "VSS"))
-    strips.append(mosfet("XMIR", "n", 1.0, 2, "VCG", "NBIAS", "VSS", "VSS"))
-    strips.append(mosfet("XPRE", "p", 2.0, 0.35, "TOP", "PREN", "VREF", "VREF", lvt=True))
+    # Cascode fingers interleaved with the diode's that sets VCG, in wells of
+    # their own sources, so that the cascode and its reference share one
+    # centroid. Every diffusion ends in dummies tied to its source.
+    cascode = [Strip("XSNK1", "n", 1, 2, ["VSS", "VCG", "VSS", "VCG"], ["NBIAS"] * 3, "VSS")]
+    for group, fingers in (("A", 4), ("B", 8), ("C", 4), ("D", 8), ("E", 4)):
+        if fingers == 4:
+            cascode.append(island("XCAS_" + group, 4, "MID", "VCG", "TOP"))
+        else:
+            cascode.append(island("XDIO_" + group, 8, "VCG", "VCG", "VSD"))
 
-    # Cascode fingers interleaved with the replica's. The wells follow the
-    # sources (TOP and VS), so each group has a well and a diffusion of its
-    # own. Every diffusion ends in dummies shorted to the column beside them,
-    # so each active finger has the same poly neighbours.
-    cascode = ["TOP", "TOP", "DRN", "TOP", "DRN", "TOP", "TOP"]
-    cascode_gates = ["TOP"] + ["VCG"] * 4 + ["TOP"]
-    replica = ["VS", "VS", "VCG", "VCG"]
-    replica_gates = ["VS", "VCG", "VCG"]
-    for group in "ABC":
-        strips.append(Strip("XCAS_" + group, "p", 0.5, 1, cascode, cascode_gates, "TOP", lvt=True, joined=True))
-        if group != "C":
-            strips.append(Strip("XREP_" + group, "p", 0.5, 1, replica, replica_gates, "VS", lvt=True, joined=True))
+    # Stacked cascode between the halves of its diode, with the series switch
+    # in the middle. DRN's wiring adds its charge at INT to every packet, so
+    # its track spans only the two inner islands.
+    stacked = [
+        Strip("XSNK4", "n", 1, 2, ["VSS", "VCG2", "VSS"], ["NBIAS"] * 2, "VSS"),
+        Gap(["VCG2"]),
+        island("XDIG_A", 6, "VCG2", "VCG2", "VMID"),
+        island("XSTK_A", 6, "DRN", "VCG2", "MID"),
+        mosfet("XSER", "n", 2.0, 0.15, "INT", "SER", "DRN", "VSS"),
+        island("XSTK_B", 6, "DRN", "VCG2", "MID"),
+        island("XDIG_B", 6, "VCG2", "VCG2", "VMID"),
+    ]
 
-    # VCG keeps two tracks away from the swinging TOP and DRN
-    fixed = {"DRN": 1, "TOP": 3, "VCG": 5}
-    drawing = Drawing("packet")
-    x_stack = probe_width(strips, fixed) + 1.0
-    row = RailRow(drawing, strips, {"TOP": x_stack}, fixed).draw()
-    row.label_ports(["CLK", "DEC", "INT", "VREF", "VS", "NBIAS", "PKT"])
-    mim_block(drawing, row, x_stack, row.track_y[row.tracks["TOP"]])
+    # Stop amplifier. The pair runs A B B A between dummies shorted to X, and
+    # the mirror's output fingers lie outside its diode's. XSAZ and XSVB sit
+    # at the two ends of one diffusion.
+    amplifier = [
+        Strip("XTAIL", "n", 1, 2, ["VSS", "TAIL"] * 9 + ["VSS"], ["NBIAS"] * 18, "VSS"),
+        Gap(["VSS"]),
+        Strip("XGAB", "n", 2, 0.5, ["X", "X", "TAIL", "PM", "TAIL", "X", "X"],
+              ["X", "G1", "VB", "VB", "G1", "X"], "VSS"),
+        Gap(["L", "G1"]),
+        Strip("XSL", "p", 0.42, 0.35, ["VS", "L", "TOP"], ["PREN", "SERREQN"], "VREF", lvt=True),
+        Strip("XSAZ", "p", 0.42, 0.35, ["G1", "X", "VSD", "VB"], ["PREN", "SERREQN", "PREN"], "VREF", lvt=True),
+        mosfet("XPRE", "p", 2.0, 0.35, "TOP", "PREN", "VREF", "VREF", lvt=True),
+        Strip("XPM", "p", 2, 1, ["X", "VDD", "PM", "VDD", "X"], ["PM"] * 4, "VDD"),
+        Gap(["VB"]),
+    ]
+
+    rows = [
+        RailRow(drawing, clock, PACKET_CLOCK_TRACKS),
+        RailRow(drawing, phases, PACKET_PHASE_TRACKS),
+        RailRow(drawing, cascode, PACKET_CASCODE_TRACKS),
+        RailRow(drawing, stacked, PACKET_STACKED_TRACKS),
+        RailRow(drawing, amplifier, PACKET_AMPLIFIER_TRACKS, matched=[("G1", "VSS", "VB")]),
+    ]
+    field = max(row.x1 for row in rows) + 1.0
+    columns = {net: field + FIELD_PITCH * index for index, net in enumerate(PACKET_FIELD)}
+    y = 0.0
+    for row in rows:
+        row.draw(y, {net: x for net, x in columns.items() if net in row.track_of})
+        y += row.top + ROW_SPACE
+    tie_rails(drawing, rows)
+    clock, phases, cascode, stacked, amplifier = rows
+    clock.label_ports(["CLK", "DEC", "PKT"])
+    stacked.label_ports(["INT", "VMID"])
+    amplifier.label_ports(["VREF", "VS", "VSD", "NBIAS"])
+
+    # packet capacitor
+    x0 = columns["TOP"] + 4.0
+    lane, reach = mim_array(drawing, x0, 0.0, 3, 4, {(1, 1), (1, 2)})
+    escape(drawing, lane, reach, columns["TOP"] - 0.3)
+    plate_tie(drawing, clock.x1, x0)
+
+    # field
+    for net, x in columns.items():
+        levels = [row.track(net) for row in rows if net in row.track_of]
+        if net == "TOP":
+            field_via(drawing, x, lane, VIA3)
+            levels.append(lane)
+        elif len(levels) < 2:
+            raise ValueError(f"{net} needs no field column")
+        jumper(drawing, x, levels)
+
+    # Capacitors of the loop above the rows, each over the gap that its drop
+    # lands in. The bottom plates on VSS join the array's by a met3 bar.
+    base = y + 2.0
+    bar = base + 13.0
+    g1, vb, vcg2 = amplifier.columns["G1"], amplifier.columns["VB"], stacked.columns["VCG2"]
+    if g1 - vcg2 < 11.0 or vb - g1 < 8.5:
+        raise ValueError("the loop's capacitors overlap")
+
+    # XCAZ, with its bottom plate on L
+    drop(drawing, g1, small_mim(drawing, g1, base, 7), amplifier.track("G1"))
+    drop(drawing, amplifier.columns["L"], base - 0.2, amplifier.track("L"))
+
+    # XCVB and XCG2
+    drop(drawing, vb, small_mim(drawing, vb, base, 7), amplifier.track("VB"))
+    box_um(drawing, MET3, vb - 0.5, base + 7.2, vb + 0.5, bar)
+    drop(drawing, vcg2, small_mim(drawing, vcg2, base, 12), stacked.track("VCG2"))
+    box_um(drawing, MET3, vcg2 - 0.5, base + 12.2, vcg2 + 0.5, bar)
+    box_um(drawing, MET3, vcg2 - 0.5, bar, x0 + 1.0, bar + 1.0)
     return drawing
 
 
