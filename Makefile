@@ -12,7 +12,7 @@ LIBERTY := $(KIT_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 IPH     ?= 500n
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all setup rtl layout controller-bench converter converter-100us overrange crossings plots test unit signoff clean
+.PHONY: all setup rtl layout controller-bench converter converter-100us overrange crossings converter-crossings plots test unit signoff clean
 
 all: rtl layout
 
@@ -57,7 +57,8 @@ build/rtl/controller_tb.vvp: rtl/controller.sv benches/controller_tb.sv
 # The run takes tens of minutes, so the controller's progress lines are
 # passed on from the run's log while it goes. signoff sim exits 1 when a
 # row of the run is missed, pending or not.
-CONVERTER_ONE := --corner tt --at iph=500n --at mode=0 --at powerup=0
+CONVERTER_AT  := --at iph=500n --at mode=0 --at powerup=0
+CONVERTER_ONE := --corner tt $(CONVERTER_AT)
 converter: rtl layout
 	@rm -rf build/converter; \
 	signoff sim $(CONFIG) converter $(CONVERTER_ONE) --out build/converter & run=$$!; \
@@ -87,6 +88,12 @@ CROSSING_JOBS    := 2
 crossings: layout
 	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(CROSSING_JOBS) --out build/crossings
+
+# The whole converter and its model at 500 nA at the same crossings, outside
+# CI. Each run prints its code, the model's code and their agreement.
+converter-crossings: rtl layout
+	signoff sim $(CROSSING_CONFIG) converter --corner $(CROSSING_CORNERS) $(CONVERTER_AT) \
+	  -j 4 --out build/converter_crossings
 
 # Datasheet plots at the typical corner
 PLOTS     := build/plots

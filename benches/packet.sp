@@ -20,19 +20,19 @@ IBIAS vddb nbias 1u
 XNB nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 Cwnb nbias 0 20f $ estimated wire
 
-* VS tap, a stand-in for the ramp string: 56 kOhm over 180 kOhm, 5 uA, the
+* VS tap, a stand-in for the ramp string: 54 kOhm over 175 kOhm, 5.2 uA, the
 * string's ratio and source resistance at VS
-XRT vrefs vst 0 sky130_fd_pr__res_high_po w=0.35 l=55.2
+XRT vrefs vst 0 sky130_fd_pr__res_high_po w=0.35 l=54.5
 XRB vst 0 0 sky130_fd_pr__res_high_po w=0.35 l=179.6
 * VS pin current, for the reference budget
 VVSM vst vs 0
 Cwvs vs 0 20f $ estimated wire
 
-* Stop divider, a stand-in for the string's: 11, 11 and 40 units of the
+* Stop divider, a stand-in for the string's: 11, 10 and 41 units of the
 * 0.69/18.08 unit, each drawn as one resistor of the same resistance
 XRD1 vrefs vsd  0 sky130_fd_pr__res_high_po w=0.69 l=210.23
-XRD2 vsd   vmid 0 sky130_fd_pr__res_high_po w=0.69 l=210.23
-XRD3 vmid  0    0 sky130_fd_pr__res_high_po w=0.69 l=767.47
+XRD2 vsd   vmid 0 sky130_fd_pr__res_high_po w=0.69 l=191.02
+XRD3 vmid  0    0 sky130_fd_pr__res_high_po w=0.69 l=786.69
 Cwvsd  vsd  0 15f $ estimated wire
 Cwvmid vmid 0 15f $ estimated wire
 

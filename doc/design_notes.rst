@@ -80,10 +80,10 @@ and its fix, newest last within each block.
    with its best figure of -2.3 % on the schematic (-3.0 to -3.1 % on the
    drawn packet, note 4.2).
 
-2.8 Stop set by feedback, first cut on the schematic, not yet taken
+2.8 Stop set by feedback
    A fourth attempt on the packet's stop follows the plan's revision of the
    stop. The replica on VS goes, and a diode of 16 lvt fingers of 0.5/1 at
-   0.6 uA holds VCG, fed from its own divider of 62 res_high_po units of the
+   0.6 uA holds VCG. It is fed from its own divider of 62 units of the
    string's long unit (about 82 kOhm at its source node VSD), so the VS tap
    carries no DC current. An NMOS pair of 4/0.5 a device with a 3.6 uA tail
    compares TOP, coupled through 100 fF whose far plate sits on VS during
@@ -94,27 +94,55 @@ and its fix, newest last within each block.
    the first cascode's drain near 0.7 V. The stop current falls from 1.2 to
    about 0.48 uA and the loop gain is 2.2 to 3.0.
 
-   The packet bench on the schematic (tt, ss_cold, ff_hot) then gave the
-   packet at INT 0.60 V against 0.25 V -0.51, -0.49 and -0.61 % (was -2.34
-   to -2.43 % on the schematic), back-to-back -0.07, +0.10 and -0.14 %, the
-   plate's stop -1.96, +1.13 and +0.81 mV, packets of 542, 600 and 478 fC,
-   and the plate's stop over 10 samples at tt -5.5 to +5.6 mV (was -13.2 to
-   +23.1 mV). The loop's phase margin was 90 to 120 degrees at the
-   transfer's start, its stop and a tenth of the stop current, VCG did not
-   overshoot, and VS at the stop equalled its settled value. VDD's current
-   rose by about 3.2 uA and VREF's by 2.6 to 3.1 uA. VCG still dips 160 to
-   230 mV during the slew, the pair's sink side reaches its bound then, and
-   the switch on the VS side kicks VS by 8 to 20 mV at the transfer's edges.
-   The first operating point now converges only after the simulator falls
-   back to its slower method.
+   The first cut held the divider inside the packet. It now sits in the
+   string block beside the units it copies, and the packet takes VSD and
+   VMID as inputs, so the drawn packet holds no resistors. The packet bench
+   stands in for the divider with three resistors of the same resistance as
+   11, 11 and 40 units.
 
-   It is not taken yet. With no load on the VS tap, VS rises by about
-   8.5 mV and the packet shrinks by about 3 %, a seam of about 1.9 LSB, until
-   the string's packet section is retuned. The drawn packet must be drawn
-   again with the new devices, the noise estimate needs the two 100 fF
-   samples' kT/C (about 0.2 mV each), and the VS kicks must be checked in the
-   whole converter. Until then packet_int_dependence, packet_back_to_back
-   and plate_stop_mismatch stay open on the drawn packet.
+   The packet bench on the schematic (signoff sim, tt, ss_cold and ff_hot)
+   gave the packet at INT 0.60 V against 0.25 V -0.54, -0.49 and -0.61 %
+   (was -2.34 to -2.43 % with the passive cascode), back-to-back -0.01,
+   +0.14 and -0.11 %, the plate's stop -3.03, +0.28 and +0.09 mV, packets of
+   545, 602 and 479 fC, and the plate's stop over 10 samples at tt -10.8 to
+   +8.0 mV (was -13.2 to +23.1 mV). The loop's phase margin was 88 to 119
+   degrees at the transfer's start, its stop and a tenth of the stop
+   current, VCG did not overshoot, and VS at the stop equalled its settled
+   value. At the four crossings of the crossing record every packet row
+   held on the schematic, the plate's stop within -6.5 to +5.0 mV. VCG
+   still dips 160 to 230 mV during the slew and the pair's sink side
+   reaches its bound then. The switch on the VS side kicks VS by 8 to 20 mV
+   at the transfer's edges. A whole-converter run at tt and 500 nA on the
+   schematic gave code 2,883 (+0.052 %, model agreement 0.17 %) with no
+   wrong decision and no read outside its window, so the kicks do not reach
+   the reads.
+
+2.9 Seam over the corners, three attempts
+   With no load on the VS tap the packet section needs more units for the
+   same ratio: the current above VS is no longer 4 % larger than below it.
+   The model on the schematic gave a seam of -0.65 LSB at tt with 242 units
+   and -0.31 LSB with 244. At 244 units the seam was -1.64 LSB at ss_cold
+   and -0.40 LSB at ff_hot, a spread of 1.33 LSB against the 1.28 LSB that
+   the row at every corner leaves, so no count of units meets it at all
+   three corners.
+
+   Two parts make the spread. The packet's capacitance holds about 6 % that
+   does not scale with the MIM (junctions on TOP, MID and DRN, and the
+   switch charge), against less on C_INT and C_HOLD, which moves the ratio
+   by -0.58 % at ss_cold and +0.76 % at ff_hot. The plate's stop on the
+   string was +1.17 mV at tt, +5.70 mV at ss_cold and +3.82 mV at ff_hot.
+   The loop's crossover at the stop is only 0.2 to 1.6 MHz, so the plate is
+   still approaching in weak inversion when the transfer ends. Where it ends
+   follows nVT times the log of C_P over the transfer time, which the
+   diode's fixed current does not track.
+
+   A loop gain 1.5 times higher (27 tail fingers) widened the spread to
+   2.1 LSB, since the stop is set by the approach, not by a static error.
+   VSD one unit higher or lower, and the diode at 0.8 uA, moved the stop by
+   10 mV at tt and left its corner spread at 3.7 to 5.2 mV at ss_cold (1.15
+   to 1.68 LSB of seam spread). The 3.6 uA tail, the diode at 0.6 uA and VSD
+   at 11 units stay, and the row seam_corners stays open with its best
+   figure.
 
 3 Controller and benches
 ========================

@@ -11,8 +11,7 @@ DR-16 below, and cases R2-1 and R2-2 come from a second reading of the plan.
 DR-17 to DR-26 come from the review of the first build, which reran the whole
 sign-off and read the converter's waveforms. DR-27 to DR-30 come from the review
 of the coarse-fine read, the conversion-time modes and the shortened runs, and
-DR-31 to DR-34 from the review of the packet's stop set by feedback, which is
-not built yet. Each
+DR-31 to DR-34 from the review of the packet's stop set by feedback. Each
 row gives the failing case, its severity, the fix taken into the design and the
 test or run whose figure would move if the fault came back. A figure named
 ``bench.name`` is printed by that bench and held by the sign-off row in
@@ -333,28 +332,38 @@ The table lists every finding with its cover.
        the whole discharge and stops the plate only after taking it below
        VS, 7 to 17 % of the packet at ss_cold.
      - serious
-     - Open: the stop set by a diode on VCG with a transconductor steering
-       a bounded current into it is not built.
-     - None yet; packet_int_dependence, packet_back_to_back and
-       plate_stop_mismatch stay on the pending list.
+     - A diode of 16 fingers at 0.6 uA holds VCG through the transfer, fed
+       from its own divider of the string's long unit (VSD), and an
+       auto-zeroed transconductor steers a bounded current into VSD. A
+       stacked cascode on its own decoupled bias holds the cascode's drain.
+     - ``packet.plate_end_mv`` (plate_stop, every corner, and
+       plate_stop_mismatch, 10 samples); ``packet.q_int_pct``
+       (packet_int_dependence); ``packet.q_b2b_pct``
+       (packet_back_to_back); ``packet.vcg_v`` (cascode_gate).
    * - DR-32
      - The stop's loop changes its pole through every transfer, and a gain
        of 10 that does not ring needs 23 to 38 uA.
      - serious
-     - Open, with DR-31: a loop gain near 3 and a stability row at the
-       transfer's start, its stop and a tenth of the stop current.
-     - None yet.
+     - A loop gain of 2.2 to 3.0 from a 3.6 uA tail into about 82 kOhm.
+     - ``packet.loop_start_pm_deg``, ``packet.loop_stop_pm_deg`` and
+       ``packet.loop_tenth_pm_deg`` (stop_loop_margin_start, _stop and
+       _tenth, at least 76 degrees at every corner);
+       ``packet.vcg_over_mv`` (cascode_gate_overshoot).
    * - DR-33
      - A single-stage amplifier cannot reach the cascode's gate level of
        0.27 V at ss_cold and 1.62 V.
      - serious
-     - Open, with DR-31: the transconductor steers current into the
-       diode-anchored node.
-     - None yet.
+     - The transconductor steers current into the diode-anchored node VSD,
+       at 0.9 to 1.0 V, never into VCG.
+     - ``packet.gm_nstop_mv`` (stop_amplifier_low_room) and
+       ``packet.gm_proom_mv`` (stop_amplifier_high_room), every corner.
    * - DR-34
      - A pair large enough for a 1.3 mV offset loads VS and TOP with about
        0.6 pF and 0.1 to 0.2 pF.
      - serious
-     - Open, with DR-31: a small auto-zeroed pair whose kT/C enters the
-       noise estimate.
-     - None yet.
+     - A pair of 4/0.5 a device, auto-zeroed on 100 fF while the plate
+       precharges. TOP reaches it through a 100 fF capacitor whose far plate
+       sits on VS only during precharge, so VS carries no pair during the
+       transfer.
+     - ``packet.vs_stop_mv`` (vs_at_stop); ``noise.stop_e`` in
+       ``noise.total_e`` (noise); plate_stop_mismatch.
