@@ -119,30 +119,57 @@ and its fix, newest last within each block.
 
 2.9 Seam over the corners, three attempts
    With no load on the VS tap the packet section needs more units for the
-   same ratio: the current above VS is no longer 4 % larger than below it.
-   The model on the schematic gave a seam of -0.65 LSB at tt with 242 units
-   and -0.31 LSB with 244. At 244 units the seam was -1.64 LSB at ss_cold
-   and -0.40 LSB at ff_hot, a spread of 1.33 LSB against the 1.28 LSB that
-   the row at every corner leaves, so no count of units meets it at all
-   three corners.
+   same ratio, because the current above VS is no longer 4 % larger than
+   below it. On the schematic the model gave a seam of -0.65 LSB at tt with
+   242 units and -0.31 LSB with 244. At 244 units the seam was -1.64 LSB at
+   ss_cold and -0.40 LSB at ff_hot, a spread of 1.33 LSB against the
+   1.28 LSB that the row at every corner leaves.
 
-   Two parts make the spread. The packet's capacitance holds about 6 % that
-   does not scale with the MIM (junctions on TOP, MID and DRN, and the
-   switch charge), against less on C_INT and C_HOLD, which moves the ratio
-   by -0.58 % at ss_cold and +0.76 % at ff_hot. The plate's stop on the
-   string was +1.17 mV at tt, +5.70 mV at ss_cold and +3.82 mV at ff_hot.
-   The loop's crossover at the stop is only 0.2 to 1.6 MHz, so the plate is
-   still approaching in weak inversion when the transfer ends. Where it ends
-   follows nVT times the log of C_P over the transfer time, which the
-   diode's fixed current does not track.
+   Two parts make the spread. The packet's charge holds about 6 % that does
+   not scale with the MIM (junctions and wiring on TOP, and the charge that
+   MID and DRN take from VREF during precharge and give up at the next
+   transfer), against less on C_INT and C_HOLD. That moves the ratio by
+   about -0.5 % at ss_cold and +0.6 to +0.8 % at ff_hot. The plate's stop
+   on the string also ends 3 to 5.5 mV higher at ss_cold and ff_hot than at
+   tt. The loop's crossover at the stop is only 0.2 to 1.6 MHz, so the
+   plate is still approaching in weak inversion when the transfer ends, and
+   where it ends follows nVT and the cascode's speed, which the diode's
+   fixed current does not track.
 
    A loop gain 1.5 times higher (27 tail fingers) widened the spread to
    2.1 LSB, since the stop is set by the approach, not by a static error.
    VSD one unit higher or lower, and the diode at 0.8 uA, moved the stop by
-   10 mV at tt and left its corner spread at 3.7 to 5.2 mV at ss_cold (1.15
-   to 1.68 LSB of seam spread). The 3.6 uA tail, the diode at 0.6 uA and VSD
-   at 11 units stay, and the row seam_corners stays open with its best
+   about 10 mV at tt and left a seam spread of 1.15 to 1.68 LSB. Half as
+   many stacked-cascode fingers (to cut DRN's charge) raised the stop by 12
+   to 21 mV, and a 600 fF VCG2 capacitor raised the back-to-back packet to
+   +0.7 to +1.5 %. The 3.6 uA tail, the diode at 0.6 uA and VSD at 11 units
+   stay. On the drawn packet with 230 units the seam is +0.40 LSB at tt,
+   -1.00 LSB at ss_cold and +0.06 LSB at ff_hot (model on the extracted
+   cells, signoff sim), and the row seam_corners stays open with that
    figure.
+
+2.10 Drawn packet with its stop loop
+   The packet is drawn in five strip rows (clock and register, phases,
+   cascode with its diode, stacked cascode with its diode, stop amplifier
+   with its switches) beside the plate's MIM array, 151 by 95 um against
+   234 by 95 um for the single row. The extracted packet is about 7 % larger
+   than the schematic's, mostly from 50 fF of wiring on TOP and 34 fF on
+   MID, the stacked cascode's own wells and its track between two rows, and
+   its dependence on INT doubled: -1.04 to -1.21 % over the corners against
+   -0.49 to -0.61 % on the schematic, over the row's 1.2 % at ff_hot.
+
+   A probe of the extracted deck at tt put three nearly equal parts on it.
+   MID and DRN are precharged to VREF through the conducting cascodes and
+   give up that charge at every transfer, DRN's in proportion to VREF less
+   INT (about 7 fF, 2.4 fC over the window). MID ends 31 mV higher at INT
+   0.60 V, since the stacked cascode has only 75 mV left there (1 fC). The
+   plate itself ends 1.6 mV higher (3 fC), because the slower start through
+   the stack leaves the approach less complete. With VMID one unit higher
+   (21 units from VREF, MID about 20 mV higher) the packet falls by -1.02
+   to -1.18 % over the corners and every packet row holds at the three
+   corners, while the back-to-back packet at ss_cold rises from +0.22 to
+   +0.35 %. Two units higher gave -1.04 to -1.19 % and +0.60 % at ss_cold.
+   VMID stays at 21 units.
 
 3 Controller and benches
 ========================

@@ -76,7 +76,7 @@ def deck(header, netlist):
 .include {netlist}
 .include {kit_cells()}
 
-* supplies, bias and the VS stand-in of the packet bench
+* supplies, bias and the VS and stop divider stand-ins of the packet bench
 VDDB  vddb  0 {{vdd}}
 VDDP  vddp  0 {{vdd}}
 VREFP vrefp 0 {{vref}}
@@ -85,9 +85,14 @@ RREF  vrefp vref 100
 IBIAS vddb nbias 1u
 XNB   nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 Cwnb  nbias 0 20f
-XRT   vrefs vs 0 sky130_fd_pr__res_high_po w=0.35 l=59.2
+XRT   vrefs vs 0 sky130_fd_pr__res_high_po w=0.35 l=54.5
 XRB   vs 0 0 sky130_fd_pr__res_high_po w=0.35 l=179.6
 Cwvs  vs 0 20f
+XRD1  vrefs vsd  0 sky130_fd_pr__res_high_po w=0.69 l=210.23
+XRD2  vsd   vmid 0 sky130_fd_pr__res_high_po w=0.69 l=191.02
+XRD3  vmid  0    0 sky130_fd_pr__res_high_po w=0.69 l=786.69
+Cwvsd vsd 0 15f
+Cwvmd vmid 0 15f
 
 * clock and single decisions, INT stepped in the quiet clock before each
 VCLK  clks 0 PULSE(0 {{vdd}} 19.5n 1n 1n 99n 200n)
@@ -100,7 +105,7 @@ RDEC  decs dec 1k
 Cwdec dec 0 5f
 
 * packet, integrator and hold
-XPKT  clk dec int vref vs nbias pkt vddp 0 packet
+XPKT  clk dec int vref vs vsd vmid nbias pkt vddp 0 packet
 Cwpkt pkt 0 10f
 XLOAD pkt 0 0 vddb vddb pktl sky130_fd_sc_hd__inv_1
 XINT  int 0 integrator

@@ -24,11 +24,11 @@ The analog core and the controller exchange PKT and RES one way, and SAMPLE, REN
 |---|---|---|
 | frontend | analog/frontend.spice | PMOS-input amplifier (gain 13 to 19) driving an nfet_01v8_lvt injection transistor, bias mirror from IBIAS |
 | integrator | analog/integrator.spice | six 21 um MIM units on INT, 5.4 pF |
-| packet | analog/packet.spice | two 21 um MIM units (1.8 pF) precharged from VREF and discharged through a pfet_01v8_lvt cascode whose replica sits at VS; PKT register and non-overlapping phases |
+| packet | analog/packet.spice | two 21 um MIM units (1.8 pF) precharged from VREF and discharged through two stacked pfet_01v8_lvt cascodes; the first cascode's gate sits on a diode fed from the string's divider (VSD), into which an auto-zeroed transconductor steers current until the plate reaches VS; PKT register and non-overlapping phases |
 | hold | analog/hold.spice | two 21 um MIM units (1.8 pF) and a delayed sampling switch |
 | decision_comparator | analog/decision_comparator.spice | PMOS StrongARM with set-reset latch, INT against VTH at the rising edge |
 | residue_comparator | analog/residue_comparator.spice | low-noise PMOS StrongARM with set-reset latch, HOLD against RAMP at the falling edge |
-| ramp | analog/ramp.spice | 5 uA res_high_po string with VS, VTH and 208 taps of 1.2 mV, the section from VS to VREF in 233 tap units, two-level NMOS multiplexer |
+| ramp | analog/ramp.spice | 5 uA res_high_po string with VS, VTH and 208 taps of 1.2 mV, the section from VS to VREF in 230 tap units, a divider of 62 long units for the packet's stop diodes (VSD, VMID), two-level NMOS multiplexer |
 | photocount_core | analog/photocount_core.spice | the analog top level with estimated wire loads |
 | controller | rtl/controller.sv | packet count, conversion timing and modes, coarse-fine residue read and code arithmetic, RES, MODE and reset synchronizers |
 | layout | layout/photocount_layout.py | klayout.db drawing of the six cells of the core |
@@ -163,7 +163,7 @@ Run the tests: the unit tests of the measurement code, then `signoff run` on eac
 
 ## 5 Layout
 
-The frontend, integrator, packet, hold and both comparators are drawn by one klayout.db script, layout/photocount_layout.py, which CI runs from source before sign-off. Each drawn cell has a configuration of its own in signoff/ that runs KLayout's and Magic's DRC, Magic's extraction with Netgen's LVS, and one row on that block alone at the three corners, and photocount.toml simulates the extracted cells in every bench. The ramp stays a schematic. Input pairs are interleaved along one row with dummies at the row ends, the mirror, tail and bias units are interleaved, and the replica's two fingers sit between groups of the cascode's. C_P, C_INT and C_HOLD are arrays of one 21 um MIM unit, each with a ring of dummy units.
+The frontend, integrator, packet, hold and both comparators are drawn by one klayout.db script, layout/photocount_layout.py, which CI runs from source before sign-off. Each drawn cell has a configuration of its own in signoff/ that runs KLayout's and Magic's DRC, Magic's extraction with Netgen's LVS, and one row on that block alone at the three corners, and photocount.toml simulates the extracted cells in every bench. The ramp stays a schematic. Input pairs are interleaved along one row with dummies at the row ends, and the mirror, tail and bias units are interleaved. The packet is drawn in five strip rows beside its MIM array: the cascode's fingers in groups between those of its diode, the stacked cascode's either side of the series switch between its diode's, and the stop amplifier's pair split ABBA between dummies with its two inputs at one span and VSS between them. The strip rows of the hold and packet take each net's track from a table written in the script beside the cell, with the reason where matching or coupling sets a place; the finger rows still pack their tracks by a left-edge search. C_P, C_INT and C_HOLD are arrays of one 21 um MIM unit, each with a ring of dummy units.
 
 The cells have the areas below (bounding boxes, from the LVS check of each cell's configuration).
 
