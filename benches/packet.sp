@@ -22,7 +22,7 @@ Cwnb nbias 0 20f $ estimated wire
 
 * VS tap, a stand-in for the ramp string: 54 kOhm over 175 kOhm, 5.2 uA, the
 * string's ratio and source resistance at VS
-XRT vrefs vst 0 sky130_fd_pr__res_high_po w=0.35 l=54.5
+XRT vrefs vst 0 sky130_fd_pr__res_high_po w=0.35 l=54.7
 XRB vst 0 0 sky130_fd_pr__res_high_po w=0.35 l=179.6
 * VS pin current, for the reference budget
 VVSM vst vs 0
@@ -160,8 +160,8 @@ meas tran vshigh  max v(vs) from=520n to=720n
 meas tran vcgrest find v(xpkt.vcg) at=510n
 meas tran vcglow  min v(xpkt.vcg) from=520n to=619n
 meas tran tlow    min_at v(xpkt.vcg) from=520n to=619n
-meas tran vcgend  find v(xpkt.vcg) at=618n
-meas tran vcghigh max v(xpkt.vcg) from=tlow to=618n
+meas tran vcgend  find v(xpkt.vcg) at=1000n
+meas tran vcghigh max v(xpkt.vcg) from=tlow to=1000n
 let nspan = v(xpkt.x)-v(xpkt.tail)
 let pspan = v(vddp)-v(xpkt.x)
 meas tran nroom   min nspan from=520n to=619n

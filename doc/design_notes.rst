@@ -143,10 +143,18 @@ and its fix, newest last within each block.
    many stacked-cascode fingers (to cut DRN's charge) raised the stop by 12
    to 21 mV, and a 600 fF VCG2 capacitor raised the back-to-back packet to
    +0.7 to +1.5 %. The 3.6 uA tail, the diode at 0.6 uA and VSD at 11 units
-   stay. On the drawn packet with 230 units the seam is +0.40 LSB at tt,
-   -1.00 LSB at ss_cold and +0.06 LSB at ff_hot (model on the extracted
-   cells, signoff sim), and the row seam_corners stays open with that
-   figure.
+   stay.
+
+   The count of units is now held from both sides. The drawn packet is
+   larger per volt than the schematic's (note 2.10), so it needs fewer
+   units, and fewer units raise VS. With 230 units the ramp bench put VS at
+   0.92001 V at ff_hot against the stop_level row's 0.92 V. With 231 units
+   VS is 0.9191 V there and the seam is +0.57 LSB at tt, -0.85 LSB at
+   ss_cold and +0.22 LSB at ff_hot (model on the extracted cells, signoff
+   sim), so the row seam at tt keeps 0.07 LSB and seam_corners stays open
+   with that figure. VSD at 10.5 units (two units in parallel) with 238
+   units gave VS 9 mV lower and the same seams, but put the packet's INT
+   dependence at ff_hot on its 1.2 % limit.
 
 2.10 Drawn packet with its stop loop
    The packet is drawn in five strip rows (clock and register, phases,

@@ -49,7 +49,7 @@ def bench_deck(name, header, netlist, kit):
 
 
 def packet_on_string(text):
-    """The packet bench's deck with the ramp string itself in place of its stand-in dividers.
+    """The packet bench's transient with the ramp string itself in place of its stand-in dividers.
 
     The packet then stops at the string's own VS, with its stop diodes on the
     string's own divider.
@@ -62,7 +62,14 @@ def packet_on_string(text):
     text = text.replace(stand_in[0], f"xramp vrefs vst vsd vmid vth_string ramp_string {selects} vddb 0 ramp\n")
     for line in stand_in[1:] + divider:
         text = text.replace(line, "")
-    return text
+
+    # The stop loop's AC figures are judged on the bench's own deck, and their
+    # operating points on the string are not needed here.
+    loop = text.find("* loop at the transfer's start")
+    end = text.find(".endc", loop)
+    if loop < 0 or end < 0:
+        raise simulation.SimulationError("the packet bench has no loop section to leave out")
+    return text[:loop] + text[end:]
 
 
 def efficiency_deck(header, netlist, vth):
