@@ -20,9 +20,9 @@ IBIAS vddb nbias 1u
 XNB nbias nbias 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 Cwnb nbias 0 20f $ estimated wire
 
-* VS tap, a stand-in for the ramp string: 54 kOhm over 175 kOhm, 5.2 uA, the
+* VS tap, a stand-in for the ramp string: 55 kOhm over 175 kOhm, 5.2 uA, the
 * string's ratio and source resistance at VS
-XRT vrefs vst 0 sky130_fd_pr__res_high_po w=0.35 l=54.7
+XRT vrefs vst 0 sky130_fd_pr__res_high_po w=0.35 l=55.6
 XRB vst 0 0 sky130_fd_pr__res_high_po w=0.35 l=179.6
 * VS pin current, for the reference budget
 VVSM vst vs 0
@@ -160,8 +160,11 @@ meas tran vshigh  max v(vs) from=520n to=720n
 meas tran vcgrest find v(xpkt.vcg) at=510n
 meas tran vcglow  min v(xpkt.vcg) from=520n to=619n
 meas tran tlow    min_at v(xpkt.vcg) from=520n to=619n
-meas tran vcgend  find v(xpkt.vcg) at=1000n
-meas tran vcghigh max v(xpkt.vcg) from=tlow to=1000n
+* Both are maxima over simulated points, so that a VCG still rising at the
+* transfer's end gives an overshoot of exactly 0. Precharge lifts VCG after
+* 620 ns through the cascode's gate, which is not the loop's.
+meas tran vcgend  max v(xpkt.vcg) from=617n to=619n
+meas tran vcghigh max v(xpkt.vcg) from=tlow to=619n
 let nspan = v(xpkt.x)-v(xpkt.tail)
 let pspan = v(vddp)-v(xpkt.x)
 meas tran nroom   min nspan from=520n to=619n

@@ -148,13 +148,18 @@ and its fix, newest last within each block.
    The count of units is now held from both sides. The drawn packet is
    larger per volt than the schematic's (note 2.10), so it needs fewer
    units, and fewer units raise VS. With 230 units the ramp bench put VS at
-   0.92001 V at ff_hot against the stop_level row's 0.92 V. With 231 units
-   VS is 0.9191 V there and the seam is +0.57 LSB at tt, -0.85 LSB at
-   ss_cold and +0.22 LSB at ff_hot (model on the extracted cells, signoff
-   sim), so the row seam at tt keeps 0.07 LSB and seam_corners stays open
-   with that figure. VSD at 10.5 units (two units in parallel) with 238
-   units gave VS 9 mV lower and the same seams, but put the packet's INT
-   dependence at ff_hot on its 1.2 % limit.
+   0.92001 V at ff_hot against the stop_level row's 0.92 V. VSD at 10.5
+   units (two units in parallel) with 238 units gave VS 9 mV lower and the
+   same seams, but put the packet's INT dependence at ff_hot on its 1.2 %
+   limit.
+
+   The spread then fell once the model took its packet with NBIAS from the
+   drawn front end's bias diode, as the converter does (note 5.5). That
+   packet is 0.9 % smaller at tt, 2 % smaller at ff_hot and unchanged at
+   ss_cold, which brings the corners closer. With 234.5 units, the last one
+   two units in parallel, the seam is +0.52 LSB at tt, -0.46 LSB at ss_cold
+   and -0.60 LSB at ff_hot (model on the extracted cells, signoff sim), and
+   VS is 0.9158 V at ff_hot, so both seam rows are met.
 
 2.10 Drawn packet with its stop loop
    The packet is drawn in five strip rows (clock and register, phases,
@@ -445,6 +450,23 @@ and its fix, newest last within each block.
    which was heading for about 125 minutes against CI's 120. Their rows now
    lead the project's rows, and the model's mismatch samples leave the
    comparator bench out. The next clean-clone run took 103 minutes.
+
+5.5 Model packet on a bias diode of its own
+   With the stop loop the converter's packets were 0.8 % smaller than the
+   model's at tt and 1.9 % smaller at ff_hot (model agreement 0.75 % and
+   1.88 %), and by up to 2.4 % at the crossings, while every packet of a
+   conversion was the same within 0.05 %. A run of the model's packet deck
+   with INT free on the integrator and 500 nA drawn from it moved the
+   packet by only 0.26 %, and the converter's simulator options by less
+   than 0.1 %. With the drawn front end in the deck and its NBIAS on the
+   packet, the packet fell by 1.0 % at tt. NBIAS is the same within 0.1 mV,
+   but the packet's sinks and the stop amplifier's tail copy the drawn front
+   end's diode rather than the bench's schematic one, VSD stood 2.3 mV
+   higher, and the stop moved with it. The model's packet deck now takes
+   NBIAS from the front end as the converter does. Its packet then matched
+   the converter's within 0.1 % at tt, ss_cold and ff_hot (signoff sim of
+   the model against the converter runs of commit be3b4ed). The packet
+   bench keeps its own diode, so its rows judge the packet cell alone.
 
 6 Coarse-fine read and shorter runs
 ===================================

@@ -48,6 +48,15 @@ def bench_deck(name, header, netlist, kit):
     return f"model: {name}\n.include {header}\n.include {netlist}\n.include {kit}\n{body}"
 
 
+FRONTEND_BIAS = """IBIAS vddb ibias 1u
+XFE   fein 0 feint ibias nbias vddb 0 frontend
+IFE   fein 0 500n
+RFE   fein 0 350meg
+CFE   fein 0 20p
+VFE   feint 0 0.45
+"""
+
+
 def packet_on_string(text):
     """The packet bench's transient with the ramp string itself in place of its stand-in dividers.
 
@@ -62,6 +71,15 @@ def packet_on_string(text):
     text = text.replace(stand_in[0], f"xramp vrefs vst vsd vmid vth_string ramp_string {selects} vddb 0 ramp\n")
     for line in stand_in[1:] + divider:
         text = text.replace(line, "")
+
+    # NBIAS from the front end's own bias diode, as in the converter. The
+    # packet's sinks and the stop amplifier's tail mirror it, and the drawn
+    # front end's diode sets them about 1 to 2 % of packet apart from the
+    # bench's schematic diode.
+    bias = re.findall(r"(?m)^(IBIAS vddb nbias 1u\n)(XNB nbias nbias .*\n)", text)
+    if len(bias) != 1:
+        raise simulation.SimulationError("the packet bench has no bias diode to take from the front end")
+    text = text.replace("".join(bias[0]), FRONTEND_BIAS)
 
     # The stop loop's AC figures are judged on the bench's own deck, and their
     # operating points on the string are not needed here.
