@@ -48,9 +48,9 @@ def bench_deck(name, header, netlist, kit):
     return f"model: {name}\n.include {header}\n.include {netlist}\n.include {kit}\n{body}"
 
 
-FRONTEND_BIAS = """IBIAS vddb ibias 1u
+FRONTEND_BIAS = f"""IBIAS vddb ibias 1u
 XFE   fein 0 feint ibias nbias vddb 0 frontend
-IFE   fein 0 500n
+IFE   fein 0 {AGREEMENT_CURRENT:.6g}
 RFE   fein 0 350meg
 CFE   fein 0 20p
 VFE   feint 0 0.45
