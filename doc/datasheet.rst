@@ -50,7 +50,7 @@ The IP has the ports listed below.
 Port           Direction  Description
 =============  =========  ===========================================================
 VDD, VSS       supply     1.62 to 1.98 V, one supply for the analog core and the logic
-VREF           input      1.2 V reference for the packets and the ramp string
+VREF           input      1.2 V reference for the packets, the ramp string and the stop divider (section 6.3)
 IBIAS          input      1 uA bias current into the IP
 IN             analog     photodiode cathode, held at PDCOM
 PDCOM          input      photodiode anode and zero-bias reference, tied to VSS on the board
@@ -104,7 +104,7 @@ VALID                 high for one clock with each new code
 Reset assertion       asynchronous on RST_N low
 Reset release         through a two-flop synchronizer
 First code            has no start residue and is not flagged valid
-Reset at power-up     RST_N low for at least 6 us
+Reset at power-up     RST_N low for at least 6 us from INT at 0 V (section 6.1)
 ====================  ==========================================================
 
 MODE sets the number of clocks of a conversion. It passes a two-flop
@@ -121,24 +121,27 @@ of section 4.
 MODE   Conversion  Clocks N   Largest code  Code at 2 uA    First valid code after
                                             (tt, about)     RST_N release
 =====  ==========  =========  ============  ==============  ===========================
-00     50 us       250        16,208        11,400          314 clocks (62.8 us)
-01     25 us       125        8,208         5,700           189 clocks (37.8 us)
-10     100 us      500        32,208        22,800          564 clocks (112.8 us)
-11     50 us       250        16,208        11,400          314 clocks (62.8 us)
+00     50 us       250        16,208        11,100          314 clocks (62.8 us)
+01     25 us       125        8,208         5,600           189 clocks (37.8 us)
+10     100 us      500        32,208        22,300          564 clocks (112.8 us)
+11     50 us       250        16,208        11,100          314 clocks (62.8 us)
 =====  ==========  =========  ============  ==============  ===========================
 
 The code at 2 uA is 64 N times the photocharge of a clock over the packet
-(400 fC against 560 fC at tt). The largest code is 64 N plus the 208 taps of a
-read and needs a count saturated by an input above full scale.
+(400 fC against 575 fC at tt). The largest code is 64 N plus the 208 taps of a
+read and needs a count saturated by an input above full scale. The clocks to
+the first valid code assume the start of section 6.1, from INT at 0 V with the
+photodiode node settled; powered under light with CLK stopped, the first valid
+codes carry OVR.
 
 The controller meets its timing as shown below. The figures come from the
-clean-clone sign-off run (run C in section 4).
+clean-clone sign-off run (run D in section 4).
 
 ==================================  =========  ============  ================================================
 Row                                 Limit      Result        Bench and conditions
 ==================================  =========  ============  ================================================
-Setup slack, 5 % derate             >= 0 ns    49.8 ns       flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty
-Hold slack, 5 % derate              >= 0 ns    0.11 ns       flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty
+Setup slack, 5 % derate             >= 0 ns    49.9 ns       flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty
+Hold slack, 5 % derate              >= 0 ns    0.12 ns       flow, ss_n40C_1v60 and ff_n40C_1v95 Liberty
 Routing violations                  0          0             flow
 Testbench failures                  0          0             controller, Icarus, 106,886 checks over 356 codes
 Clocks from a conversion's end      <= 64      61            controller, Icarus
@@ -154,28 +157,15 @@ The specification holds every row at three corners: tt (1.8 V, 27 C), ss_cold
 70 C, low resistance and capacitance). The conditions are VREF at 1.2 V,
 IBIAS at 1 uA, CLK at 5 MHz and the photodiode of section 6.2.
 
-The figures come from the runs listed below. The frontend, integrator, packet,
-hold and both comparators are simulated as extracted from their layout
-(capacitance only), and the ramp and the core's top level as schematics.
+The figures come from run D, ``.ci/run`` on a clean clone of commit 9e8ae54 on
+2026-12-22, reported in *photocount*, section 3 (Results). The commits after
+it change only the documents, their plots and the list of open items. The
+frontend, integrator, packet, hold and both comparators are simulated as
+extracted from their layout (capacitance only), the ramp and the core's top
+level as schematics, and the controller in d_cosim.
 
-===  ===========================================================  ========  ===========  ==========================================
-Run  Command                                                      Commit    Corners      View
-===  ===========================================================  ========  ===========  ==========================================
-C    ``.ci/run`` on a clean clone, 2026-12-22, reported in        b370cc7   all three    extracted cells, controller in d_cosim
-     *photocount*, section 3 (Results)
-N    ``signoff sim signoff/photocount.toml noise --corner tt       d760759   tt           extracted cells
-     --samples 0 -j 1`` (``make plots``)
-P    ``signoff sim signoff/photocount.toml packet --corner tt      d760759   tt           extracted cells
-     --samples 0 -j 1``, run once outside ``make plots``
-===  ===========================================================  ========  ===========  ==========================================
-
-Runs N and P were made for the curves of section 5. The drawn cells and the
-noise and packet benches print the same figures at d760759 and b370cc7 (run C
-gives 8,133 e- at tt, as run N, and the packet figures of run P).
-
-The rows of the specification are given below. Each figure names its run in
-parentheses, and its corner where the run names one. An empty column means that
-no run gives that figure.
+The rows of the specification are given below. Each figure names its corner in
+parentheses. An empty column means that run D gives no such figure.
 
 .. list-table::
    :header-rows: 1
@@ -191,125 +181,119 @@ no run gives that figure.
    * - Photodiode bias, highest over 2 nA to 2 uA, mean + 3 sigma
      -
      -
-     - 21.0 (C)
+     - 21.0 (ff_hot)
      - -40 to 40
      - mV
      - bias, 30 mismatch samples a corner, worst of three corners, extracted
    * - Photodiode bias, lowest over 2 nA to 2 uA, mean - 3 sigma
-     - -21.5 (C)
+     - -21.5 (ff_hot)
      -
      -
      - -40 to 40
      - mV
      - bias, 30 mismatch samples a corner, worst of three corners, extracted
    * - Injection efficiency at 5 nA
-     - 100.3 (C)
-     -
+     - 100.28 (ss_cold)
+     - 100.35 (tt)
      -
      - >= 96
      - %
-     - bias, lowest of three corners, extracted
+     - bias, extracted
    * - Loop phase margin at 2 nA, 50 nA and 2 uA
-     - 62.5 (C, ss_cold)
+     - 62.5 (ss_cold)
      -
      -
      - >= 55
      - deg
      - loop, lowest at 2 uA, extracted
    * - Input-referred noise at 10 nA, estimate without shot noise and ramp quantization
-     - 7,954 (C)
-     - 8,133 (N, tt)
-     - 8,756 (C, ff_hot)
+     - 8,490 (ss_cold)
+     - 8,708 (tt)
+     - 9,366 (ff_hot)
      - <= 12,000
      - e- rms
      - noise, extracted
    * - Deviation from a best-fit line, 10 nA to 2 uA
-     - 0.090 (C, ss_cold)
-     - 0.106 (C, tt)
-     - 0.132 (C, ff_hot)
+     - 0.034 (ss_cold)
+     - 0.036 (tt)
+     - 0.047 (ff_hot)
      - <= 0.5
      - % FS
      - model
    * - Supply current at 1.8 V with 2 uA input, logic included
      -
-     - 19.7 (C, tt)
+     - 21.4 (tt)
      -
      - <= 40
      - uA
-     - converter at 2 uA, tt only, extracted cells and the controller as kit cells (core 11.6 uA over 66 clocks, controller 8.1 uA)
-   * - VREF current with 2 uA input
-     -
-     - 7.1 (C, tt)
-     -
-     -
-     - uA
-     - converter at 2 uA, tt only, extracted
+     - converter at 2 uA, tt only, extracted cells and the controller as kit cells (core 13.3 uA over 46 clocks, controller 8.1 uA)
    * - Code of a 500 nA conversion against its input charge
-     - +0.010 (C, ss_cold)
-     - +0.089 (C, tt)
-     - +0.045 (C, ff_hot)
+     - +0.127 (ss_cold)
+     - +0.181 (tt)
+     - +0.181 (tt)
      - -1 to 1
      - %
-     - converter, extracted, controller in d_cosim
+     - converter, extracted, controller in d_cosim; +0.180 at ff_hot
    * - Model against the whole converter at 500 nA
-     - 0.23 (C, ss_cold)
-     - 0.32 (C, tt)
-     - 0.80 (C, ff_hot)
+     - 0.20 (ss_cold)
+     - 0.25 (tt)
+     - 0.28 (ff_hot)
      - <= 1
      - %
-     - converter with the model beside it, model codes 2,626, 2,848 and 3,102 against 2,620, 2,857 and 3,127
+     - converter with the model beside it, model codes 2,507, 2,790 and 3,230 against 2,502, 2,783 and 3,221
    * - Dynamic range (stretch)
-     - 87.4 (C, ss_cold)
-     - 88.3 (C, tt)
-     - 89.2 (C, ff_hot)
+     - 87.3 (ss_cold)
+     - 88.2 (tt)
+     - 89.0 (ff_hot)
      - >= 80
      - dB
      - model
    * - Fine-step DNL with mismatch (stretch)
-     - 2.35 (C, tt)
+     - 0.96 (tt)
      -
-     - 7.93 (C, tt)
+     - 1.94 (tt)
      - -0.5 to 0.5
      - LSB
      - model, 10 mismatch samples at tt, missed
 
-The code has an offset of about +0.6 codes a conversion at tt, independent of
+The code has an offset of about +0.44 codes a conversion at tt, independent of
 the input current. It is the intercept of the code against the input charge
-through the 10 nA and 500 nA runs of run C, with the quantization of the two
-reads taken out. About half of it is charge that INT loses in every clock,
-the kicks of each read and the hold's switch, and the rest is not yet accounted
-for (*photocount design notes*, section 6.3). The photodiode node settling after reset, which moves it by
-under 0.01 codes, is ruled out. Gain and offset are untrimmed, as the
-specification allows.
+through the 10 nA and 500 nA runs at tt, with the quantization of the two
+reads taken out (HOLD on each read's own tap scale, worked out from the runs'
+waveforms). Its sources are not all accounted for (*photocount design notes*,
+section 6.3, gives a charge budget of the circuit before the packet's stop
+loop). IN moved by 0.011 to 0.030 mV over the judged 500 nA conversion, in
+runs that start with the photodiode node settled, which is -0.02 to +0.07
+codes, so that node's settling explains little of the offset. Gain and offset
+are untrimmed, as the specification allows.
 
-Two rows are stretch goals of the specification and gate nothing. The fine-step
-DNL is missed because the packet shrinks as INT rises (section 5.3), which
-moves the code where the count changes. This is recorded in *photocount design
-notes*, section 4.5.
+Two rows are stretch goals of the specification and gate nothing. The
+fine-step DNL is missed because the model's packet still falls by 2.9 to 3.4 %
+a volt of INT, which changes the packets when one more packet reshuffles the
+clock pattern and so moves the code where the count changes (*photocount
+design notes*, section 4.5).
 
 The three conversion times trade resolution against time, as listed below.
-The figures come from the model bench of run C at the three corners, with its
+The figures come from the model bench at the three corners, with its
 parameters from block simulations of the extracted cells, and each cell gives
 the spread over the corners. The noise is the estimate of one code at 10 nA,
 with the front end's share taken over each mode's own window from the spectrum
 of the noise estimate, and the dynamic range is the full scale of the mode
 over that noise.
 
-=====  ===========  ===================  ===================  =========================
-MODE   Conversion   Deviation from a     Dynamic range (dB)   Noise at 10 nA, estimate
-                    best-fit line (% FS)                      (e- rms)
-=====  ===========  ===================  ===================  =========================
-01     25 us        0.132 to 0.149       81.4 to 83.2         7,893 to 8,687
-00     50 us        0.090 to 0.132       87.4 to 89.2         7,954 to 8,756
-10     100 us       0.091 to 0.127       93.4 to 95.2         8,027 to 8,838
-=====  ===========  ===================  ===================  =========================
+=====  ===========  ====================  ===================  =========================
+MODE   Conversion   Deviation from a      Dynamic range (dB)   Noise at 10 nA, estimate
+                    best-fit line (% FS)                       (e- rms)
+=====  ===========  ====================  ===================  =========================
+01     25 us        0.043 to 0.050        81.3 to 83.1         8,167 to 9,000
+00     50 us        0.034 to 0.047        87.3 to 89.0         8,490 to 9,366
+10     100 us       0.033 to 0.049        93.2 to 94.9         9,059 to 10,012
+=====  ===========  ====================  ===================  =========================
 
-The whole converter was run in the 25 us mode at 500 nA at tt in run C: the
-code was 1,428, +0.034 % from its input charge, with no wrong decision. The
-100 us mode was run once outside CI with ``make converter-100us`` at tt on
-the extracted cells (commit 832c5d2, whose converter, cells and controller are
-those of run C): the code was 5,711 from 89 packets, +0.047 % from its input
-charge, with no wrong decision.
+The whole converter was run in the 25 us mode at 500 nA at tt: the code was
+1,392, +0.242 % from its input charge, with no wrong decision. The 100 us mode
+has not been run on the whole converter of this release (``make
+converter-100us``).
 
 The blocks have the characteristics below. Their targets come from the plan's
 budgets and *photocount design review*, not from the specification.
@@ -326,127 +310,138 @@ budgets and *photocount design review*, not from the specification.
      - Unit
      - Bench and view
    * - Packet charge
-     - 550 (C)
-     - 596.7 (P, tt)
-     - 643 (C)
+     - 509 (ff_hot)
+     - 582 (tt)
+     - 640 (ss_cold)
      - >= 440
      - fC
-     - packet, extracted
+     - packet, extracted; 562 to 593 over 10 mismatch samples at tt
    * - Packet at INT 0.60 V against 0.25 V
-     - -3.1 (C)
-     - -3.03 (P, tt)
-     - -3.0 (C)
+     - -1.19 (ff_hot)
+     - -1.03 (tt)
+     -
      - -1.2 to 1.2
      - %
-     - packet, extracted, missed
+     - packet, extracted
    * - Back-to-back packet against a single packet
-     - -0.52 (C, ff_hot)
-     - -0.49 (P, tt)
-     -
+     - -0.10 (ff_hot)
+     - +0.10 (tt)
+     - +0.41 (ss_cold)
      - -0.5 to 0.5
      - %
-     - packet, extracted, missed at ff_hot
+     - packet, extracted
    * - Plate stop against VS
-     - -14.8 (C)
-     - -2.5 (P, tt)
-     - +9.1 (C)
+     - -4.8 (tt)
+     -
+     - +1.5 (ff_hot)
      - -15 to 15
      - mV
+     - packet, extracted; -8.9 to +4.4 over 10 mismatch samples at tt
+   * - Stop loop phase margin, lowest of the start, the stop and a tenth of the stop current
+     - 86.9 (ss_cold)
+     - 94.5 (tt)
+     -
+     - >= 76
+     - deg
      - packet, extracted
    * - Stop level VS
-     - 0.904 (C)
-     -
-     - 0.910 (C)
+     - 0.912 (ss_cold)
+     - 0.914 (tt)
+     - 0.916 (ff_hot)
      - 0.88 to 0.92
      - V
      - ramp, schematic
    * - Decision threshold VTH
-     - 0.402 (C)
-     -
-     - 0.405 (C)
+     - 0.406 (ss_cold)
+     - 0.407 (tt)
+     - 0.407 (ff_hot)
      - 0.38 to 0.42
      - V
      - ramp, schematic
    * - Ramp step
-     - 1.203 (C)
-     -
-     - 1.216 (C)
+     - 1.211 (ff_hot)
+     - 1.219 (tt)
+     - 1.227 (ss_cold)
      - 1.15 to 1.25
      - mV
      - ramp, schematic
    * - C_INT with the core's parasitics
      -
-     - 5.48 (C and N, tt)
+     - 5.48 (tt)
      -
      -
      - pF
      - transient of the core in the noise bench, extracted
    * - C_HOLD with the core's parasitics
      -
-     - 1.83 (C and N, tt)
+     - 1.83 (tt)
      -
      -
      - pF
      - transient of the core in the noise bench, extracted
    * - Front-end supply with its bias, 2 uA input
      -
-     - 6.1 (C, tt)
+     - 6.1 (tt)
      -
      - <= 7
      - uA
      - bias, tt only, extracted
    * - Front-end share of the noise at 10 nA
      -
-     - 2,851 (N, tt)
-     - 2,862 (C, ff_hot)
+     - 2,851 (tt)
+     - 2,862 (ff_hot)
      - <= 3,000
      - e- rms
      - noise, extracted
    * - Residue comparator noise, estimate
      -
-     - 81.7 (N, tt)
-     - 111 (C, ff_hot)
+     - 81.7 (tt)
+     - 111 (ff_hot)
      - <= 100
      - uV rms
      - noise, extracted, missed at ff_hot
    * - Decision comparator delay at 1 mV
      -
-     -
-     - 29.4 (C, ss_cold)
+     - 15.6 (tt)
+     - 29.4 (ss_cold)
      - <= 50
      - ns
      - comparator, extracted
    * - Residue comparator delay at 1 mV
      -
-     -
-     - 47.7 (C, ss_cold)
+     - 24.0 (tt)
+     - 47.7 (ss_cold)
      - <= 50
      - ns
      - comparator, extracted
    * - Lowest INT over a 2 uA run
-     - 0.278 (C, ff_hot)
-     -
+     - 0.282 (ff_hot)
+     - 0.298 (tt)
      -
      - >= 0.25
      - V
-     - converter at 2 uA, lowest of three corners, extracted
+     - converter at 2 uA, extracted
    * - Highest INT over a 2 uA run
      -
-     -
-     - 0.439 (C, ss_cold)
+     - 0.446 (tt)
+     - 0.447 (ss_cold)
      - <= 0.60
      - V
-     - converter at 2 uA, highest of three corners, extracted
+     - converter at 2 uA, extracted
    * - RAMP settling at a residue decision
      -
-     -
-     - 0.46 (C, ss_cold)
+     - 0.31 (tt)
+     - 0.46 (ss_cold)
      - <= 0.25
      - steps
      - ramp with the extracted residue comparator, missed
 
 5 Typical performance curves
 ============================
+
+The curves of noise against input current and of the packet against INT are
+not given for this release. Those drawn before were of the circuit before the
+packet's stop loop, and ``make plots`` has not been run on this one.
 
 5.1 Transfer curve and linearity
 --------------------------------
@@ -455,54 +450,25 @@ budgets and *photocount design review*, not from the specification.
    :width: 90 %
 
    Code and deviation from a best-fit line against the input current, from
-   the model bench at tt of run C, with its parameters taken from block
+   the model bench at tt of run D, with its parameters taken from block
    simulations of the extracted cells. The dashed lines are the 0.5 % FS
    limit.
 
-5.2 Noise against input current
--------------------------------
-
-.. figure:: noise_tt.png
-   :width: 90 %
-
-   Noise estimate of one code against the input current at tt on the extracted
-   cells. The front end's .noise deck of the noise bench was run at each
-   current with the header and cells of run N, and the readout parts (hold,
-   residue comparator and ramp), C_INT and C_HOLD were taken from run N. At
-   10 nA this gives the total of run N (8,133 e-), which the generator checks.
-   The dashed line is the shot noise of the input itself, which the estimate
-   leaves out.
-
-5.3 Packet against INT
-----------------------
-
-.. figure:: packet_int_tt.png
-   :width: 90 %
-
-   Charge of single packets with INT held at 0.25 to 0.60 V, at tt on the
-   extracted packet, integrator and hold. The deck is written by its
-   generator from the circuit of the packet bench and run with the header and
-   cells of the model bench at tt on commit d6b70ec. The dashed lines are the 1.2 % target for the packet at
-   0.60 V against 0.25 V. The packet bench of run P gives -3.03 % at tt, and
-   this deck -2.99 %.
-
-5.4 Converter run
+5.2 Converter run
 -----------------
 
 .. figure:: converter_tt.png
    :width: 90 %
 
    INT, HOLD, RAMP and SAMPLE from reset to the first valid code at 500 nA,
-   from the converter bench at tt on the extracted cells with the controller
-   in d_cosim (``signoff sim signoff/photocount.toml converter --corner tt``
-   on commit 832c5d2, whose converter, cells and controller are those of run
-   C, and which gave run C's code of 2,857). The run starts at INT = HOLD =
+   from the converter bench at tt of run D on the extracted cells with the
+   controller in d_cosim (code 2,783). The run starts at INT = HOLD =
    0.40 V. The two reads show the four coarse decisions and the walk into
    the 32-tap window. The plot is made again with ``make converter``,
    followed by ``python3 scripts/plot_converter.py`` with the converter.dat
    that the run leaves in its run folder, the output file and a title.
 
-5.5 Layout
+5.3 Layout
 ----------
 
 .. figure:: layout.png
@@ -520,12 +486,16 @@ budgets and *photocount design review*, not from the specification.
 
 RST_N must be held low for at least 6 us after power-up. While it is low the
 controller parks in the last clock of a conversion, so SAMPLE keeps HOLD on
-INT while the packets bring INT into its window. From INT at 0 V and 2 uA, the
-slowest case, INT first fell through VTH 4.27 us after power-up in the
-converter bench's power-up run at tt on the extracted cells (row
-powerup_climb, at most 6 us), and that run's first read and every decision
-were right. The first code after reset is not flagged valid, because it has no
-start residue. MODE may be tied or changed at any time, because it is
+INT while the packets bring INT into its window. From INT at 0 V with the
+photodiode node settled, at 2 uA, INT first fell through VTH 4.05 us after
+power-up in the converter bench's power-up run at tt on the extracted cells
+(run D, row powerup_climb, at most 6 us), and that run's first read and every
+decision were right. This is not the slowest start. If the IP is powered under
+light while CLK is stopped, IN and INT settle below VSS, and after a 6 us reset
+the first valid codes carry OVR until the packets have brought INT into its
+window. The first code without OVR can still carry the settling of the
+photodiode node. The first code after reset is not flagged valid, because it
+has no start residue. MODE may be tied or changed at any time, because it is
 synchronized and a new length takes effect only at a conversion boundary.
 
 6.2 Photodiode
@@ -539,9 +509,11 @@ current source in parallel with 350 MOhm and 20 pF.
 6.3 VREF
 --------
 
-VREF must be 1.2 V. It feeds the ramp string (about 5 uA) and recharges the
-packet capacitor, so its current rises with the input current. It drew 7.1 uA
-at 2 uA input and tt (converter bench, 2 uA run, run C).
+VREF must be 1.2 V. It feeds the ramp string and the packet's stop divider,
+and recharges the packet capacitor, so its current rises with the input
+current. It drew 10.3 uA at 2 uA input and tt, averaged over 46 clocks that
+close whole periods of the packet pattern (converter bench, 2 uA run, run D
+in section 4).
 
 6.4 IBIAS
 ---------
@@ -597,13 +569,10 @@ first codes after the current turns again. A DC sweep of the front end at tt
 (schematic, -400 nA to 0) showed no current into INT, and the return was worked
 out by hand, not simulated.
 
-One whole-converter run beyond full scale is made by ``make overrange``
-(3.5 uA at tt on the extracted cells until the end of the first conversion,
-then 500 nA until the fourth code, outside CI, commit 76d3561). INT fell to
--0.463 V during the overload and was back above 0.25 V 5.3 us after the
-input returned. The codes were 16,000, 4,416 and 2,870, each with OVR, and
-then 2,856 without OVR, +0.053 % from its input charge with the count and
-the code arithmetic exact. HOLD keeps the overload's sample through the next
-conversion and gives that charge back to INT at the following sample, so the
-first code without OVR is the fourth after the overload began. No decision of
-1,243 was wrong.
+``make overrange`` runs the whole converter at 3.5 uA, beyond full scale,
+until the end of the first conversion and then at 500 nA until a code without
+OVR. It has not been run on this release. HOLD keeps the overload's sample
+through the next conversion and gives that charge back to INT at the following
+sample, so the first code without OVR can be the fourth after the overload
+began, as in the run of the circuit before the packet's stop loop recorded in
+*photocount design notes*, section 6.4.

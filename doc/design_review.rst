@@ -367,3 +367,9 @@ The table lists every finding with its cover.
        transfer.
      - ``packet.vs_stop_mv`` (vs_at_stop); ``noise.stop_e`` in
        ``noise.total_e`` (noise); plate_stop_mismatch.
+   * - DOC-1
+     - Powered under light with CLK stopped, IN and INT start below VSS; the
+       first valid codes after a 6 us reset carry OVR.
+     - minor
+     - Datasheet 6.1 states the start that the reset holds from.
+     - None; documents only.
