@@ -256,11 +256,11 @@ parentheses. An empty column means that run D gives no such figure.
      - LSB
      - model, 10 mismatch samples at tt, missed
 
-The code has an offset of about +0.44 codes a conversion at tt, independent of
-the input current. It is the intercept of the code against the input charge
-through the 10 nA and 500 nA runs at tt, with the quantization of the two
-reads taken out (HOLD on each read's own tap scale, worked out from the runs'
-waveforms). Its sources are not all accounted for (*photocount design notes*,
+The code has an offset of about +0.44 codes a conversion at tt. It is the
+intercept of the code against the input charge through the 10 nA and 500 nA
+runs at tt, with the quantization of the two reads taken out (HOLD on each
+read's own tap scale, worked out from the runs' waveforms). Two runs fix a
+line, and the 25 us run lies 0.40 codes below it. Its sources are not all accounted for (*photocount design notes*,
 section 6.3, gives a charge budget of the circuit before the packet's stop
 loop). IN moved by 0.011 to 0.030 mV over the judged 500 nA conversion, in
 runs that start with the photodiode node settled, which is -0.02 to +0.07
